@@ -1,0 +1,75 @@
+* whole-rectifier testbench body, shared by tran_full and tran_light
+* expects vpk, full, iload and the estimate vest (volts) as parameters
+
+.param rl={vest/iload}
+.param period={1/6.78meg}
+.param trestart={30*period}
+
+* receive coil, series tuned, Q of 30
+vemf emf ac2 sin(0 {vpk} 6.78meg)
+rcoil emf coil1 2
+lcoil coil1 coil2 1.408u
+ccoil coil2 ac1 391p
+
+* supplies and ammeters
+vsup vdd18 0 {vdd}
+vpin vr out 0
+vctlm out vctl 0
+vdrvm out vdrv 0
+vfull fullsrc 0 {full*vdd}
+rfull fullsrc full 1k
+
+* reset at power-up and again at the restart
+vrst rstsrc 0 pwl(0 0 100n 0 102n {vdd} {trestart} {vdd} {trestart+1n} 0 {trestart+90n} 0 {trestart+92n} {vdd})
+rrst rstsrc rst_n 1k
+
+xdut ac1 ac2 vr vctl vdrv vdd18 0 full rst_n c6 c5 c4 c3 c2 c1 c0 locked rectifier
+
+* output: 200 pF on-chip MIM and the load resistor
+xmim1 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xmim2 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xmim3 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xmim4 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xmim5 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xmim6 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xmim7 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+xmim8 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+vloadm out load 0
+rload load 0 {rl}
+
+* Operating point: for the first 30 periods the output has 22 nF (2.2 nF at 1 mA), which settles in a few
+* periods, while the 1 uF off-chip capacitor (20 mOhm ESR) follows the filtered output voltage. At the restart
+* the small capacitor goes, the 1 uF takes over the output and the rectifier starts again from reset.
+vphase phase 0 pwl(0 0 {trestart} 0 {trestart+1n} 1)
+bfirst first 0 v={1-v(phase)}
+.model bench_switch sw vt=0.5 vh=0.1 ron=1e-4 roff=1e12
+csmall small 0 {2.2u*iload}
+ssmall out small first 0 bench_switch
+eavg avgin 0 out 0 1
+ravg avgin avg 10k
+cavg avg 0 100p
+ehold hold 0 avg 0 1
+rhold hold follow 0.1
+sfollow follow big first 0 bench_switch
+sbig out big phase 0 bench_switch
+cbig big esr 1u
+resr esr 0 20m
+
+.ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(small)={vest} v(big)={vest}
++ v(avgin)={vest} v(avg)={vest} v(hold)={vest} v(follow)={vest} v(esr)=0
+
+* looser than the defaults, which halves the number of Newton iterations
+.option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+
+.control
+set num_threads=1
+* keep the analog time-step control that XSPICE devices would otherwise tighten
+set xtrtol=7
+save v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
+tran 0.5n 18.584u 0 uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata record.txt v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
+rusage time
+.endc

@@ -1,0 +1,8 @@
+* tran_full: whole rectifier, 10 mA, full range
+.param vpk=4
+.param full=1
+.param iload=10m
+.param vest={0.84*vpk-0.28}
+.include rectifier_bench.inc
+.include ../spice/rectifier.spice
+.end

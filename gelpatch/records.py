@@ -1,0 +1,567 @@
+"""Figures of the forced-code sweep and the stress bench, and their summaries in doc/."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from gelpatch.measure import PERIOD, RecordError, crossings, integral, lock_cycle
+
+HALF_PERIOD = PERIOD / 2
+JUDGED_PERIODS = 4
+LOCK_TAIL_PERIODS = 8
+FLIP_WINDOW_NS = (-3.0, 0.0)
+CODE_BITS = [f"c{bit}" for bit in range(7)]
+
+SWEEP_COLUMNS = ["vdd18", "rst_n", "ac1", "ac2", "coil", "out", "pin", "ctl", "drv", "load", "sup",
+                 "gate1", "gate2", "t", "td", "strobe1", "strobe2", "below1", "below2", *CODE_BITS]
+STRESS_COLUMNS = ["vdd18", "rst_n", "amplitude", "coil", "out", "gate1", "gate1b", "gate2", "gate2b", *CODE_BITS]
+STRESS_GATES = ["gate1", "gate1b", "gate2", "gate2b"]
+STRESS_DECK = {"vpk": 5.0, "full": 1.0}
+
+STRESS_CASES = {
+    1: "20-period carrier gap, start phase 0 degrees",
+    2: "step from 5 V to 3 V peak, start phase 180 degrees",
+    3: "comparator offset +3 sigma (+6.6 mV), start phase 0 degrees",
+    4: "comparator offset -3 sigma (-6.6 mV), start phase 0 degrees",
+    5: "start phase 180 degrees, no event",
+}
+
+
+def read_record(path, columns):
+    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = [name.lower() for name in handle.readline().split()]
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise RecordError(f"{path}: unreadable line ({error})") from error
+    if not header or header[0] != "time":
+        raise RecordError(f"{path}: no header starting with time")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise RecordError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: a value is not finite")
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise RecordError(f"{path}: time goes backwards")
+
+    # ngspice prints two points of a breakpoint pair with the same time, so keep the later one
+    keep = np.append(step > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise RecordError(f"{path}: fewer than two time points")
+    return {name: data[keep, header.index(name)] for name in ["time", *columns]}
+
+
+def run_case(folder):
+    """Corner and parameters from a run folder named like tt_full_1.0_vpk_5.0."""
+    name = os.path.basename(os.path.normpath(folder))
+    parts = name.split("_")
+    if len(parts) < 3 or len(parts) % 2 == 0:
+        raise RecordError(f"{folder}: the folder name gives no corner and parameters")
+    try:
+        params = {parts[index]: float(parts[index + 1]) for index in range(1, len(parts), 2)}
+    except ValueError as error:
+        raise RecordError(f"{folder}: the folder name gives no corner and parameters") from error
+    return parts[0], params
+
+
+def restrict(record, start, end):
+    keep = (record["time"] >= start) & (record["time"] <= end)
+    return {name: values[keep] for name, values in record.items()}
+
+
+def logic_level(record):
+    return float(np.mean(record["vdd18"])) / 2
+
+
+def last_release(record):
+    releases = crossings(record["time"], record["rst_n"], logic_level(record), rising=True)
+    if not releases.size:
+        raise RecordError("rst_n is never released")
+    return float(releases[-1])
+
+
+def high_intervals(time, values, level):
+    """(rise, fall) pairs of every high pulse, with a pulse open at either end cut at the record's ends."""
+    rises = list(crossings(time, values, level, rising=True))
+    falls = list(crossings(time, values, level, rising=False))
+    if values[0] > level:
+        rises.insert(0, float(time[0]))
+    if values[-1] > level:
+        falls.append(float(time[-1]))
+    return list(zip(rises, falls))
+
+
+# Forced-code sweep
+
+def code_steps(record):
+    """(code, start, end) of every stretch of one code, from the last release of reset on."""
+    start = last_release(record)
+    part = restrict(record, start, record["time"][-1])
+    level = logic_level(record)
+    codes = sum((part[bit] > level).astype(int) << weight for weight, bit in enumerate(CODE_BITS))
+    changes = np.nonzero(codes[1:] != codes[:-1])[0] + 1
+
+    # bits cross the threshold a little apart, so changes closer than 5 ns are one step
+    bounds = [0]
+    for index in changes:
+        if part["time"][index] - part["time"][bounds[-1]] > 5e-9:
+            bounds.append(index)
+        else:
+            bounds[-1] = index
+    bounds.append(len(codes) - 1)
+    steps = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        middle = (first + last) // 2
+        steps.append((int(codes[middle]), float(part["time"][first]), float(part["time"][last])))
+    return steps
+
+
+def current_zero(record, rise, fall):
+    """The coil current's zero that ends the conduction pulse between rise and fall.
+
+    We take the first zero after the pulse's peak, because the floating AC nodes ring after every
+    pulse and the nearest zero to a late turn-off can be a ring zero.
+    """
+    time = record["time"]
+    inside = (time >= rise) & (time <= fall)
+    if not np.any(inside):
+        return None
+    current = record["coil"]
+    peak_index = np.nonzero(inside)[0][np.argmax(np.abs(current[inside]))]
+    after = slice(peak_index, None)
+    sign = np.sign(current[peak_index])
+    zeros = crossings(time[after], sign * current[after], 0.0, rising=False)
+    zeros = zeros[zeros < fall + HALF_PERIOD / 2]
+    return float(zeros[0]) if zeros.size else None
+
+
+def turn_offs(record, switch, start, end):
+    """Turn-off minus current zero, sampled sign (True = early), below level at the strobe and pulse peak."""
+    gate_level = float(np.mean(record["out"])) / 2
+    level = logic_level(record)
+    time = record["time"]
+    strobes = crossings(time, record[f"strobe{switch}"], level, rising=True)
+    result = []
+    for rise, fall in high_intervals(time, record[f"gate{switch}"], gate_level):
+        if not start <= fall < end or rise <= time[0]:
+            continue
+        zero = current_zero(record, rise, fall)
+        later = strobes[(strobes > fall) & (strobes < fall + HALF_PERIOD / 2)]
+        if zero is None or not later.size:
+            raise RecordError(f"switch {switch}: no current zero or no strobe for the turn-off at {fall * 1e9:.1f} ns")
+        below = float(np.interp(later[0], time, record[f"below{switch}"]))
+        inside = (time >= rise) & (time <= fall)
+        peak = float(np.max(np.abs(record["coil"][inside])))
+        result.append((fall - zero, below > level, below, peak))
+    return result
+
+
+def line_delay(record, start, end):
+    """Mean delay from each edge of T to the same edge of td."""
+    level = logic_level(record)
+    time = record["time"]
+    delays = []
+    for rising in (True, False):
+        t_edges = crossings(time, record["t"], level, rising)
+        td_edges = crossings(time, record["td"], level, rising)
+        for edge in t_edges[(t_edges >= start) & (t_edges < end)]:
+            later = td_edges[(td_edges > edge) & (td_edges < edge + PERIOD)]
+            if later.size:
+                delays.append(later[0] - edge)
+    return float(np.mean(delays)) if delays else float("nan")
+
+
+def window_figures(record, start, end):
+    part = restrict(record, start, end)
+    time = part["time"]
+    energy_ac = integral(time, (part["ac1"] - part["ac2"]) * part["coil"])
+    energy_vdd18 = integral(time, part["vdd18"] * -part["sup"])
+    net = part["pin"] - part["ctl"] - part["drv"]
+    energy_out = integral(time, part["out"] * net)
+    forward = integral(time, np.maximum(part["pin"], 0))
+    reverse = integral(time, np.maximum(-part["pin"], 0))
+    if forward <= 0 or energy_ac + energy_vdd18 <= 0:
+        raise RecordError(f"no power reaches the output between {start * 1e9:.0f} and {end * 1e9:.0f} ns")
+    return 100 * energy_out / (energy_ac + energy_vdd18), 100 * reverse / forward
+
+
+def sweep_rows(record):
+    rows = []
+    for code, start, end in code_steps(record):
+        if end - start < (JUDGED_PERIODS + 1) * PERIOD - 1e-12:
+            continue
+        start = end - JUDGED_PERIODS * PERIOD
+        efficiency, reverse = window_figures(record, start, end)
+        row = {"code": code, "delay_ns": 1e9 * line_delay(record, start, end), "eff_pct": efficiency, "reverse_pct": reverse,
+               "level": logic_level(record)}
+        for switch in (1, 2):
+            events = turn_offs(record, switch, start, end)
+            row[f"toff{switch}"] = [1e9 * event[0] for event in events]
+            row[f"early{switch}"] = [event[1] for event in events]
+            row[f"below{switch}"] = [event[2] for event in events]
+            row[f"peak{switch}"] = [1e3 * event[3] for event in events]
+        rows.append(row)
+    if not rows:
+        raise RecordError("no code was held long enough to judge")
+    return rows
+
+
+def flip_check(rows):
+    """Turn-offs that read against the rule: late ones read early, or more than 3 ns early ones read late."""
+    wrong_early, wrong_late = [], []
+    for row in rows:
+        for switch in (1, 2):
+            for offset, early, peak in zip(row[f"toff{switch}"], row[f"early{switch}"], row[f"peak{switch}"]):
+                if early and offset > FLIP_WINDOW_NS[1]:
+                    wrong_early.append((row["code"], switch, offset, peak))
+                if not early and offset < FLIP_WINDOW_NS[0]:
+                    wrong_late.append((row["code"], switch, offset, peak))
+    return wrong_early, wrong_late
+
+
+def flip_points(rows, switch):
+    """The latest turn-off read early and the earliest read late, in ns from the current zero."""
+    events = [(offset, early) for row in rows for offset, early in zip(row[f"toff{switch}"], row[f"early{switch}"])]
+    early = [offset for offset, flag in events if flag]
+    late = [offset for offset, flag in events if not flag]
+    return (max(early) if early else None, min(late) if late else None)
+
+
+# Stress bench
+
+def codes_per_period(record, release):
+    """The code at the end of every whole period after the release of reset that the record holds."""
+    ends = np.arange(release + PERIOD, record["time"][-1] + 1e-12, PERIOD)
+    level = logic_level(record)
+    bits = [np.interp(ends, record["time"], record[bit]) > level for bit in CODE_BITS]
+    return sum(bit.astype(int) << weight for weight, bit in enumerate(bits))
+
+
+def settled_lock(codes):
+    """The lock cycle, or None where fewer than LOCK_TAIL_PERIODS periods follow it to show that it holds."""
+    cycle = lock_cycle(codes)
+    return cycle if len(codes) - cycle + 1 >= LOCK_TAIL_PERIODS else None
+
+
+def code_range(codes):
+    """Lowest and highest code over the last LOCK_TAIL_PERIODS periods."""
+    tail = codes[-LOCK_TAIL_PERIODS:]
+    return int(tail.min()), int(tail.max())
+
+
+def stress_figures(record):
+    release = last_release(record)
+    part = restrict(record, release, record["time"][-1])
+    time = part["time"]
+    gate_level = float(np.mean(part["out"])) / 2
+    amplitude = part["amplitude"]
+    changes = np.nonzero(np.abs(amplitude - amplitude[0]) > 0.05)[0]
+    event = float(time[changes[0]]) if changes.size else None
+
+    widths = []
+    for gate in STRESS_GATES:
+        widths += [fall - rise for rise, fall in high_intervals(time, part[gate], gate_level)]
+    values = {
+        "gate_high_max_ns": 1e9 * max(widths, default=0.0),
+        "coil_peak_ma": 1e3 * float(np.max(np.abs(part["coil"]))),
+    }
+
+    codes = codes_per_period(record, release)
+    start_periods = len(codes) if event is None else int((event - release) / PERIOD)
+    if start_periods < LOCK_TAIL_PERIODS:
+        raise RecordError("the record holds too few periods before the event")
+    values["lock_start_cycles"] = settled_lock(codes[:start_periods])
+    values["start_periods"] = start_periods
+    values["code_start"] = code_range(codes[:start_periods])
+
+    if event is not None:
+        falls = []
+        for switch in (1, 2):
+            edges = crossings(time, part[f"gate{switch}"], gate_level, rising=False)
+            edges = edges[edges < event]
+            if edges.size:
+                falls.append((edges[-1], switch))
+        if not falls:
+            raise RecordError("no switch turned off before the event")
+        values["last_side"] = max(falls)[1]
+        after = time >= event
+        values["gate_high_after_ns"] = 1e9 * max(
+            (fall - rise for gate in STRESS_GATES for rise, fall in high_intervals(time, part[gate], gate_level) if fall > event),
+            default=0.0)
+        values["coil_peak_after_ma"] = 1e3 * float(np.max(np.abs(part["coil"][after])))
+        values["gate_rises_after"] = sum(
+            int(np.sum(crossings(time, part[gate], gate_level, rising=True) > event)) for gate in ("gate1", "gate2"))
+        returns = np.nonzero(after & (np.abs(amplitude - amplitude[0]) < 0.05))[0]
+        if returns.size:
+            back = float(time[returns[0]])
+            rises = [edge for gate in ("gate1", "gate2") for edge in crossings(time, part[gate], gate_level, rising=True) if edge > back]
+            if rises:
+                resume = min(rises)
+                first = int(np.ceil((resume - release) / PERIOD - 1e-9))
+                values["lock_resume_cycles"] = settled_lock(codes[first:])
+                values["resume_periods"] = len(codes) - first
+                values["code_end"] = code_range(codes[first:])
+    return values
+
+
+# Summaries
+
+def run_label(bench, corner, params):
+    words = [bench, corner]
+    if "vpk" in params:
+        words.append(f"{params['vpk']:g} V peak")
+    if "full" in params:
+        words.append("full range, 10 mA" if params["full"] > 0.5 else "light range, 1 mA")
+    if "scenario" in params:
+        words.append(f"scenario {params['scenario']:g}")
+    return ", ".join(words)
+
+
+def signs(flags):
+    if not flags:
+        return "none"
+    early = sum(flags)
+    if early == len(flags):
+        return "early"
+    if early == 0:
+        return "late"
+    return f"{early}/{len(flags)} early"
+
+
+def offsets(values):
+    if not values:
+        return "none"
+    low, high = min(values), max(values)
+    return f"{low:+.1f}" if high - low < 0.05 else f"{low:+.1f} to {high:+.1f}"
+
+
+def listing(events):
+    return ", ".join(f"code {code} switch {switch} at {offset:+.1f} ns on a {peak:.0f} mA pulse" for code, switch, offset, peak in events)
+
+
+def marginal(rows):
+    """Samples taken while below_k was within a quarter of the rail from the threshold, and their codes."""
+    codes = []
+    count = 0
+    for row in rows:
+        for switch in (1, 2):
+            near = [abs(below - row["level"]) < row["level"] / 2 for below in row[f"below{switch}"]]
+            count += sum(near)
+            if any(near) and row["code"] not in codes:
+                codes.append(row["code"])
+    return count, codes
+
+
+def sweep_section(label, rows):
+    lines = [f"### {label}", "",
+             "| Code | D (ns) | Turn-off 1 (ns) | Sign 1 | Turn-off 2 (ns) | Sign 2 | Pulse peak (mA) | Reverse (%) | Efficiency (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        peaks = row["peak1"] + row["peak2"]
+        peak = "none" if not peaks else f"{min(peaks):.0f}" if round(max(peaks)) == round(min(peaks)) else f"{min(peaks):.0f} to {max(peaks):.0f}"
+        lines.append(f"| {row['code']} | {row['delay_ns']:.1f} | {offsets(row['toff1'])} | {signs(row['early1'])} | "
+                     f"{offsets(row['toff2'])} | {signs(row['early2'])} | {peak} | {row['reverse_pct']:.2f} | {row['eff_pct']:.1f} |")
+    lines.append("")
+    for switch in (1, 2):
+        last_early, first_late = flip_points(rows, switch)
+        if last_early is None or first_late is None:
+            lines.append(f"Switch {switch} reads one sign at every code, so the sweep does not bracket its flip.")
+        else:
+            lines.append(f"For switch {switch}, the latest turn-off that reads early is at {last_early:+.1f} ns and the earliest "
+                         f"that reads late is at {first_late:+.1f} ns.")
+    lines.append("")
+    idle = [str(row["code"]) for row in rows if not row["toff1"] and not row["toff2"]]
+    if idle:
+        lines.append(f"No switch turned on at code{'s' if len(idle) > 1 else ''} {', '.join(idle)}.")
+    wrong_early, wrong_late = flip_check(rows)
+    if not wrong_early and not wrong_late:
+        lines.append("The rule holds. No late turn-off reads early, and every turn-off more than 3 ns early reads early.")
+    if wrong_early:
+        lines.append(f"The rule fails, because {len(wrong_early)} late turn-off{'s' if len(wrong_early) > 1 else ''} "
+                     f"read early ({listing(wrong_early)}).")
+    if wrong_late:
+        lines.append(f"On the early side, {len(wrong_late)} turn-off{'s' if len(wrong_late) > 1 else ''} more than 3 ns "
+                     f"before the zero read late ({listing(wrong_late)}).")
+    count, codes = marginal(rows)
+    if count:
+        lines.append(f"{count} sample{'s were' if count > 1 else ' was'} taken while below_k was within a quarter of the rail "
+                     f"of the threshold, where the sampler's own threshold decides (code{'s' if len(codes) > 1 else ''} {', '.join(map(str, codes))}).")
+    lines.append("")
+    return lines
+
+
+SWEEP_HEAD = """# Forced-code sweep
+
+The delay-locked loop relies on one property of the sign sampler. A turn-off after the current zero must never be sampled as early, because the code would then move the wrong way and the lock point would drift late. This sweep checks that property at transistor level. The testbench `code_sweep` drives `rectifier_core`, which is the rectifier without its code logic, and forces the delay code through a staircase from 1 kOhm sources with edges of about 2 ns. It first finds its operating point for 30 periods on 22 nF at the middle code, then restarts from reset with the 1 uF precharged. Each code is held for six periods, and we judge the last four, because a code that changes while an edge is in the line spoils the turn-off after it.
+
+For every turn-off we take the time at which the switch gate falls through half of vdrv, minus the zero of the coil current that ends that conduction pulse. The sign is what the sampler reads, which is below_k at the rising edge of strobe_k (early means the drain is still below the threshold). D is the measured delay from an edge of T to the same edge of td. Pulse peak is the largest coil current while the gate is high, which tells full conduction pulses from the short ones that follow a disturbed half period. Reverse charge is the negative charge through the vrect pin over the positive charge. Efficiency is the net energy into the output over the energy into the AC terminals and the 1.8 V rail. Both are taken over the four judged periods with an output that has not settled to each code, so they compare codes with each other and do not stand in for the specification's rows. Where the switches hardly conduct, the control and drive currents outweigh the output and the efficiency goes negative.
+
+The rule is that the sampled sign flips from early to late between 3 ns and 0 ns before the current zero. A turn-off after the zero must read late, and one more than 3 ns before it must read early. Every turn-off is judged on its own, and the table gives the range over the four periods of each code.
+
+## Results
+"""
+
+SWEEP_TAIL = """## Not run
+
+Only the typical corner was run. The ss_cold and ff_hot corners, the 3 V light-range case and comparator offsets at plus and minus three sigma were not run in this sweep.
+"""
+
+
+def sweep_document(results):
+    lines = [SWEEP_HEAD]
+    for label, rows in results:
+        lines += sweep_section(label, rows)
+    lines.append(SWEEP_TAIL)
+    return "\n".join(lines)
+
+
+STRESS_HEAD = """# Stress bench
+
+The testbench `stress` runs the whole `rectifier` with its own logic at the typical corner, in the full range with a 10 mA load and a 5 V peak EMF, and disturbs the carrier in ways that the steady benches never do. The EMF is a sine whose amplitude follows a piecewise-linear source. The output starts on the 1 uF precharged to its estimated value and the coil starts at rest, so every run begins with the real start-up, in which the tank rings up over about ten periods. There is no operating-point phase, because none of these figures needs a settled output.
+
+The cases are chosen for the failure in which switch 1 is left on with nobody to turn it off. Each event starts at an upward zero of the EMF, which ends a half period of side 1, and the table shows which side really conducted last. From the 180 degree start side 1 skips the half period before period 49, so the step is placed half a period earlier, after its last pulse.
+
+| Scenario | Start phase | Event | Periods |
+|---|---|---|---|
+| 1 | 0 degrees | EMF off for 20 periods from period 50 | 145 |
+| 2 | 180 degrees | EMF steps from 5 V to 3 V peak at period 48.5 | 70 |
+| 3 | 0 degrees | none, comparator offset +6.6 mV | 80 |
+| 4 | 0 degrees | none, comparator offset -6.6 mV | 80 |
+| 5 | 180 degrees | none | 80 |
+
+A gate is high while it is above half of vdrv, and the limit is half a carrier period (73.7 ns). Both gate segments of both switches are watched for the whole run. The lock cycle is counted as in the whole-circuit benches, as the first period from which the code never again spans more than two adjacent values. It is counted once from the release of reset and once from the first turn-on after the carrier returns, and only where at least eight recorded periods follow it. The limit on lock is 64 periods.
+
+The comparator offsets are made in the testbench alone. Before the run, the threshold of the input transistor (XM2) of both comparators is raised or lowered by 6.6 mV, which the design review takes as three sigma, with `alter` of its delvto instance parameter on top of the value that the PDK gives it. A higher threshold on this common-gate input means the drain must go further below ground before below_k is asserted. Nothing in the netlist changes.
+
+## Results
+"""
+
+
+STRESS_TAIL = """## Not run
+
+Only the typical corner, the full range and a 5 V peak start were run. The ss_cold and ff_hot corners and the light range were not run for any case.
+"""
+
+
+def span(codes):
+    low, high = codes
+    return f"{low}" if low == high else f"{low} to {high}"
+
+
+def lock_text(cycle, periods):
+    return f"{cycle} of {periods}" if cycle is not None else f"none in {periods}"
+
+
+def lock_verdict(cycle, periods, when):
+    if cycle is not None:
+        return f"locks {cycle} periods {when}" + (", which is more than 64" if cycle > 64 else "")
+    if periods >= 64 + LOCK_TAIL_PERIODS:
+        return f"does not lock within 64 periods {when}"
+    return f"does not lock within the {periods} periods recorded {when}, which is too short to judge the 64-period limit"
+
+
+def stress_document(results):
+    lines = [STRESS_HEAD,
+             "| Case | Run | Longest gate high (ns) | Peak coil current (mA) | Lock from reset (cycles) | Codes before event or end |",
+             "|---|---|---|---|---|---|"]
+    events = ["| Case | Side last on | Longest gate high after event (ns) | Peak coil current after event (mA) | "
+              "Turn-ons after event | Lock after resume (cycles) | Codes at end |",
+              "|---|---|---|---|---|---|---|"]
+    verdicts = []
+    for label, scenario, values in results:
+        name = STRESS_CASES.get(scenario, f"scenario {scenario}")
+        lines.append(f"| {name} | {label} | {values['gate_high_max_ns']:.1f} | {values['coil_peak_ma']:.0f} | "
+                     f"{lock_text(values['lock_start_cycles'], values['start_periods'])} | {span(values['code_start'])} |")
+        sentence = f"With a {name}, "
+        longest = values["gate_high_max_ns"]
+        if longest >= 1e9 * HALF_PERIOD:
+            sentence += f"a gate stays high for {longest:.1f} ns, which fails the half-period limit, "
+        else:
+            sentence += f"no gate stays high for half a period (longest {longest:.1f} ns), "
+        sentence += "and the loop " + lock_verdict(values["lock_start_cycles"], values["start_periods"], "from reset")
+        if "last_side" in values:
+            resume = "n/a"
+            end = "n/a"
+            if "lock_resume_cycles" in values:
+                resume = lock_text(values["lock_resume_cycles"], values["resume_periods"])
+                end = span(values["code_end"])
+                sentence += ". After the carrier returns it " + lock_verdict(
+                    values["lock_resume_cycles"], values["resume_periods"], "from the first turn-on")
+            elif values["gate_rises_after"] == 0:
+                sentence += (". No switch turns on after the event, because the output stays above what the lower"
+                             " amplitude can charge until the load has drained the 1 uF")
+            events.append(f"| {name} | {values['last_side']} | {values['gate_high_after_ns']:.1f} | "
+                          f"{values['coil_peak_after_ma']:.0f} | {values['gate_rises_after']} | {resume} | {end} |")
+            if values["last_side"] != 1:
+                sentence += ". Side 2, not side 1, conducted last before the event, so this run misses the case it was meant for"
+        verdicts.append(sentence + ".")
+    lines += ["", "Cases with an event:", "", *events, "", *verdicts, "", STRESS_TAIL]
+    return "\n".join(lines)
+
+
+def post_figures(kind, folder):
+    """The figures that signoff prints for one run, as name and value pairs."""
+    if kind == "sweep":
+        rows = sweep_rows(read_record(os.path.join(folder, "record.txt"), SWEEP_COLUMNS))
+        wrong_early, wrong_late = flip_check(rows)
+        values = {"late_read_early": len(wrong_early), "early_read_late": len(wrong_late)}
+        for switch in (1, 2):
+            last_early, first_late = flip_points(rows, switch)
+            if last_early is not None:
+                values[f"last_early{switch}_ns"] = last_early
+            if first_late is not None:
+                values[f"first_late{switch}_ns"] = first_late
+        return values
+    values = stress_figures(read_record(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
+    return {name: value for name, value in values.items()
+            if isinstance(value, (int, float)) and not name.endswith("_periods")}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m gelpatch.records")
+    parser.add_argument("kind", choices=["sweep", "stress"])
+    parser.add_argument("runs", nargs="*", help="run folders, each holding a record.txt")
+    parser.add_argument("-o", "--output", help="summary to write; without it, print the figures of $SIGNOFF_DIR")
+    arguments = parser.parse_args(argv[1:])
+
+    if not arguments.output:
+        try:
+            values = post_figures(arguments.kind, os.environ.get("SIGNOFF_DIR", "."))
+        except (OSError, RecordError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
+    if not arguments.runs:
+        parser.error("a summary needs run folders")
+    results = []
+    try:
+        for folder in sorted(arguments.runs):
+            corner, params = run_case(folder)
+            if arguments.kind == "sweep":
+                rows = sweep_rows(read_record(os.path.join(folder, "record.txt"), SWEEP_COLUMNS))
+                results.append((run_label("code_sweep", corner, params), rows))
+            else:
+                scenario = int(params.get("scenario", 0))
+                values = stress_figures(read_record(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
+                results.append((run_label("stress", corner, {**STRESS_DECK, **params}), scenario, values))
+    except (OSError, RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    text = sweep_document(results) if arguments.kind == "sweep" else stress_document(results)
+    with open(arguments.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

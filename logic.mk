@@ -1,0 +1,35 @@
+# dll_ctrl synthesis, SPICE netlist and testbenches
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+LOGIC_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_LIBERTY := $(LOGIC_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: logic test-logic test-logic-gates
+
+logic: build/logic/dll_ctrl.spice
+
+# abc hangs where TMPDIR is long and TERM is unset
+build/logic/dll_ctrl.v: rtl/dll_ctrl.sv scripts/synth_logic.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+
+build/logic/dll_ctrl.spice: build/logic/dll_ctrl.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< --cells $(LOGIC_KIT)/spice/sky130_fd_sc_hd.spice \
+		--liberty $(LOGIC_LIBERTY) -o $@
+
+# RTL testbench
+test-logic: build/logic/dll_ctrl_tb.vvp
+	vvp -n $<
+
+build/logic/dll_ctrl_tb.vvp: rtl/dll_ctrl.sv tb/dll_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Same testbench on the synthesized cells, with the kit's functional models
+test-logic-gates: build/logic/dll_ctrl_gates_tb.vvp
+	vvp -n $<
+
+build/logic/dll_ctrl_gates_tb.vvp: build/logic/dll_ctrl.v tb/dll_ctrl_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o $@ \
+		$(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd_sc_hd.v $^

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+from sheet import Sheet
+
+PORTS = [("drain", "inout"), ("vdrv", "inout"), ("vctl", "inout"), ("vdd18", "inout"), ("gnd", "inout"),
+         ("full", "in"), ("wa", "in"), ("wb", "in"), ("below", "in"), ("other_off", "in"),
+         ("off", "out"), ("done", "out")]
+TAPER = [(1.5, 3, 1), (5, 11, 1), (15, 35, 4), (48, 110, 8)]
+
+s = Sheet(PORTS)
+
+# window, set and gate latch
+s.cell("and2b_1", "XWIN", 0, 0, {"A_N": "wb", "B": "wa", "X": "win"}, "window: wa high, wb low")
+s.cell("inv_1", "XWINB", 0, 150, {"A": "win", "Y": "winb"})
+s.cell("and3_1", "XSET", 0, 300, {"A": "below", "B": "other_off", "C": "win", "X": "set"},
+       "turn-on: drain below, other gate low")
+s.cell("nor2_1", "XQ", 0, 450, {"A": "winb", "B": "qb", "Y": "q"}, "gate latch, cleared while the window is shut")
+s.cell("nor2_1", "XQB", 0, 600, {"A": "set", "B": "q", "Y": "qb"})
+s.cell("and2_1", "XSEGB", 0, 750, {"A": "q", "B": "full", "X": "qsegb"}, "second half only in the full range")
+s.cell("inv_1", "XQN", 0, 900, {"A": "q", "Y": "qn"})
+s.cell("inv_1", "XQBN", 0, 1050, {"A": "qsegb", "Y": "qsegbn"})
+
+# level shifters to vctl and tapered drivers on vdrv
+for col, (half, on, on_n) in enumerate([("a", "q", "qn"), ("b", "qsegb", "qsegbn")]):
+    x = 400 + 1400 * col
+    s.mos("n5", f"MLN{half}1", x, 0, f"ls{half}n", on, "gnd", "gnd", 6, 0.5, 1,
+          "pulls against the latch pair at 1.62 V gate drive")
+    s.mos("n5", f"MLN{half}2", x, 150, f"ls{half}", on_n, "gnd", "gnd", 6, 0.5, 1)
+    s.mos("p5", f"MLP{half}1", x + 250, 0, f"ls{half}n", f"ls{half}", "vctl", "vctl", 1, 1, 1,
+          "weak cross pair, long to lose the fight")
+    s.mos("p5", f"MLP{half}2", x + 250, 150, f"ls{half}", f"ls{half}n", "vctl", "vctl", 1, 1, 1)
+
+    net = f"ls{half}"
+    for k, (wn, wp, nf) in enumerate(TAPER):
+        out = f"g{half}" if k == len(TAPER) - 1 else f"d{half}{k + 1}"
+        y = 350 + 250 * k
+        s.mos("p5", f"MDP{half}{k + 1}", x, y, out, net, "vdrv", "vdrv", wp, 0.5, nf,
+              "taper of about 3" if k < len(TAPER) - 1 else "1.2 pF gate in about 1 ns")
+        s.mos("n5", f"MDN{half}{k + 1}", x + 250, y, out, net, "gnd", "gnd", wn, 0.5, nf)
+        net = out
+
+    s.mos("n5", f"MSW{half}", x + 600, 400, "drain", f"g{half}", "gnd", "gnd", 600, 0.5, 60,
+          "half of 1200 um: Rn near 2.6 ohm at 2.2 V" if half == "a" else "second half, off in the light range")
+    s.cap(f"CG{half}", x + 600, 700, f"g{half}", "100f", "est. wire, switch gate")
+
+# gate sense and strobe request
+s.mos("p5", "MSP", 3400, 0, "sense", "ga", "vdd18", "vdd18", 4, 0.5, 1, "strong pull-up, trips below about 0.8 V")
+s.mos("n5", "MSN", 3400, 150, "sense", "ga", "gnd", "gnd", 1, 0.5, 1, "thick gate takes the 5 V gate swing")
+s.cell("buf_1", "XOFF", 3400, 300, {"A": "sense", "X": "off"})
+s.cell("and2b_1", "XDONE", 3400, 450, {"A_N": "win", "B": "off", "X": "done"}, "window shut and gate low")
+
+s.write("ls_switch", -300)

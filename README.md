@@ -1,0 +1,112 @@
+# gelpatch-rectifier
+
+An active full-wave rectifier on SKY130 for the power receiver of a wirelessly charged wearable patch. It takes a
+6.78 MHz series-tuned receive coil at 3 to 5 V peak and delivers 10 mA (full range) or 1 mA (light range, selected
+by the `full` pin) at a rectified output of about 2 to 4.8 V.
+
+The high side is a cross-coupled PMOS pair that commutates by itself. The low side has two NMOS switches, each
+turned on by its own common-gate comparator when its drain falls below ground. Turn-off is predicted rather than
+detected: the two halves conduct the same pulse half a period apart, so the end of one side's conduction, delayed
+by half a period minus the loop's own delay, marks the current zero of the other side. A sign sampler looks at each
+drain just after turn-off, and a small digital loop trims a 7-bit delay code until every turn-off lands just ahead
+of the current zero.
+
+## Block diagram
+
+```
+            coil (ac1, ac2)
+                 |
+   +-------------+--------------------------------------------+
+   |  hs_pair: cross-coupled PMOS  ---------------------------+---> vrect
+   |                                                            |
+   |  ls_switch 1  <-- window (T, td) --  ls_switch 2           |
+   |   latch, level shifter, driver,       same, mirrored       |
+   |   NMOS switch (2 x 600 um)                                 |
+   |      ^ below1        done1 |             ^ below2          |
+   |  comparator 1 <------------+         comparator 2          |
+   |   common gate, strobe replica         same                 |
+   |      | ib1                                | ib2            |
+   |  bias: beta multiplier with start-up -----+                |
+   |                                                            |
+   |  dline: qualified T latch, 7-bit delay line  --> T, td     |
+   |  dll_ctrl (logic): sign samplers, search, tracking --> code|
+   +------------------------------------------------------------+
+```
+
+| Block | Source | Supply | Contents |
+|---|---|---|---|
+| hs_pair | `xschem/hs_pair.sch` | vrect | cross-coupled pfet_g5v0d10v5 pair, 2 x 600 um a side |
+| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense |
+| comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe |
+| bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
+| dline | `xschem/dline.sch` | vdd18 | qualified T latch, 12 RC-limited inverter stages with switched MOS loads (3 coarse and 4 fine bits) |
+| dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, successive-approximation search, up/down tracking |
+| rectifier | `spice/rectifier.spice` | | top level: the blocks above |
+
+The schematics are drawn by the scripts in `xschem/draw/` (`make schematics`), and netlisted by xschem into
+`build/netlist/`.
+
+| Top port | Direction | Level | Function |
+|---|---|---|---|
+| ac1, ac2 | inout | -0.8 to 5.3 V | coil terminals |
+| vrect | out | 2.0 to 4.8 V | power output, fed only by hs_pair |
+| vctl | in | tied to vrect outside | comparators, bias and level shifters |
+| vdrv | in | tied to vrect outside | switch drivers only |
+| vdd18 | in | 1.8 V +-10% | delay line, gate latches and logic |
+| gnd | | 0 V | ground and substrate |
+| full | in | 1.8 V logic | 1 selects full switch width and comparator bias, 0 half of each |
+| rst_n | in | 1.8 V logic | reset, active low: clears T, both gate latches and the code |
+| code6..code0, locked | out | 1.8 V logic | delay code and search-done flag, for observation |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the sign-off command `signoff` on the PATH, together with ngspice, xschem, Icarus Verilog, Yosys
+and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
+
+Build the netlists and run the main job, the full-range transient at typical and 4 V peak:
+
+    make all && signoff sim signoff/rectifier.toml tran_full --corner tt --at vpk=4 --samples 0
+
+Run the tests (pytest, the logic testbench and the whole sign-off, then the pending list):
+
+    make test
+
+`.ci/run` installs what the tests use and runs `make test`.
+
+## Verification
+
+Every row of the specification is in `signoff/rectifier.limits.toml`, an unchanged copy of the locked limits,
+which `signoff/rectifier.toml` includes. The benches are plain ngspice decks in `benches/`.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| tran_full | whole rectifier, 10 mA, full range, 3, 4 and 5 V peak | eff_pct, reverse_pct, lock_cycles, dither_steps, ictrl_ua, iload_ma, cap_share_pct, toff_early_ns, toff_late_ns, t_edges_per_period, strobes per period, on-times |
+| tran_light | the same at 1 mA, light range | the same |
+| cmp_offset | one comparator with its bias, 40 mismatch samples a corner and range | offset_mv, tcmp_ns, icmp_ua |
+| bias_startup | supply ramp from 0 to vrect in 10 us | t_start_us |
+| bias_step | 0.3 V supply step up and back | t_settle_ns |
+| dline | delay at codes 0, 8, 119 and 127, with ring dips on the inputs | d0_ns, d8_ns, d119_ns, d127_ns, dskew_ns, tedges, idd_ua |
+| logic_tb | self-checking RTL testbench with a plant model, every target code | failures, unknown_outputs |
+
+A whole-circuit run finds its own operating point: for 30 periods the output has 22 nF, which settles in a few
+periods, while the 1 uF capacitor follows the filtered output. Then the 1 uF takes over, the rectifier restarts
+from reset, and after 96 more periods the last 32 whole periods are measured. The measurement
+(`gelpatch/measure.py`) refuses a record in which the output capacitors take more than 2% of the load charge.
+
+Efficiency is output energy (load plus the change in the output capacitors) over the energy into the coil
+terminals and the 1.8 V rail. Reverse charge is the negative part of the current out of the vrect pin as a share
+of the positive part. The lock cycle is the first period after the restart from which the code never again spans
+more than two adjacent values, and dither is the code's span over the last 32 periods.
+
+The logic runs in the whole-circuit benches as the Yosys synthesis of `rtl/dll_ctrl.sv` to generic gates, written
+as XSPICE digital gates, because the same logic at transistor level costs several times the CPU budget of a run.
+Its own supply current is therefore not in the efficiency and control-current figures. The synthesis to
+sky130_fd_sc_hd cells (`make logic`) and the conversion of that netlist to kit-cell SPICE are kept and built.
+
+The design review's findings and the runs that cover them are in `doc/design_review.rst`, and the design failures
+met so far, with their causes and fixes, are in `doc/design_notes.md`.

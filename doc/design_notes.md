@@ -1,0 +1,84 @@
+# Design failures and their fixes
+
+Each note gives what failed, why, and what was changed. They are kept so the same trap is not walked into twice.
+
+## Power stage
+
+**No model for a 1,200 um switch.** A single nfet_g5v0d10v5 or pfet_g5v0d10v5 wider than about 1,000 um stops
+ngspice with "could not find a valid modelname", because the kit's model bins end at W = 1,000 um. Every large
+device is drawn as repeated 600 um instances (two per switch and two per PMOS), which is also how the switch's
+two half-width segments are formed.
+
+## Comparator and bias
+
+**Clamp leakage gave offset.** A single PMOS diode clamping the first-stage output leaked at ff_hot and gave
+4.9 mV of systematic offset. A PMOS plus NMOS diode stack that clamps near 1.9 V replaced it, and the
+systematic offset fell to 0.16 mV.
+
+**Strobe switch disturbed the reference.** With the go switch on the source side of the replica pull-down, the
+switched node swung 0.6 V and pulled the shared reference node down by 90 mV as go rose, which moved the real
+comparator's threshold just when it was sampled. The switch now sits on the drain side, and the dip is about
+10 mV.
+
+**Two devices on one spot.** Two devices placed at the same schematic coordinates had their pins merged by
+xschem, which silently shorted a replica mirror device into a clamp. Every device now has its own position, and
+the drawing script checks for overlaps.
+
+## Delay line
+
+**T latch race at ff_hot.** The arm latches were first cleared from the internal T node, so the set pulse ended
+before the T latch had regenerated. T rose to 0.6 V and fell back. The arms are now cleared from the buffered t
+and its inverse, so T has latched before its set is withdrawn.
+
+**Switched varactors had too much off capacitance.** MOS capacitors switched by their source and drain bias kept
+too much capacitance when off, which gave a base delay of 34 ns and a span of only 45 ns. The loads are now MOS
+capacitors behind transmission gates whose width scales with each bit.
+
+**Rise and fall skew.** With 10 stages and long time constants, nodes had not settled before the next edge and
+code 127 showed 1.7 ns of skew between rising and falling edges. Twelve shorter stages brought the worst skew to
+0.57 ns (ss_cold).
+
+**Not current starved.** Each stage is limited by its own 70 kOhm res_high_po resistor rather than by a current
+mirrored from vdd18 over a resistor, because the RC form needs no mirror or amplifier and tracks the rail by
+itself. Over the corners the line still moves more than the planned 12% (base -24% to +40%, slope -15% to +25%),
+so the fine step was set to about 0.57 ns at typical to keep the required reach with 8 codes to spare.
+
+## Logic
+
+**Transistor-level logic too slow.** The synthesized logic (958 transistors in 97 kit cells) costs about 47 CPU
+seconds per simulated microsecond on its own, several times the whole-circuit budget. The whole-circuit runs
+therefore simulate the logic as event-driven gates, and its own supply current (2 uA measured at transistor
+level at tt) is left out of the efficiency and control-current figures. This stands as an open item.
+
+**The code jumped during tracking.** In the first whole-circuit runs the tracking code jumped by 3, 8 and then
+32 in single decisions and stayed at 127, first with the RTL in Icarus through ngspice's d_cosim and again with
+the logic as XSPICE gates. Both used input bridges with a band between 0.85 V and 0.95 V in which the input is
+unknown. Whenever the solver put a time point inside that band on a td edge, the flops saw 0 to unknown and then
+unknown to 1, which is two rising edges, so the step counter took two steps. The bridges now have a single
+threshold at 0.9 V, and the runaway is gone. We also moved the logic from d_cosim to XSPICE gates synthesized by
+Yosys (scripts/gates_to_xspice.py), because d_cosim with Icarus also needed rst_n to start high before it would
+leave its unknown state.
+
+**A code change made an edge in the line.** At the first search step the code went from 0 to 64 just after a
+rising edge of td, and td fell again 3 ns later and rose a second time 47 ns after that. The newly connected load
+capacitors had floated at an old voltage, and sharing their charge pulled the last stage back across its
+threshold. The extra td edges put the search out of step, so it cleared bits 6 and 5 at 4 V peak and crawled up
+from 31. A load that is switched off is now parked at the level its node has while t is high (odd stages at
+ground, even stages at vdd18), which is when the code changes, so reconnecting it shares no charge.
+
+**Reset check in Icarus.** Icarus 13 returns 1 from `$isunknown` on a concatenation even when every bit is known,
+so every reset check failed at first. The testbench tests `^{code, locked} === 1'bx` instead.
+
+## Simulation
+
+**XSPICE tightens the time step.** Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit,
+which multiplies the time points. The decks restore it with `set xtrtol=7`.
+
+**KLU is slower here.** With KLU the same 0.4 us took 17 times more Newton iterations than with the default
+sparse solver, so the decks keep the default solver with gear integration.
+
+**Control-language comparisons.** In ngspice's control language `>` redirects output, so expressions such as
+`v(c6) > 0.9` fail. The decks use `gt` and `lt`.
+
+**Measures that use other measures.** A netlist `.meas` cannot take another measure's result in `at=` or `val=`.
+The decks use `find ... when` or the control language instead.
