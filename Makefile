@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := hs_pair ls_switch comparator dline bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist gates test pytest signoff clean
+.PHONY: all netlist gates test pytest check-schematics signoff clean
 
 all: netlist gates logic
 
@@ -32,15 +32,21 @@ build/logic/dll_ctrl_xspice.spice: build/logic/dll_ctrl_gates.json scripts/gates
 
 include logic.mk
 include xschem/draw/draw.mk
+include records.mk
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the committed schematics must be what their drawing scripts make
+check-schematics:
+	$(MAKE) -s schematics
+	git diff --exit-code --stat -- xschem
 
 signoff: all
 	signoff run signoff/rectifier.toml
 
 # the bench times are printed even when the sign-off fails, then its status is returned
-test: all pytest test-logic
+test: check-schematics all pytest test-logic
 	status=0; signoff run signoff/rectifier.toml || status=$$?; \
 	echo "simulation time of each bench run:"; $(PYTHON) scripts/run_times.py build/signoff/rectifier || true; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status

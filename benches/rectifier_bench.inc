@@ -3,7 +3,9 @@
 
 .param rl={vest/iload}
 .param period={1/6.78meg}
-.param trestart={30*period}
+.param tmean0={28*period}
+.param tmean1={44*period}
+.param tswitch={48*period}
 
 * receive coil, series tuned, Q of 30
 vemf emf ac2 sin(0 {vpk} 6.78meg)
@@ -19,8 +21,8 @@ vdrvm out vdrv 0
 vfull fullsrc 0 {full*vdd}
 rfull fullsrc full 1k
 
-* reset at power-up and again at the restart
-vrst rstsrc 0 pwl(0 0 100n 0 102n {vdd} {trestart} {vdd} {trestart+1n} 0 {trestart+90n} 0 {trestart+92n} {vdd})
+* reset at power-up
+vrst rstsrc 0 pwl(0 0 100n 0 102n {vdd})
 rrst rstsrc rst_n 1k
 
 xdut ac1 ac2 vr vctl vdrv vdd18 0 full rst_n c6 c5 c4 c3 c2 c1 c0 locked rectifier
@@ -37,26 +39,27 @@ xmim8 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 vloadm out load 0
 rload load 0 {rl}
 
-* Operating point: for the first 30 periods the output has 22 nF (2.2 nF at 1 mA), which settles in a few
-* periods, while the 1 uF off-chip capacitor (20 mOhm ESR) follows the filtered output voltage. At the restart
-* the small capacitor goes, the 1 uF takes over the output and the rectifier starts again from reset.
-vphase phase 0 pwl(0 0 {trestart} 0 {trestart+1n} 1)
+* Operating point: for the first 48 periods, in which the loop starts up and locks, the output has 22 nF
+* (2.2 nF at 1 mA), which settles in a few periods. The mean output over periods 28 to 44 is integrated, the
+* 1 uF off-chip capacitor (20 mOhm ESR) is charged to it, and at period 48 the small capacitor goes and the
+* 1 uF takes over for 64 more periods.
+vphase phase 0 pwl(0 0 {tswitch} 0 {tswitch+1n} 1)
 bfirst first 0 v={1-v(phase)}
 .model bench_switch sw vt=0.5 vh=0.1 ron=1e-4 roff=1e12
 csmall small 0 {2.2u*iload}
 ssmall out small first 0 bench_switch
-eavg avgin 0 out 0 1
-ravg avgin avg 10k
-cavg avg 0 100p
-ehold hold 0 avg 0 1
-rhold hold follow 0.1
+vmean window 0 pwl(0 0 {tmean0} 0 {tmean0+1n} 1 {tmean1} 1 {tmean1+1n} 0)
+bmean 0 mean i={v(out)*v(window)}
+cmean mean 0 {tmean1-tmean0}
+ehold hold 0 mean 0 1
+rhold hold follow 0.01
 sfollow follow big first 0 bench_switch
 sbig out big phase 0 bench_switch
 cbig big esr 1u
 resr esr 0 20m
 
 .ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(small)={vest} v(big)={vest}
-+ v(avgin)={vest} v(avg)={vest} v(hold)={vest} v(follow)={vest} v(esr)=0
++ v(mean)=0 v(esr)=0
 
 * looser than the defaults, which halves the number of Newton iterations
 .option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
@@ -66,7 +69,7 @@ set num_threads=1
 * keep the analog time-step control that XSPICE devices would otherwise tighten
 set xtrtol=7
 save v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
-tran 0.5n 18.584u 0 uic
+tran 0.5n 16.519u 0 uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -1,5 +1,4 @@
 * tran_full: whole rectifier, 10 mA, full range
-.param vpk=4
 .param full=1
 .param iload=10m
 .param vest={0.84*vpk-0.28}

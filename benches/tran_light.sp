@@ -1,5 +1,4 @@
 * tran_light: whole rectifier, 1 mA, light range
-.param vpk=4
 .param full=0
 .param iload=1m
 .param vest={0.945*vpk-0.175}

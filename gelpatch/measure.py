@@ -71,7 +71,7 @@ def window(record, periods=WINDOW_PERIODS):
 
 
 def restart_time(record, logic_high):
-    """The last release of rst_n, from which the loop starts its search."""
+    """The last release of rst_n, from which the loop starts its search and the lock is counted."""
     releases = crossings(record["time"], record["rst_n"], logic_high / 2, rising=True)
     if not releases.size:
         raise RecordError("rst_n is never released")
@@ -79,9 +79,9 @@ def restart_time(record, logic_high):
 
 
 def codes_per_period(record, logic_high):
-    """The delay code at the end of every whole carrier period after the restart."""
+    """The delay code at the end of every whole carrier period after reset."""
     start = restart_time(record, logic_high)
-    ends = np.arange(start + PERIOD, record["time"][-1] + PERIOD / 2, PERIOD)
+    ends = np.arange(start + PERIOD, record["time"][-1] + PERIOD * 1e-6, PERIOD)
     bits = [np.interp(ends, record["time"], record[f"c{bit}"]) > logic_high / 2 for bit in range(7)]
     return sum(bit.astype(int) << weight for weight, bit in enumerate(bits))
 

@@ -21,11 +21,11 @@ STRESS_GATES = ["gate1", "gate1b", "gate2", "gate2b"]
 STRESS_DECK = {"vpk": 5.0, "full": 1.0}
 
 STRESS_CASES = {
-    1: "20-period carrier gap, start phase 0 degrees",
-    2: "step from 5 V to 3 V peak, start phase 180 degrees",
-    3: "comparator offset +3 sigma (+6.6 mV), start phase 0 degrees",
-    4: "comparator offset -3 sigma (-6.6 mV), start phase 0 degrees",
-    5: "start phase 180 degrees, no event",
+    1: "20-period carrier gap from a 0 degree start",
+    2: "step from 5 V to 3 V peak from a 180 degree start",
+    3: "comparator offset of +6.6 mV from a 0 degree start",
+    4: "comparator offset of -6.6 mV from a 0 degree start",
+    5: "plain start at 180 degrees",
 }
 
 
@@ -280,6 +280,11 @@ def stress_figures(record):
     values["start_periods"] = start_periods
     values["code_start"] = code_range(codes[:start_periods])
 
+    # turn-ons per half period over the last periods before the event or the end
+    stop = time[-1] if event is None else event
+    rises = [edge for gate in ("gate1", "gate2") for edge in crossings(time, part[gate], gate_level, rising=True)]
+    values["turn_on_share"] = sum(stop - LOCK_TAIL_PERIODS * PERIOD <= edge < stop for edge in rises) / (2 * LOCK_TAIL_PERIODS)
+
     if event is not None:
         falls = []
         for switch in (1, 2):
@@ -295,14 +300,14 @@ def stress_figures(record):
             (fall - rise for gate in STRESS_GATES for rise, fall in high_intervals(time, part[gate], gate_level) if fall > event),
             default=0.0)
         values["coil_peak_after_ma"] = 1e3 * float(np.max(np.abs(part["coil"][after])))
-        values["gate_rises_after"] = sum(
-            int(np.sum(crossings(time, part[gate], gate_level, rising=True) > event)) for gate in ("gate1", "gate2"))
+        values["gate_rises_after"] = sum(edge > event for edge in rises)
+        values["turn_ons_at_end"] = sum(edge > time[-1] - LOCK_TAIL_PERIODS * PERIOD for edge in rises)
         returns = np.nonzero(after & (np.abs(amplitude - amplitude[0]) < 0.05))[0]
         if returns.size:
             back = float(time[returns[0]])
-            rises = [edge for gate in ("gate1", "gate2") for edge in crossings(time, part[gate], gate_level, rising=True) if edge > back]
-            if rises:
-                resume = min(rises)
+            later = [edge for edge in rises if edge > back]
+            if later:
+                resume = min(later)
                 first = int(np.ceil((resume - release) / PERIOD - 1e-9))
                 values["lock_resume_cycles"] = settled_lock(codes[first:])
                 values["resume_periods"] = len(codes) - first
@@ -468,8 +473,9 @@ def lock_verdict(cycle, periods, when):
 
 def stress_document(results):
     lines = [STRESS_HEAD,
-             "| Case | Run | Longest gate high (ns) | Peak coil current (mA) | Lock from reset (cycles) | Codes before event or end |",
-             "|---|---|---|---|---|---|"]
+             "| Case | Run | Longest gate high (ns) | Peak coil current (mA) | Lock from reset (cycles) | Codes before event or end | "
+             "Half periods with a turn-on (%) |",
+             "|---|---|---|---|---|---|---|"]
     events = ["| Case | Side last on | Longest gate high after event (ns) | Peak coil current after event (mA) | "
               "Turn-ons after event | Lock after resume (cycles) | Codes at end |",
               "|---|---|---|---|---|---|---|"]
@@ -477,7 +483,8 @@ def stress_document(results):
     for label, scenario, values in results:
         name = STRESS_CASES.get(scenario, f"scenario {scenario}")
         lines.append(f"| {name} | {label} | {values['gate_high_max_ns']:.1f} | {values['coil_peak_ma']:.0f} | "
-                     f"{lock_text(values['lock_start_cycles'], values['start_periods'])} | {span(values['code_start'])} |")
+                     f"{lock_text(values['lock_start_cycles'], values['start_periods'])} | {span(values['code_start'])} | "
+                     f"{100 * values['turn_on_share']:.0f} |")
         sentence = f"With a {name}, "
         longest = values["gate_high_max_ns"]
         if longest >= 1e9 * HALF_PERIOD:
@@ -485,6 +492,11 @@ def stress_document(results):
         else:
             sentence += f"no gate stays high for half a period (longest {longest:.1f} ns), "
         sentence += "and the loop " + lock_verdict(values["lock_start_cycles"], values["start_periods"], "from reset")
+        if values["code_start"][0] == 0 or values["code_start"][1] == 127:
+            sentence += ". The code runs into the end of its range, so the loop is stuck rather than locked"
+        if values["turn_on_share"] < 0.95:
+            sentence += (f". Over the last {LOCK_TAIL_PERIODS} periods before the event or the end, the switches turn on in"
+                         f" {100 * values['turn_on_share']:.0f}% of the half periods")
         if "last_side" in values:
             resume = "n/a"
             end = "n/a"
@@ -493,15 +505,20 @@ def stress_document(results):
                 end = span(values["code_end"])
                 sentence += ". After the carrier returns it " + lock_verdict(
                     values["lock_resume_cycles"], values["resume_periods"], "from the first turn-on")
-            elif values["gate_rises_after"] == 0:
-                sentence += (". No switch turns on after the event, because the output stays above what the lower"
-                             " amplitude can charge until the load has drained the 1 uF")
+            elif values["turn_ons_at_end"] == 0:
+                count = values["gate_rises_after"]
+                sentence += (f". After the event the switches turn on {'once' if count == 1 else f'{count} times'}"
+                             f" (longest {values['gate_high_after_ns']:.1f} ns) and then stop, because the output stays above"
+                             " what the lower amplitude can charge until the load has drained the 1 uF")
             events.append(f"| {name} | {values['last_side']} | {values['gate_high_after_ns']:.1f} | "
                           f"{values['coil_peak_after_ma']:.0f} | {values['gate_rises_after']} | {resume} | {end} |")
             if values["last_side"] != 1:
                 sentence += ". Side 2, not side 1, conducted last before the event, so this run misses the case it was meant for"
         verdicts.append(sentence + ".")
-    lines += ["", "Cases with an event:", "", *events, "", *verdicts, "", STRESS_TAIL]
+    lines += ["", "Cases with an event:", "", *events, ""]
+    for verdict in verdicts:
+        lines += [verdict, ""]
+    lines.append(STRESS_TAIL)
     return "\n".join(lines)
 
 

@@ -151,6 +151,7 @@ def test_stress_known_answer():
     assert values["gate_high_after_ns"] == pytest.approx(100.0, abs=0.5)
     assert values["coil_peak_ma"] == pytest.approx(250.0, rel=1e-6)
     assert values["lock_start_cycles"] == 9
+    assert values["turn_on_share"] == pytest.approx(1.0)
     assert values["last_side"] == 2
     # the carrier returns at period 30, the first gate rises at 30.1, and the code is back in range from 34.3
     assert values["lock_resume_cycles"] == 4
@@ -223,3 +224,9 @@ def test_lock_needs_periods_after_it():
     assert records.settled_lock(np.array([5] * 10)) == 1
     assert records.settled_lock(np.array([64, 96, 80] + [84, 85] * 5)) == 4
     assert records.settled_lock(np.array([84] * 10 + [90, 91, 92])) is None
+
+
+def test_skipped_half_periods_lower_the_turn_on_share():
+    record = stress_record()
+    record["gate2"] = np.zeros_like(record["time"])
+    assert records.stress_figures(record)["turn_on_share"] == pytest.approx(0.5)
