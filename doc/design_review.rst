@@ -52,7 +52,8 @@ ran and the case still fails.
      - Window gating: switch 2 may conduct only while T is high and td low, switch 1 only while T is low and td
        high. The window also closes at the switch's own T edge, and rst_n clears T and both latches.
      - ``make stress`` (carrier gap, amplitude step, both start phases, comparator offsets at plus and minus
-       three sigma), with its result recorded in ``doc/stress.md``.
+       three sigma), with its result recorded in ``doc/stress.md``. It ran at tt only, on the design before the
+       last two loop fixes, and two of its cases held a gate high for 75 ns against 73.7 ns.
      - open
    * - DR-5
      - At ss_cold, 3 V peak, low bias and +3 sigma offset, a fixed strobe comes before the comparator answers a
@@ -61,7 +62,8 @@ ran and the case still fails.
      - The strobe is delayed by a replica of the comparator's own output path on the same bias, supply and
        range, plus about 1 ns.
      - ``make code-sweep`` forces the code over the turn-off range and records where the sampled sign flips,
-       in ``doc/code_sweep.md``.
+       in ``doc/code_sweep.md``. It ran at tt only, on the design before the last two loop fixes, and a few
+       turn-offs up to 2 ns after the zero still read early on small pulses.
      - open
    * - DR-6
      - In the start-up search the logic decided on a sample taken under the code two clocks old, always kept
@@ -89,7 +91,9 @@ ran and the case still fails.
      - serious
      - Reverse charge is budgeted as swing plus lateness, with C_AC at most 3 pF. Width moved from the PMOS
        pair to the NMOS switches.
-     - ``tran_full`` at 5 V peak on every corner, and the forced-code sweep 6 steps either side of lock.
+     - ``tran_full`` at 5 V peak on every corner, and the forced-code sweep 6 steps either side of lock. Each
+       AC node carries 1,200 um of PMOS drain, the other side's 1,200 um PMOS gate and 1,200 um of NMOS drain,
+       and its capacitance has not been extracted yet.
      - open
    * - DR-9
      - In the light range at ss_cold, D must reach down to about 36 ns, but the first line's code 0 was already
@@ -114,5 +118,6 @@ ran and the case still fails.
      - minor
      - Runs of 96 periods, 6 CPU minutes and 1 GB a whole-circuit run including its operating-point search,
        one thread a run, and only the needed nodes saved.
-     - CI prints the CPU time of every bench run.
+     - CI prints the simulation time of every bench run. A whole-circuit run holds about 400 MB, but takes
+       about 12 to 16 CPU minutes, so the 6-minute budget is not met.
      - open

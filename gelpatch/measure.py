@@ -23,10 +23,10 @@ class RecordError(Exception):
     """The record cannot give a trustworthy figure."""
 
 
-def read_record(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, columns):
+    """Named columns (lower case) of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as handle:
-        header = handle.readline().split()
+        header = [name.lower() for name in handle.readline().split()]
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
@@ -37,15 +37,24 @@ def read_record(path):
         raise RecordError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: a value is not finite")
-    names = {name.lower(): column for column, name in enumerate(header)}
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)}")
-    record = {"time": data[:, 0]}
-    record.update({short: data[:, names[name]] for name, short in COLUMNS.items()})
-    if np.any(np.diff(record["time"]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    return record
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise RecordError(f"{path}: time goes backwards")
+
+    # ngspice prints two points of a breakpoint pair with the same time, so keep the later one
+    keep = np.append(step > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise RecordError(f"{path}: fewer than two time points")
+    return {name: data[keep, header.index(name)] for name in ["time", *columns]}
+
+
+def read_record(path):
+    """The whole-circuit record, under the short names of COLUMNS."""
+    columns = read_columns(path, list(COLUMNS))
+    return {"time": columns["time"], **{short: columns[name] for name, short in COLUMNS.items()}}
 
 
 def integral(time, values):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from gelpatch.measure import PERIOD, RecordError, crossings, integral, lock_cycle
+from gelpatch.measure import PERIOD, RecordError, crossings, integral, lock_cycle, read_columns
 
 HALF_PERIOD = PERIOD / 2
 JUDGED_PERIODS = 4
@@ -30,31 +30,7 @@ STRESS_CASES = {
 
 
 def read_record(path, columns):
-    """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise RecordError(f"{path}: unreadable line ({error})") from error
-    if not header or header[0] != "time":
-        raise RecordError(f"{path}: no header starting with time")
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise RecordError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: a value is not finite")
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise RecordError(f"{path}: no column {', '.join(missing)}")
-    step = np.diff(data[:, 0])
-    if np.any(step < 0):
-        raise RecordError(f"{path}: time goes backwards")
-
-    # ngspice prints two points of a breakpoint pair with the same time, so keep the later one
-    keep = np.append(step > 0, True)
-    if np.count_nonzero(keep) < 2:
-        raise RecordError(f"{path}: fewer than two time points")
-    return {name: data[keep, header.index(name)] for name in ["time", *columns]}
+    return read_columns(path, columns)
 
 
 def run_case(folder):
@@ -415,6 +391,8 @@ The rule is that the sampled sign flips from early to late between 3 ns and 0 ns
 SWEEP_TAIL = """## Not run
 
 Only the typical corner was run. The ss_cold and ff_hot corners, the 3 V light-range case and comparator offsets at plus and minus three sigma were not run in this sweep.
+
+This page is written by `make code-sweep` (gelpatch/records.py) from the runs named in its tables.
 """
 
 
@@ -451,6 +429,8 @@ The comparator offsets are made in the testbench alone. Before the run, the thre
 STRESS_TAIL = """## Not run
 
 Only the typical corner, the full range and a 5 V peak start were run. The ss_cold and ff_hot corners and the light range were not run for any case.
+
+This page is written by `make stress` (gelpatch/records.py) from the runs named in its tables.
 """
 
 

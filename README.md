@@ -60,7 +60,40 @@ The schematics are drawn by the scripts in `xschem/draw/` (`make schematics`), a
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `signoff run signoff/rectifier.toml` (the test command), on schematics with estimated wire
+loads. No layout exists yet. A whole-circuit run is named by its bench, corner and EMF amplitude. A run that the
+bench refused gives no figure, because its output capacitors still took more than 2% of the load charge over the
+measurement window.
+
+| Figure | Limit | Run | Value |
+|---|---|---|---|
+| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 3 V peak | 89.5% |
+| | | tran_full, ss_cold, 3 V peak | 89.5% |
+| | | tran_full, ff_hot, 3 V peak | 88.1% |
+| | | tran_full, ff_hot, 5 V peak | 89.6% |
+| | | tran_full, tt, 4 V peak, mismatch sample 1 | 90.7% |
+| | | tran_full at tt 4 and 5 V, ss_cold 4 and 5 V, ff_hot 4 V, mismatch samples 2 to 4 | refused |
+| Efficiency, 1 mA, light range | at least 60% | tran_light, ss_cold, 3 V peak | 85.3% |
+| | | the other eight tran_light runs | refused |
+| Reverse charge, full range | at most 2% | tran_full, tt, 3 V peak | 1.7% |
+| | | tran_full, ss_cold, 3 V peak | 2.5% |
+| | | tran_full, ff_hot, 5 V peak | 5.1% |
+| Lock, full range | at most 64 cycles | tran_full, tt, 3 V peak | 92 cycles |
+| | | tran_full, ss_cold, 3 V peak | 23 cycles |
+| Dither, full range | at most 1 step | tran_full, tt, 3 V peak | 2 steps |
+| Control current, full range, typical | at most 300 uA | tran_full, tt, 3 V peak | 135 uA (logic current not included) |
+| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst of tt, ss_cold, ff_hot | 2.30 mV (ss_cold, light range) |
+| Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.58 us (ff_hot) |
+| Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 187 ns (ss_cold) |
+| Logic testbench failures and unknown outputs after reset | 0 | logic_tb | 0 and 0 |
+
+So far only the 3 V peak runs hold still enough to be judged at tt. After lock the code keeps wandering by two to
+five steps, and at 4 and 5 V peak that moves the output by several millivolts on the 1 uF, which is more than the
+2% the measurement allows. The efficiency row at the typical corner (`eff_typ`) is therefore not yet met, and it
+stands in `signoff/pending` with every other open item.
+
+The forced-code sweep (`make code-sweep`, `doc/code_sweep.md`) and the stress bench (`make stress`,
+`doc/stress.md`) are recorded outside CI. They were run at tt before the last two loop fixes.
 
 ## Running it
 
@@ -93,15 +126,16 @@ which `signoff/rectifier.toml` includes. The benches are plain ngspice decks in 
 | dline | delay at codes 0, 8, 119 and 127, with ring dips on the inputs | d0_ns, d8_ns, d119_ns, d127_ns, dskew_ns, tedges, idd_ua |
 | logic_tb | self-checking RTL testbench with a plant model, every target code | failures, unknown_outputs |
 
-A whole-circuit run finds its own operating point: for 30 periods the output has 22 nF, which settles in a few
-periods, while the 1 uF capacitor follows the filtered output. Then the 1 uF takes over, the rectifier restarts
-from reset, and after 96 more periods the last 32 whole periods are measured. The measurement
+A whole-circuit run finds its own operating point: for 48 periods, in which the loop starts up and locks, the
+output has 22 nF (2.2 nF at 1 mA), which settles in a few periods. The mean output over periods 28 to 44 is
+integrated and the 1 uF capacitor is charged to it. At period 48 the 1 uF takes over, and after 64 more periods the
+last 32 whole periods are measured. The measurement
 (`gelpatch/measure.py`) refuses a record in which the output capacitors take more than 2% of the load charge.
 
 Efficiency is output energy (load plus the change in the output capacitors) over the energy into the coil
 terminals and the 1.8 V rail. Reverse charge is the negative part of the current out of the vrect pin as a share
-of the positive part. The lock cycle is the first period after the restart from which the code never again spans
-more than two adjacent values, and dither is the code's span over the last 32 periods.
+of the positive part. The lock cycle is the first period after reset from which the code never again spans more
+than two adjacent values, and dither is the code's span over the last 32 periods.
 
 The logic runs in the whole-circuit benches as the Yosys synthesis of `rtl/dll_ctrl.sv` to generic gates, written
 as XSPICE digital gates, because the same logic at transistor level costs several times the CPU budget of a run.

@@ -85,3 +85,5 @@ On the early side, 15 turn-offs more than 3 ns before the zero read late (code 7
 ## Not run
 
 Only the typical corner was run. The ss_cold and ff_hot corners, the 3 V light-range case and comparator offsets at plus and minus three sigma were not run in this sweep.
+
+This page is written by `make code-sweep` (gelpatch/records.py) from the runs named in its tables.

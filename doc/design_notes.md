@@ -82,3 +82,38 @@ sparse solver, so the decks keep the default solver with gear integration.
 
 **Measures that use other measures.** A netlist `.meas` cannot take another measure's result in `at=` or `val=`.
 The decks use `find ... when` or the control language instead.
+
+## Whole-circuit benches
+
+**The output would not hold still at 4 and 5 V peak.** The measurement refuses a window in which the output
+capacitors take more than 2% of the load charge, which on 1 uF at 10 mA is under 1 mV of drift over 32 periods.
+Three ways of finding the operating point were tried at tt, 4 V peak, full range:
+
+1. A pre-run of 30 periods on 22 nF, a 1 uF that followed the RC-filtered output, and a restart from reset. The
+   1 uF took 20 to 36% of the load charge, because the search after the restart pulled the output down and 1 uF
+   against the rectifier's 35 ohm needs about 240 periods to recover.
+2. No restart, with the mean output over periods 28 to 44 integrated and the 1 uF charged to it at period 48
+   (the bench as it stands). It took 12.2%, because the output on 22 nF swings by about 40 mV at a few hundred
+   kHz and sits lower than it does on 1 uF with its smaller ripple.
+3. The 1 uF on the output from the start, with a bench source adding 20 times the filtered net capacitor current
+   for the first 48 periods. The output then came to within a few millivolts of its balance, but the capacitors
+   still took 12.2%, because the code went on wandering between 82 and 86 and moved the output by 4 to 7 mV.
+
+The third attempt shows that the bench is no longer the limit at 10 mA. The loop's wander after lock is, and it is
+also what fails the dither row. This attempt was not kept, because the bench change came after the full run on
+which the open items are based.
+
+## Records
+
+**The recorded sweeps predate two loop fixes.** The forced-code sweep and the stress runs recorded in
+`doc/code_sweep.md` and `doc/stress.md` were made before the switched delay loads were parked and before the
+logic's input bridges were given a single threshold (both above). Their figures describe that earlier state and
+are to be made again with `make code-sweep` and `make stress`.
+
+**The start-up search is sensitive to small differences.** Two runs of stress scenario 3 (tt, 5 V peak, full
+range, 10 mA, comparator offset +6.6 mV) that differed only in length, 60 against 80 periods, put their first
+turn-off 0.5 ns apart, and their searches parted at the third decision. The 60-period run locked at codes 83 and
+84 with a turn-on in every half period and no gate high for more than 71.7 ns, while the 80-period run ended at
+code 112 with gates high for up to 75.3 ns. A search that runs while the coil is still ringing up from rest
+(about ten periods) can settle far from the lock point, so the figures of a single start-up are single outcomes,
+not margins.
