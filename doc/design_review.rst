@@ -118,6 +118,7 @@ ran and the case still fails.
      - minor
      - Runs of 96 periods, 6 CPU minutes and 1 GB a whole-circuit run including its operating-point search,
        one thread a run, and only the needed nodes saved.
-     - CI prints the simulation time of every bench run. A whole-circuit run holds about 400 MB, but takes
-       about 12 to 16 CPU minutes, so the 6-minute budget is not met.
+     - CI prints the simulation time of every bench run. A whole-circuit run holds about 400 MB. In the CI run
+       they took 280 to 424 s of ngspice analysis time, so 11 of 22 went over the 6-minute budget, and the whole
+       CI took about 18 minutes on 8 cores.
      - open
