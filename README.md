@@ -89,7 +89,7 @@ measurement window.
 
 So far only the 3 V peak runs hold still enough to be judged at tt. After lock the code keeps wandering by two to
 five steps, and at 4 and 5 V peak that moves the output by several millivolts on the 1 uF, which is more than the
-2% the measurement allows. The efficiency row at the typical corner (`eff_typ`) is therefore not yet met, and it
+2% the measurement allows. The sign sampler reads some late turn-offs as early there (see `doc/design_notes.md`). The efficiency row at the typical corner (`eff_typ`) is therefore not yet met, and it
 stands in `signoff/pending` with every other open item.
 
 The forced-code sweep (`make code-sweep`, `doc/code_sweep.md`) and the stress bench (`make stress`,

@@ -103,6 +103,14 @@ The third attempt shows that the bench is no longer the limit at 10 mA. The loop
 also what fails the dither row. This attempt was not kept, because the bench change came after the full run on
 which the open items are based.
 
+**Filtering the tracking did not stop the creep.** Tracking that steps only on the second agreeing decision in a
+row was tried (the logic testbench passed with its reference model changed to match). At tt, 3 V peak it locked in
+26 cycles with no dither, and the light range at 5 V peak became measurable (79.7%). At 4 V peak, though, the code
+crept from 83 to 89 over the last 60 periods while the turn-off moved to 7 ns after the current zero, and the
+capacitors took 37% of the load charge. The sampler reads some late turn-offs as early there, as the forced-code
+sweep also found on small pulses, so the fix belongs in the sign sampling and not in the tracking filter. The
+change was not kept.
+
 ## Records
 
 **The recorded sweeps predate two loop fixes.** The forced-code sweep and the stress runs recorded in
