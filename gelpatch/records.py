@@ -29,10 +29,6 @@ STRESS_CASES = {
 }
 
 
-def read_record(path, columns):
-    return read_columns(path, columns)
-
-
 def run_case(folder):
     """Corner and parameters from a run folder named like tt_full_1.0_vpk_5.0."""
     name = os.path.basename(os.path.normpath(folder))
@@ -505,7 +501,7 @@ def stress_document(results):
 def post_figures(kind, folder):
     """The figures that signoff prints for one run, as name and value pairs."""
     if kind == "sweep":
-        rows = sweep_rows(read_record(os.path.join(folder, "record.txt"), SWEEP_COLUMNS))
+        rows = sweep_rows(read_columns(os.path.join(folder, "record.txt"), SWEEP_COLUMNS))
         wrong_early, wrong_late = flip_check(rows)
         values = {"late_read_early": len(wrong_early), "early_read_late": len(wrong_late)}
         for switch in (1, 2):
@@ -515,7 +511,7 @@ def post_figures(kind, folder):
             if first_late is not None:
                 values[f"first_late{switch}_ns"] = first_late
         return values
-    values = stress_figures(read_record(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
+    values = stress_figures(read_columns(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
     return {name: value for name, value in values.items()
             if isinstance(value, (int, float)) and not name.endswith("_periods")}
 
@@ -544,11 +540,11 @@ def main(argv):
         for folder in sorted(arguments.runs):
             corner, params = run_case(folder)
             if arguments.kind == "sweep":
-                rows = sweep_rows(read_record(os.path.join(folder, "record.txt"), SWEEP_COLUMNS))
+                rows = sweep_rows(read_columns(os.path.join(folder, "record.txt"), SWEEP_COLUMNS))
                 results.append((run_label("code_sweep", corner, params), rows))
             else:
                 scenario = int(params.get("scenario", 0))
-                values = stress_figures(read_record(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
+                values = stress_figures(read_columns(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
                 results.append((run_label("stress", corner, {**STRESS_DECK, **params}), scenario, values))
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)

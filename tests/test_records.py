@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gelpatch import records
-from gelpatch.measure import PERIOD, RecordError
+from gelpatch.measure import PERIOD, RecordError, read_columns
 
 STEPS = 400  # samples per period
 VDD = 1.8
@@ -181,28 +181,28 @@ def write(tmp_path, text):
 
 def test_missing_column_fails(tmp_path):
     with pytest.raises(RecordError):
-        records.read_record(write(tmp_path, "time vdd18\n0 1.8\n1e-9 1.8\n"), records.SWEEP_COLUMNS)
+        read_columns(write(tmp_path, "time vdd18\n0 1.8\n1e-9 1.8\n"), records.SWEEP_COLUMNS)
 
 
 def test_garbled_record_fails(tmp_path):
     names = " ".join(["time", *records.STRESS_COLUMNS])
     row = " ".join(["1"] * (len(records.STRESS_COLUMNS) + 1))
     with pytest.raises(RecordError):
-        records.read_record(write(tmp_path, f"{names}\n0 {row[2:]}\nnot numbers\n"), records.STRESS_COLUMNS)
+        read_columns(write(tmp_path, f"{names}\n0 {row[2:]}\nnot numbers\n"), records.STRESS_COLUMNS)
     with pytest.raises(RecordError):
-        records.read_record(write(tmp_path, f"{names}\n{row}\n0 {row[2:]}\n"), records.STRESS_COLUMNS)
+        read_columns(write(tmp_path, f"{names}\n{row}\n0 {row[2:]}\n"), records.STRESS_COLUMNS)
     with pytest.raises(RecordError):
-        records.read_record(write(tmp_path, f"{names}\n{row}\n{row}\n"), records.STRESS_COLUMNS)
+        read_columns(write(tmp_path, f"{names}\n{row}\n{row}\n"), records.STRESS_COLUMNS)
 
 
 def test_repeated_time_point_keeps_the_later_sample(tmp_path):
     names = " ".join(["time", *records.STRESS_COLUMNS])
     rest = " ".join(["1"] * (len(records.STRESS_COLUMNS) - 1))
     text = f"{names}\n0 0 {rest}\n1e-9 1 {rest}\n1e-9 2 {rest}\n2e-9 3 {rest}\n"
-    record = records.read_record(write(tmp_path, text), records.STRESS_COLUMNS)
+    record = read_columns(write(tmp_path, text), records.STRESS_COLUMNS)
     assert list(record["vdd18"]) == [0, 2, 3]
     with pytest.raises(OSError):
-        records.read_record(str(tmp_path / "absent.txt"), records.STRESS_COLUMNS)
+        read_columns(str(tmp_path / "absent.txt"), records.STRESS_COLUMNS)
 
 
 def test_run_folder_name():
