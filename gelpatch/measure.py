@@ -79,7 +79,7 @@ def window(record, periods=WINDOW_PERIODS):
     return {name: values[keep] for name, values in record.items()}
 
 
-def restart_time(record, logic_high):
+def reset_release(record, logic_high):
     """The last release of rst_n, from which the loop starts its search and the lock is counted."""
     releases = crossings(record["time"], record["rst_n"], logic_high / 2, rising=True)
     if not releases.size:
@@ -87,9 +87,8 @@ def restart_time(record, logic_high):
     return float(releases[-1])
 
 
-def codes_per_period(record, logic_high):
-    """The delay code at the end of every whole carrier period after reset."""
-    start = restart_time(record, logic_high)
+def codes_per_period(record, logic_high, start):
+    """The delay code at the end of every whole carrier period after start."""
     ends = np.arange(start + PERIOD, record["time"][-1] + PERIOD * 1e-6, PERIOD)
     bits = [np.interp(ends, record["time"], record[f"c{bit}"]) > logic_high / 2 for bit in range(7)]
     return sum(bit.astype(int) << weight for weight, bit in enumerate(bits))
@@ -147,7 +146,7 @@ def figures(record):
 
     forward = integral(time, np.maximum(part["pin"], 0))
     reverse = integral(time, np.maximum(-part["pin"], 0))
-    codes = codes_per_period(record, rail)
+    codes = codes_per_period(record, rail, reset_release(record, rail))
     late = codes[-WINDOW_PERIODS:]
     gate_level = float(np.mean(part["out"])) / 2
     offsets = np.concatenate([turn_off_offsets(part, "gate1", gate_level), turn_off_offsets(part, "gate2", gate_level)])

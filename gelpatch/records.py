@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from gelpatch.measure import PERIOD, RecordError, crossings, integral, lock_cycle, read_columns
+from gelpatch.measure import PERIOD, RecordError, codes_per_period, crossings, integral, lock_cycle, read_columns, reset_release
 
 HALF_PERIOD = PERIOD / 2
 JUDGED_PERIODS = 4
@@ -52,10 +52,7 @@ def logic_level(record):
 
 
 def last_release(record):
-    releases = crossings(record["time"], record["rst_n"], logic_level(record), rising=True)
-    if not releases.size:
-        raise RecordError("rst_n is never released")
-    return float(releases[-1])
+    return reset_release(record, 2 * logic_level(record))
 
 
 def high_intervals(time, values, level):
@@ -207,14 +204,6 @@ def flip_points(rows, switch):
 
 # Stress bench
 
-def codes_per_period(record, release):
-    """The code at the end of every whole period after the release of reset that the record holds."""
-    ends = np.arange(release + PERIOD, record["time"][-1] + 1e-12, PERIOD)
-    level = logic_level(record)
-    bits = [np.interp(ends, record["time"], record[bit]) > level for bit in CODE_BITS]
-    return sum(bit.astype(int) << weight for weight, bit in enumerate(bits))
-
-
 def settled_lock(codes):
     """The lock cycle, or None where fewer than LOCK_TAIL_PERIODS periods follow it to show that it holds."""
     cycle = lock_cycle(codes)
@@ -244,7 +233,7 @@ def stress_figures(record):
         "coil_peak_ma": 1e3 * float(np.max(np.abs(part["coil"]))),
     }
 
-    codes = codes_per_period(record, release)
+    codes = codes_per_period(record, 2 * logic_level(record), release)
     start_periods = len(codes) if event is None else int((event - release) / PERIOD)
     if start_periods < LOCK_TAIL_PERIODS:
         raise RecordError("the record holds too few periods before the event")
