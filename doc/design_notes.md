@@ -12,7 +12,7 @@ two half-width segments are formed.
 ## Comparator and bias
 
 **Clamp leakage gave offset.** A single PMOS diode clamping the first-stage output leaked at ff_hot and gave
-4.9 mV of systematic offset. A PMOS plus NMOS diode stack that clamps near 1.9 V replaced it, and the
+4.9 mV of systematic offset (cmp_offset bench, ff_hot). A PMOS plus NMOS diode stack that clamps near 1.9 V replaced it, and the
 systematic offset fell to 0.16 mV.
 
 **Strobe switch disturbed the reference.** With the go switch on the source side of the replica pull-down, the
@@ -36,7 +36,7 @@ capacitors behind transmission gates whose width scales with each bit.
 
 **Rise and fall skew.** With 10 stages and long time constants, nodes had not settled before the next edge and
 code 127 showed 1.7 ns of skew between rising and falling edges. Twelve shorter stages brought the worst skew to
-0.57 ns (ss_cold).
+0.57 ns (dline bench, ss_cold).
 
 **Not current starved.** Each stage is limited by its own 70 kOhm res_high_po resistor rather than by a current
 mirrored from vdd18 over a resistor, because the RC form needs no mirror or amplifier and tracks the rail by
@@ -47,8 +47,8 @@ so the fine step was set to about 0.57 ns at typical to keep the required reach 
 
 **Transistor-level logic too slow.** The synthesized logic (958 transistors in 97 kit cells) costs about 47 CPU
 seconds per simulated microsecond on its own, several times the whole-circuit budget. The whole-circuit runs
-therefore simulate the logic as event-driven gates, and its own supply current (2 uA measured at transistor
-level at tt) is left out of the efficiency and control-current figures. This stands as an open item.
+therefore simulate the logic as event-driven gates, and its own supply current (2 uA from a scratch transistor-level deck at
+tt, outside CI) is left out of the efficiency and control-current figures. This stands as an open item.
 
 **The code jumped during tracking.** In the first whole-circuit runs the tracking code jumped by 3, 8 and then
 32 in single decisions and stayed at 127, first with the RTL in Icarus through ngspice's d_cosim and again with
