@@ -19,7 +19,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 # The logic as XSPICE gates for the whole-circuit runs (abc hangs where TMPDIR is long)
-LOGIC_PINS := vdd18 gnd rst_n td strobe1 strobe2 below1 below2 code6 code5 code4 code3 code2 code1 code0 locked
+LOGIC_PINS := vdd18 gnd rst_n full td strobe1 strobe2 below1 below2 off1 off2 code6 code5 code4 code3 code2 code1 code0 locked
 
 gates: build/logic/dll_ctrl_xspice.spice
 

@@ -1,71 +1,128 @@
-// Delay-code search for the delay-locked turn-off. Each switch's sign sampler
-// captures its below signal on its own strobe, and everything else runs on the
-// rising edge of td, when the delay line holds no edge. After four periods a
-// successive-approximation search sets one bit every two periods from the MSB,
-// then the code moves by one step whenever both samples agree.
+// Delay-code search and tracking for the delay-locked turn-off. Each side's
+// sample is late only when its switch really turned on in the window and the
+// drain no longer conducts at the strobe, so an empty window counts as early.
+// Once the coil has rung up, a successive-approximation search sets one bit
+// every two periods from the MSB, and tracking then steps down on any late
+// sample but up only after two decisions in a row found both sides early.
 
 module dll_ctrl (
     input  logic       rst_n,
+    input  logic       full,
     input  logic       td,
     input  logic       strobe1,
     input  logic       strobe2,
     input  logic       below1,
     input  logic       below2,
+    input  logic       off1,
+    input  logic       off2,
     output logic [6:0] code,
     output logic       locked
 );
 
-    logic       sample1, sample2, held1;
-    logic       early, late;
-    logic [4:0] step;
-    logic [6:0] trial, next_trial;
-    logic       up, down;
+    localparam int START_PERIODS = 16;
+    localparam logic [6:0] FIRST_TRIAL = 7'b100_0000;
+
+    logic       clear1, mark1, clear2, mark2;
+    logic       gated1, gated2;
+    logic       late1, late2, held1;
+    logic       late;
+    logic       full_meta, full_sync, full_seen;
+    logic       restart;
+    logic [3:0] wait_count;
+    logic       started, decide, early_once;
+    logic [6:0] trial;
+
+    // Gate seen in the window
+    // The clear flop copies the mark and the mark flop copies the inverted
+    // clear, so their XOR is set by the gate turning on and cleared by the td
+    // edge before the window can open. Both are plain edge-clocked flops, which
+    // avoids a reset pulse made of gate delays.
+    always_ff @(posedge td or negedge rst_n)
+        if (!rst_n) clear1 <= 1'b0;
+        else        clear1 <= mark1;
+
+    always_ff @(negedge off1 or negedge rst_n)
+        if (!rst_n) mark1 <= 1'b0;
+        else        mark1 <= ~clear1;
+
+    always_ff @(negedge td or negedge rst_n)
+        if (!rst_n) clear2 <= 1'b0;
+        else        clear2 <= mark2;
+
+    always_ff @(negedge off2 or negedge rst_n)
+        if (!rst_n) mark2 <= 1'b0;
+        else        mark2 <= ~clear2;
+
+    assign gated1 = clear1 ^ mark1;
+    assign gated2 = clear2 ^ mark2;
 
     // Sign samplers
     always_ff @(posedge strobe1 or negedge rst_n)
-        if (!rst_n) sample1 <= 1'b0;
-        else        sample1 <= below1;
+        if (!rst_n) late1 <= 1'b0;
+        else        late1 <= gated1 & ~below1;
 
     always_ff @(posedge strobe2 or negedge rst_n)
-        if (!rst_n) sample2 <= 1'b0;
-        else        sample2 <= below2;
+        if (!rst_n) late2 <= 1'b0;
+        else        late2 <= gated2 & ~below2;
 
     // Sampler 1 is rewritten every period, so its sample from the falling edge
     // of td is held at the next rising edge. Sampler 2 is read at the decision
     // edge itself, 3 ns or more before its next strobe.
-    assign early = held1 & sample2;
-    assign late  = ~held1 & ~sample2;
+    assign late = held1 | late2;
 
-    // One counter sets the pace. Steps 0 to 3 are the start periods, step 3
-    // loads the first trial, the odd steps 5 to 17 decide bits 6 to 0, and
-    // tracking alternates between 18 and 19. Only bit 1 changes between 17, 18
-    // and 19, so locked is decoded without a glitch.
-    assign locked = step[4] & step[1];
-
-    // Search bits: odd step 5 + 2k tries bit 6 - k and sets up the next bit
-    assign trial      = (step[0] && step >= 5'd5 && step <= 5'd17) ? 7'(1 << ((5'd17 - step) >> 1)) : 7'd0;
-    assign next_trial = (step[0] && step >= 5'd5 && step <= 5'd15) ? 7'(1 << ((5'd15 - step) >> 1)) : 7'd0;
-
-    // Tracking saturates at both ends of the code
-    assign up   = early & ~&code;
-    assign down = late & |code;
+    // Range change
+    assign restart = full_sync ^ full_seen;
 
     // Search and tracking
     always_ff @(posedge td or negedge rst_n)
         if (!rst_n) begin
-            held1 <= 1'b0;
-            step  <= 5'd0;
-            code  <= 7'd0;
+            held1      <= 1'b0;
+            full_meta  <= 1'b0;
+            full_sync  <= 1'b0;
+            full_seen  <= 1'b0;
+            wait_count <= 4'd0;
+            started    <= 1'b0;
+            decide     <= 1'b0;
+            early_once <= 1'b0;
+            trial      <= 7'd0;
+            locked     <= 1'b0;
+            code       <= 7'd0;
         end else begin
-            held1 <= sample1;
-            step  <= (step == 5'd19) ? 5'd18 : step + 5'd1;
+            held1     <= late1;
+            full_meta <= full;
+            full_sync <= full_meta;
+            full_seen <= full_sync;
 
-            if (step == 5'd3)
-                code <= 7'b100_0000;
-            else if (step[0] && locked)
-                code <= up ? code + 7'd1 : down ? code - 7'd1 : code;
-            else if (step[0])
-                code <= (code & ~(trial & {7{~early}})) | next_trial;
+            if (!started) begin
+                wait_count <= wait_count + 4'd1;
+                if (wait_count == 4'(START_PERIODS - 1)) begin
+                    started <= 1'b1;
+                    trial   <= FIRST_TRIAL;
+                    code    <= FIRST_TRIAL;
+                end
+            end else if (restart) begin
+                decide     <= 1'b0;
+                early_once <= 1'b0;
+                trial      <= FIRST_TRIAL;
+                locked     <= 1'b0;
+                code       <= FIRST_TRIAL;
+            end else begin
+                decide <= ~decide;
+
+                if (decide && trial != 7'd0) begin
+                    code   <= (code & ~(trial & {7{late}})) | (trial >> 1);
+                    trial  <= trial >> 1;
+                    locked <= trial[0];
+                end else if (decide && late) begin
+                    early_once <= 1'b0;
+                    if (code != 7'd0) code <= code - 7'd1;
+                end else if (decide && early_once) begin
+                    early_once <= 1'b0;
+                    if (code != 7'd127) code <= code + 7'd1;
+                end else if (decide) begin
+                    early_once <= 1'b1;
+                end
+            end
         end
 
 endmodule

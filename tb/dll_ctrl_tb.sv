@@ -3,48 +3,76 @@
 
 module dll_ctrl_tb;
 
-    localparam real PERIOD        = 147.5;
-    localparam real LINE_DELAY    = 60.0;
-    localparam real STROBE_MIN    = 3.0;
-    localparam real STROBE_MAX    = 20.0;
-    localparam real SETTLE        = 1.0;
-    localparam int  LOCK_PERIODS  = 4 + 14 + 4;
-    localparam int  TRACK_PERIODS = 16;
-    localparam int  MAX_EDGES     = 64;
+    localparam real PERIOD         = 147.5;
+    localparam real LINE_DELAY     = 60.0;
+    localparam real STROBE_MIN     = 3.0;
+    localparam real STROBE_MAX     = 20.0;
+    localparam real GATE_FALL      = 1.0;
+    localparam real SETTLE         = 1.0;
+    localparam int  START_PERIODS  = 16;
+    localparam int  LOCK_PERIODS   = 64;
+    localparam int  TRACK_PERIODS  = 32;
+    localparam int  GATELESS_CODES = 3;
+    localparam int  MAX_EDGES      = 1024;
+    localparam int  SEED           = 20261221;
+
+    localparam int EMPTY = 0, GATELESS = 1, CONDUCTING = 2;
 
     logic       rst_n;
+    logic       full = 1'b1;
     logic       line_in = 1'b0;
     logic       td;
     logic       strobe1 = 1'b0, strobe2 = 1'b0;
     logic       below1 = 1'b0, below2 = 1'b0;
+    logic       off1 = 1'b1, off2 = 1'b1;
     logic [6:0] code;
     logic       locked;
 
-    int  target1, target2;
+    int  seed = SEED;
+    int  full_target1, full_target2, light_target1, light_target2;
+    int  conduction1, conduction2;
+    bit  noisy;
+    string case_name;
+
     int  code_in_line;
     real last_line_edge;
     int  td_edges;
-    bit  answer1 [MAX_EDGES];
-    bit  answer2 [MAX_EDGES];
-    int  expected_code;
+    bit  late_answer1 [MAX_EDGES];
+    bit  late_answer2 [MAX_EDGES];
     bit  watching = 1'b0;
-    int  passed, failed, unknown_outputs, case_errors;
+    int  passed, failed, unknown_outputs, case_errors, slowest_lock;
+    int  windows [3];
 
     dll_ctrl dut (
         .rst_n  (rst_n),
+        .full   (full),
         .td     (td),
         .strobe1(strobe1),
         .strobe2(strobe2),
         .below1 (below1),
         .below2 (below2),
+        .off1   (off1),
+        .off2   (off2),
         .code   (code),
         .locked (locked)
     );
 
     task automatic error(input string message);
-        $display("  targets %0d/%0d at %0t: %s", target1, target2, $realtime, message);
+        $display("  %s at %0t: %s", case_name, $realtime, message);
         case_errors++;
     endtask
+
+    function automatic int random_range(input int low, input int high);
+        return low + $unsigned($random(seed)) % (high - low + 1);
+    endfunction
+
+    function automatic int target1();
+        return full ? full_target1 : light_target1;
+    endfunction
+
+    function automatic int target2();
+        return full ? full_target2 : light_target2;
+    endfunction
 
     // Delay line
     // An edge takes the code that was in place when it entered the line.
@@ -59,65 +87,151 @@ module dll_ctrl_tb;
         if (rst_n && $realtime - last_line_edge < LINE_DELAY - 0.001)
             error($sformatf("code changed to %0d with an edge in the line", code));
 
+    always @(posedge td)
+        if (rst_n && td_edges < MAX_EDGES - 1) td_edges++;
+
     function automatic real strobe_delay();
-        case ($urandom_range(2))
+        case (random_range(0, 2))
             0:       return STROBE_MIN;
             1:       return STROBE_MAX;
-            default: return STROBE_MIN + (STROBE_MAX - STROBE_MIN) * $urandom_range(1000) / 1000.0;
+            default: return STROBE_MIN + (STROBE_MAX - STROBE_MIN) * random_range(0, 1000) / 1000.0;
         endcase
     endfunction
 
-    // Switches
-    // Switch 2 turns off at the rising edge of td and switch 1 at the falling
-    // edge. Below holds the answer from the turn-off until just after the
-    // strobe, then turns random so that a late sample is caught.
-    always @(posedge td) begin
-        if (rst_n && td_edges < MAX_EDGES - 1) td_edges++;
-        below2 = code_in_line < target2;
-        answer2[td_edges] = below2;
-        #(strobe_delay()) strobe2 = 1'b1;
-        #1 below2 = $urandom_range(1);
+    // Below a code some way under the target the window closes before the
+    // current starts (empty), and just above that the body diode conducts
+    // while the gate stays off (gateless). Both must read early.
+    function automatic int window_kind(input int window_code, input int target, input int conduction);
+        if (window_code < target - conduction)                  return EMPTY;
+        if (window_code < target - conduction + GATELESS_CODES) return GATELESS;
+        return CONDUCTING;
+    endfunction
+
+    // Still conducting at the turn-off, except that the code just under the
+    // target reads either way when the sample is noisy
+    function automatic bit conducting_at_turn_off(input int window_code, input int target);
+        if (noisy && window_code == target - 1) return random_range(0, 1);
+        return window_code < target;
+    endfunction
+
+    // Switch 2
+    // Its window opens when T rises and closes at the rising edge of td.
+    always @(posedge line_in) begin
+        int  window_code, kind;
+        bit  answer;
+
+        window_code = code;
+        kind        = window_kind(window_code, target2(), conduction2);
+        if (rst_n) windows[kind]++;
+        #(random_range(1000, 50000) / 1000.0);
+        if (kind != EMPTY)      below2 = 1'b1;
+        if (kind == CONDUCTING) off2   = 1'b0;
+
+        @(posedge td);
+        answer = conducting_at_turn_off(window_code, target2());
+        if (kind == CONDUCTING) below2 = answer;
+        if (kind == GATELESS)   below2 = random_range(0, 1);
+        #(GATE_FALL) off2 = 1'b1;
+        #(strobe_delay() - GATE_FALL) strobe2 = 1'b1;
+        late_answer2[td_edges] = kind == CONDUCTING && !answer;
+        #1 below2 = random_range(0, 1);
         #4 strobe2 = 1'b0;
+        #1 below2 = 1'b0;
     end
 
-    always @(negedge td) begin
-        below1 = code_in_line < target1;
-        answer1[td_edges] = below1;
-        #(strobe_delay()) strobe1 = 1'b1;
-        #1 below1 = $urandom_range(1);
+    // Switch 1
+    // Its window opens when T falls and closes at the falling edge of td.
+    always @(negedge line_in) begin
+        int  window_code, kind;
+        bit  answer;
+
+        window_code = code;
+        kind        = window_kind(window_code, target1(), conduction1);
+        if (rst_n) windows[kind]++;
+        #(random_range(1000, 50000) / 1000.0);
+        if (kind != EMPTY)      below1 = 1'b1;
+        if (kind == CONDUCTING) off1   = 1'b0;
+
+        @(negedge td);
+        answer = conducting_at_turn_off(window_code, target1());
+        if (kind == CONDUCTING) below1 = answer;
+        if (kind == GATELESS)   below1 = random_range(0, 1);
+        #(GATE_FALL) off1 = 1'b1;
+        #(strobe_delay() - GATE_FALL) strobe1 = 1'b1;
+        late_answer1[td_edges] = kind == CONDUCTING && !answer;
+        #1 below1 = random_range(0, 1);
         #4 strobe1 = 1'b0;
+        #1 below1 = 1'b0;
     end
 
     // Reference model
-    // Rising edge 4 loads the first trial, and every second edge after it
-    // decides on switch 1's turn-off two edges back and switch 2's one edge back.
+    // The first trial is loaded at rising edge START_PERIODS of td, and every
+    // second edge after it decides on switch 1's turn-off two edges back and
+    // switch 2's one edge back. The range pin passes two flops, and a change
+    // seen after the start reloads the first trial.
+    bit model_started, model_decide, model_locked, model_early_once;
+    bit model_meta, model_sync, model_seen;
+    int model_trial, expected_code;
+
+    task automatic reset_model();
+        model_started    = 1'b0;
+        model_decide     = 1'b0;
+        model_locked     = 1'b0;
+        model_early_once = 1'b0;
+        model_meta       = 1'b0;
+        model_sync       = 1'b0;
+        model_seen       = 1'b0;
+        model_trial      = 0;
+        expected_code    = 0;
+    endtask
+
     always @(posedge td)
         if (rst_n) begin
-            int edge_count, bit_index;
-            bit early, late;
+            int edge_count;
+            bit late, restart;
+
+            restart    = model_sync ^ model_seen;
+            model_seen = model_sync;
+            model_sync = model_meta;
+            model_meta = full;
 
             #(SETTLE);
             edge_count = td_edges;
-            early = answer1[edge_count - 2] & answer2[edge_count - 1];
-            late  = ~answer1[edge_count - 2] & ~answer2[edge_count - 1];
+            late = edge_count >= 2 && (late_answer1[edge_count - 2] || late_answer2[edge_count - 1]);
 
-            if (edge_count == 4) begin
-                expected_code = 64;
-            end else if (edge_count > 4 && edge_count % 2 == 0) begin
-                if (edge_count <= 18) begin
-                    bit_index = (18 - edge_count) / 2;
-                    if (!early) expected_code[bit_index] = 1'b0;
-                    if (bit_index > 0) expected_code[bit_index - 1] = 1'b1;
-                end else if (early && expected_code < 127) begin
-                    expected_code++;
-                end else if (late && expected_code > 0) begin
-                    expected_code--;
+            if (!model_started) begin
+                if (edge_count == START_PERIODS) begin
+                    model_started = 1'b1;
+                    model_trial   = 64;
+                    expected_code = 64;
                 end
+            end else if (restart) begin
+                model_decide     = 1'b0;
+                model_early_once = 1'b0;
+                model_locked     = 1'b0;
+                model_trial      = 64;
+                expected_code    = 64;
+            end else begin
+                if (model_decide && model_trial != 0) begin
+                    if (late) expected_code &= ~model_trial;
+                    model_trial   >>= 1;
+                    expected_code |= model_trial;
+                    model_locked  = model_trial == 0;
+                end else if (model_decide && late) begin
+                    model_early_once = 1'b0;
+                    if (expected_code > 0) expected_code--;
+                end else if (model_decide && model_early_once) begin
+                    model_early_once = 1'b0;
+                    if (expected_code < 127) expected_code++;
+                end else if (model_decide) begin
+                    model_early_once = 1'b1;
+                end
+                model_decide = !model_decide;
             end
 
-            if (code !== 7'(expected_code) || locked !== (edge_count >= 18))
-                error($sformatf("code %0d locked %b at rising edge %0d of td, expected %0d",
-                                code, locked, edge_count, expected_code));
+            if (code !== 7'(expected_code) || locked !== model_locked)
+                error($sformatf("code %0d locked %b at rising edge %0d of td, expected %0d and %b",
+                                code, locked, edge_count, expected_code, model_locked));
         end
 
     // Unknown outputs after the first reset
@@ -136,52 +250,110 @@ module dll_ctrl_tb;
         repeat (count) #(PERIOD / 2) line_in = ~line_in;
     endtask
 
-    // One start-up from reset
-    // The code must settle next to the lower target and then stay within one step.
-    task automatic run_case(input int new_target1, input int new_target2, input bit start_high);
-        int nearest, low, high, lowest, highest;
+    // Lock and dither from a start or a range change
+    // The code must sit in the band from some period on, within the lock
+    // limit, and stay there while it tracks. The band is the code under the
+    // lower target and the target itself, one code wider with a noisy sample.
+    task automatic watch_lock(input string event_name);
+        int nearest, low, high, settled;
 
-        target1       = new_target1;
-        target2       = new_target2;
-        case_errors   = 0;
-        nearest       = (target1 < target2) ? target1 : target2;
-        high          = (nearest < 127) ? nearest : 127;
-        low           = (high > 0 && nearest <= 127) ? high - 1 : high;
+        nearest = target1() < target2() ? target1() : target2();
+        high    = nearest < 127 ? nearest : 127;
+        low     = high == 0 ? 0 : high - 1;
+        if (noisy && low > 0) low--;
 
-        rst_n   = 1'b0;
+        settled = 0;
+        for (int period = 1; period <= LOCK_PERIODS + TRACK_PERIODS; period++) begin
+            half_periods(2);
+            if (locked !== 1'b1 || code < low || code > high) settled = period;
+        end
+        if (settled >= LOCK_PERIODS)
+            error($sformatf("code %0d locked %b, not in %0d to %0d by period %0d after %s",
+                            code, locked, low, high, LOCK_PERIODS, event_name));
+        else if (settled + 1 > slowest_lock)
+            slowest_lock = settled + 1;
+    endtask
+
+    task automatic start_case(input string name, input bit start_high, input bit start_full);
+        case_name   = name;
+        case_errors = 0;
+        rst_n       = 1'b0;
+        #(PERIOD / 2);
+        full    = start_full;
         line_in = start_high;
         #(2 * PERIOD);
-        td_edges      = 0;
-        expected_code = 0;
+        td_edges = 0;
+        reset_model();
         if (outputs_unknown() || code !== 7'd0 || locked !== 1'b0)
             error($sformatf("code %0d locked %b in reset", code, locked));
-
         #(PERIOD / 4) rst_n = 1'b1;
-        half_periods(2 * LOCK_PERIODS);
-        #(LINE_DELAY + SETTLE);
-        if (locked !== 1'b1 || code < low || code > high)
-            error($sformatf("code %0d locked %b after %0d periods", code, locked, LOCK_PERIODS));
+    endtask
 
-        lowest  = code;
-        highest = code;
-        repeat (TRACK_PERIODS) begin
-            half_periods(2);
-            if (code < lowest)  lowest  = code;
-            if (code > highest) highest = code;
-        end
-        if (highest - lowest > 1 || lowest < low || highest > high)
-            error($sformatf("code spans %0d to %0d while tracking", lowest, highest));
-
+    task automatic end_case();
         if (case_errors == 0) passed++;
         else                  failed++;
     endtask
 
+    // One start-up from reset
+    task automatic run_case(input int target_a, input int target_b, input bit start_high, input bit noise);
+        full_target1 = target_a;
+        full_target2 = target_b;
+        noisy        = noise;
+        conduction1  = random_range(GATELESS_CODES + 1, 70);
+        conduction2  = random_range(GATELESS_CODES + 1, 70);
+        if (noise) start_case($sformatf("targets %0d/%0d noisy phase %0d", target_a, target_b, start_high), start_high, 1'b1);
+        else       start_case($sformatf("targets %0d/%0d phase %0d", target_a, target_b, start_high), start_high, 1'b1);
+        watch_lock("the first T edge");
+        end_case();
+    endtask
+
+    // A range change in each direction while the carrier runs. The pin moves
+    // 2 to 50 ns after a T edge, well clear of every td edge.
+    task automatic change_range();
+        real delay;
+
+        delay = random_range(2000, 50000) / 1000.0;
+        #(PERIOD / 2) line_in = ~line_in;
+        #(delay) full = ~full;
+        #(PERIOD / 2 - delay) line_in = ~line_in;
+    endtask
+
+    task automatic run_restart(input int full_a, input int full_b, input int light_a, input int light_b,
+                               input bit start_high, input bit start_full);
+        full_target1  = full_a;
+        full_target2  = full_b;
+        light_target1 = light_a;
+        light_target2 = light_b;
+        noisy         = 1'b0;
+        conduction1   = random_range(GATELESS_CODES + 1, 40);
+        conduction2   = random_range(GATELESS_CODES + 1, 40);
+        start_case($sformatf("range change full %0d/%0d light %0d/%0d from full %0d phase %0d",
+                             full_a, full_b, light_a, light_b, start_full, start_high),
+                   start_high, start_full);
+        watch_lock("the first T edge");
+        change_range();
+        watch_lock("the first range change");
+        change_range();
+        watch_lock("the second range change");
+        end_case();
+    endtask
+
     initial begin
+        int target, offset;
+
         passed          = 0;
         failed          = 0;
         unknown_outputs = 0;
-        target1         = 0;
-        target2         = 0;
+        slowest_lock    = 0;
+        windows         = '{0, 0, 0};
+        full_target1    = 0;
+        full_target2    = 0;
+        light_target1   = 0;
+        light_target2   = 0;
+        conduction1     = 70;
+        conduction2     = 70;
+        noisy           = 1'b0;
+        case_name       = "reset";
         rst_n           = 1'b0;
 
         // Reset from power-up
@@ -198,16 +370,51 @@ module dll_ctrl_tb;
         // Every target in both start phases. A target of 128 is out of reach
         // and must leave the code at full scale.
         for (int start_high = 0; start_high < 2; start_high++)
-            for (int target = 0; target <= 128; target++)
-                run_case(target, target, start_high[0]);
+            for (target = 0; target <= 128; target++)
+                run_case(target, target, start_high[0], 1'b0);
 
-        // Switches that disagree by three codes, as with unequal comparator offsets
+        // Switches that disagree by a few codes, as with unequal comparator offsets
         for (int start_high = 0; start_high < 2; start_high++)
-            for (int target = 0; target < 128; target += 9) begin
-                run_case(target, target + 3, start_high[0]);
-                run_case(target + 3, target, start_high[0]);
+            for (target = 0; target < 128; target += 9) begin
+                run_case(target, target + 3, start_high[0], 1'b0);
+                run_case(target + 3, target, start_high[0], 1'b0);
+                offset = random_range(1, 4);
+                run_case(target, target + offset, start_high[0], 1'b0);
             end
 
+        // Empty windows at the first trials: the current starts only a few
+        // codes under the target, so the trial at 64 closes before it
+        for (int start_high = 0; start_high < 2; start_high++)
+            for (target = 66; target <= 72; target++) begin
+                conduction1 = GATELESS_CODES + 1;
+                conduction2 = GATELESS_CODES + 1;
+                full_target1 = target;
+                full_target2 = target + start_high;
+                noisy        = 1'b0;
+                start_case($sformatf("empty first trial, targets %0d/%0d phase %0d", target, target + start_high, start_high),
+                           start_high[0], 1'b1);
+                watch_lock("the first T edge");
+                end_case();
+            end
+
+        // A noisy sample at the code under each target
+        for (int start_high = 0; start_high < 2; start_high++)
+            for (int trial = 0; trial < 12; trial++) begin
+                target = random_range(0, 127);
+                run_case(target, target + random_range(0, 3), start_high[0], 1'b1);
+            end
+
+        // Range changes in both directions, the light range some 20 to 35 codes lower
+        for (int start_high = 0; start_high < 2; start_high++)
+            for (int trial = 0; trial < 6; trial++) begin
+                target = random_range(36, 125);
+                offset = random_range(20, 35);
+                run_restart(target, target + random_range(0, 2), target - offset, target - offset + random_range(0, 2),
+                            start_high[0], trial % 2 == 0);
+            end
+
+        $display("windows: %0d empty, %0d gateless, %0d conducting", windows[EMPTY], windows[GATELESS], windows[CONDUCTING]);
+        $display("slowest lock = %0d periods", slowest_lock);
         $display("failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("%0d passed, %0d failed", passed, failed);
