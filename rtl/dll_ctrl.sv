@@ -2,8 +2,9 @@
 // sample is late only when its switch really turned on in the window and the
 // drain no longer conducts at the strobe, so an empty window counts as early.
 // Once the coil has rung up, a successive-approximation search sets one bit
-// every two periods from the MSB, and tracking then steps down on any late
-// sample but up only after two decisions in a row found both sides early.
+// every two periods from the MSB, and every change of the range pin starts it
+// again. Tracking then steps down on any late sample but up only after two
+// decisions in a row found both sides early.
 
 module dll_ctrl (
     input  logic       rst_n,
@@ -28,7 +29,7 @@ module dll_ctrl (
     logic       late;
     logic       full_meta, full_sync, full_seen;
     logic       restart;
-    logic [3:0] wait_count;
+    logic [$clog2(START_PERIODS)-1:0] wait_count;
     logic       started, decide, early_once;
     logic [6:0] trial;
 
@@ -67,7 +68,9 @@ module dll_ctrl (
 
     // Sampler 1 is rewritten every period, so its sample from the falling edge
     // of td is held at the next rising edge. Sampler 2 is read at the decision
-    // edge itself, 3 ns or more before its next strobe.
+    // edge itself, normally 3 ns or more before its next strobe. A late window
+    // closes at the T edge and can strobe just before the decision edge, but
+    // that turn-off ran under the same code, so either sample is a fair one.
     assign late = held1 | late2;
 
     // Range change
@@ -80,7 +83,7 @@ module dll_ctrl (
             full_meta  <= 1'b0;
             full_sync  <= 1'b0;
             full_seen  <= 1'b0;
-            wait_count <= 4'd0;
+            wait_count <= '0;
             started    <= 1'b0;
             decide     <= 1'b0;
             early_once <= 1'b0;
@@ -94,8 +97,8 @@ module dll_ctrl (
             full_seen <= full_sync;
 
             if (!started) begin
-                wait_count <= wait_count + 4'd1;
-                if (wait_count == 4'(START_PERIODS - 1)) begin
+                wait_count <= wait_count + 1'b1;
+                if (wait_count == $bits(wait_count)'(START_PERIODS - 1)) begin
                     started <= 1'b1;
                     trial   <= FIRST_TRIAL;
                     code    <= FIRST_TRIAL;

@@ -3,18 +3,19 @@
 
 module dll_ctrl_tb;
 
-    localparam real PERIOD         = 147.5;
-    localparam real LINE_DELAY     = 60.0;
-    localparam real STROBE_MIN     = 3.0;
-    localparam real STROBE_MAX     = 20.0;
-    localparam real GATE_FALL      = 1.0;
-    localparam real SETTLE         = 1.0;
-    localparam int  START_PERIODS  = 16;
-    localparam int  LOCK_PERIODS   = 64;
-    localparam int  TRACK_PERIODS  = 32;
-    localparam int  GATELESS_CODES = 3;
-    localparam int  MAX_EDGES      = 1024;
-    localparam int  SEED           = 20261221;
+    localparam real PERIOD           = 147.5;
+    localparam real LINE_DELAY       = 60.0;
+    localparam real STROBE_MIN       = 3.0;
+    localparam real STROBE_MAX       = 20.0;
+    localparam real GATE_FALL        = 1.0;
+    localparam real SETTLE           = 1.0;
+    localparam int  START_PERIODS    = 16;
+    localparam int  LOCK_PERIODS     = 64;
+    localparam int  TRACK_PERIODS    = 32;
+    localparam int  GATELESS_CODES   = 3;
+    localparam int  LATE_CLOSE_CODES = 4;
+    localparam int  MAX_EDGES        = 1024;
+    localparam int  SEED             = 20261221;
 
     localparam int EMPTY = 0, GATELESS = 1, CONDUCTING = 2;
 
@@ -37,11 +38,13 @@ module dll_ctrl_tb;
     int  code_in_line;
     real last_line_edge;
     int  td_edges;
-    bit  late_answer1 [MAX_EDGES];
-    bit  late_answer2 [MAX_EDGES];
+    bit  late_answer1 [MAX_EDGES + 1];
+    bit  late_answer2 [MAX_EDGES + 1];
+    bit  early_strobe2 [MAX_EDGES + 1];
     bit  watching = 1'b0;
     int  passed, failed, unknown_outputs, case_errors, slowest_lock;
     int  windows [3];
+    int  strobed_ahead;
 
     dll_ctrl dut (
         .rst_n  (rst_n),
@@ -114,26 +117,55 @@ module dll_ctrl_tb;
         return window_code < target;
     endfunction
 
+    // A turn-off predicted well after the current zero is made by the T edge
+    // instead, up to 9 ns ahead of the td edge, and its strobe then comes
+    // early too. Strobes within 0.5 ns of the td edge are moved after it,
+    // because the sample read there is either of two and the model names one.
+    function automatic real close_time(input int kind, input int window_code, input int target);
+        real ahead;
+
+        if (kind != CONDUCTING || window_code < target + LATE_CLOSE_CODES) return LINE_DELAY;
+        ahead = 0.5 * (window_code - target - LATE_CLOSE_CODES + 1);
+        return LINE_DELAY - (ahead < 9.0 ? ahead : 9.0);
+    endfunction
+
+    function automatic real strobe_time(input real close);
+        real time_of_strobe;
+
+        time_of_strobe = close + strobe_delay();
+        if (time_of_strobe > LINE_DELAY - 0.5 && time_of_strobe < LINE_DELAY + 0.5) return LINE_DELAY + 0.5;
+        return time_of_strobe;
+    endfunction
+
     // Switch 2
-    // Its window opens when T rises and closes at the rising edge of td.
+    // Its window opens when T rises and closes at the rising edge of td,
+    // which is td edge number edge_index.
     always @(posedge line_in) begin
-        int  window_code, kind;
+        int  window_code, kind, edge_index;
         bit  answer;
+        real opening, closing, strobing;
 
         window_code = code;
+        edge_index  = td_edges + 1;
         kind        = window_kind(window_code, target2(), conduction2);
+        answer      = conducting_at_turn_off(window_code, target2());
+        closing     = close_time(kind, window_code, target2());
+        strobing    = strobe_time(closing);
+        opening     = random_range(1000, 50000) / 1000.0;
+        early_strobe2[edge_index] = strobing < LINE_DELAY;
         if (rst_n) windows[kind]++;
-        #(random_range(1000, 50000) / 1000.0);
+        if (rst_n && strobing < LINE_DELAY) strobed_ahead++;
+
+        #(opening);
         if (kind != EMPTY)      below2 = 1'b1;
         if (kind == CONDUCTING) off2   = 1'b0;
 
-        @(posedge td);
-        answer = conducting_at_turn_off(window_code, target2());
+        #(closing - opening);
         if (kind == CONDUCTING) below2 = answer;
         if (kind == GATELESS)   below2 = random_range(0, 1);
         #(GATE_FALL) off2 = 1'b1;
-        #(strobe_delay() - GATE_FALL) strobe2 = 1'b1;
-        late_answer2[td_edges] = kind == CONDUCTING && !answer;
+        #(strobing - closing - GATE_FALL) strobe2 = 1'b1;
+        late_answer2[edge_index] = kind == CONDUCTING && !answer;
         #1 below2 = random_range(0, 1);
         #4 strobe2 = 1'b0;
         #1 below2 = 1'b0;
@@ -142,23 +174,29 @@ module dll_ctrl_tb;
     // Switch 1
     // Its window opens when T falls and closes at the falling edge of td.
     always @(negedge line_in) begin
-        int  window_code, kind;
+        int  window_code, kind, edge_index;
         bit  answer;
+        real opening, closing, strobing;
 
         window_code = code;
+        edge_index  = td_edges;
         kind        = window_kind(window_code, target1(), conduction1);
+        answer      = conducting_at_turn_off(window_code, target1());
+        closing     = close_time(kind, window_code, target1());
+        strobing    = closing + strobe_delay();
+        opening     = random_range(1000, 50000) / 1000.0;
         if (rst_n) windows[kind]++;
-        #(random_range(1000, 50000) / 1000.0);
+
+        #(opening);
         if (kind != EMPTY)      below1 = 1'b1;
         if (kind == CONDUCTING) off1   = 1'b0;
 
-        @(negedge td);
-        answer = conducting_at_turn_off(window_code, target1());
+        #(closing - opening);
         if (kind == CONDUCTING) below1 = answer;
         if (kind == GATELESS)   below1 = random_range(0, 1);
         #(GATE_FALL) off1 = 1'b1;
-        #(strobe_delay() - GATE_FALL) strobe1 = 1'b1;
-        late_answer1[td_edges] = kind == CONDUCTING && !answer;
+        #(strobing - closing - GATE_FALL) strobe1 = 1'b1;
+        late_answer1[edge_index] = kind == CONDUCTING && !answer;
         #1 below1 = random_range(0, 1);
         #4 strobe1 = 1'b0;
         #1 below1 = 1'b0;
@@ -167,7 +205,8 @@ module dll_ctrl_tb;
     // Reference model
     // The first trial is loaded at rising edge START_PERIODS of td, and every
     // second edge after it decides on switch 1's turn-off two edges back and
-    // switch 2's one edge back. The range pin passes two flops, and a change
+    // switch 2's one edge back, or at that edge itself when its strobe came
+    // ahead of it. The range pin passes two flops, and a change
     // seen after the start reloads the first trial.
     bit model_started, model_decide, model_locked, model_early_once;
     bit model_meta, model_sync, model_seen;
@@ -197,7 +236,8 @@ module dll_ctrl_tb;
 
             #(SETTLE);
             edge_count = td_edges;
-            late = edge_count >= 2 && (late_answer1[edge_count - 2] || late_answer2[edge_count - 1]);
+            late = edge_count >= 2 && (late_answer1[edge_count - 2] ||
+                                       late_answer2[early_strobe2[edge_count] ? edge_count : edge_count - 1]);
 
             if (!model_started) begin
                 if (edge_count == START_PERIODS) begin
@@ -335,6 +375,10 @@ module dll_ctrl_tb;
         watch_lock("the first range change");
         change_range();
         watch_lock("the second range change");
+        change_range();
+        half_periods(2 * (START_PERIODS / 2));
+        change_range();
+        watch_lock("a range change during the search");
         end_case();
     endtask
 
@@ -346,6 +390,7 @@ module dll_ctrl_tb;
         unknown_outputs = 0;
         slowest_lock    = 0;
         windows         = '{0, 0, 0};
+        strobed_ahead   = 0;
         full_target1    = 0;
         full_target2    = 0;
         light_target1   = 0;
@@ -413,7 +458,8 @@ module dll_ctrl_tb;
                             start_high[0], trial % 2 == 0);
             end
 
-        $display("windows: %0d empty, %0d gateless, %0d conducting", windows[EMPTY], windows[GATELESS], windows[CONDUCTING]);
+        $display("windows: %0d empty, %0d gateless, %0d conducting, %0d of switch 2 strobed ahead of td",
+                 windows[EMPTY], windows[GATELESS], windows[CONDUCTING], strobed_ahead);
         $display("slowest lock = %0d periods", slowest_lock);
         $display("failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
