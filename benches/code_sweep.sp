@@ -19,7 +19,8 @@ vemf emf ac2 sin(0 {vpk} 6.78meg)
 vrst rstsrc 0 pwl(0 {vdd} 10n {vdd} 11n 0 100n 0 102n {vdd} {trestart} {vdd} {trestart+1n} 0 {trestart+90n} 0 {trestart+92n} {vdd})
 rrst rstsrc rst_n 1k
 
-xdut ac1 ac2 vr vctl vdrv vdd18 0 full rst_n c6 c5 c4 c3 c2 c1 c0 td strobe1 strobe2 below1 below2 rectifier_core
+xdut ac1 ac2 vr vctl vdrv vdd18 0 full rst_n c6 c5 c4 c3 c2 c1 c0 td strobe1 strobe2 below1 below2 off1 off2
++ rectifier_core
 
 * Staircase of codes
 * The operating-point phase runs at the middle code. Each code is held for six periods from the restart on,

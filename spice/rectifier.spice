@@ -3,7 +3,7 @@
 
 * everything but the code logic, so that benches can force the code
 .subckt rectifier_core ac1 ac2 vrect vctl vdrv vdd18 gnd full rst_n code6 code5 code4 code3 code2 code1 code0
-+ td strobe1 strobe2 below1 below2
++ td strobe1 strobe2 below1 below2 off1 off2
 
 * power stage
 xhs ac1 ac2 vrect gnd hs_pair
@@ -22,6 +22,7 @@ xline vdd18 gnd rst_n below1 above1 below2 above2 code6 code5 code4 code3 code2 
 
 .subckt rectifier ac1 ac2 vrect vctl vdrv vdd18 gnd full rst_n code6 code5 code4 code3 code2 code1 code0 locked
 xcore ac1 ac2 vrect vctl vdrv vdd18 gnd full rst_n code6 code5 code4 code3 code2 code1 code0
-+ td strobe1 strobe2 below1 below2 rectifier_core
-xlogic vdd18 gnd rst_n td strobe1 strobe2 below1 below2 code6 code5 code4 code3 code2 code1 code0 locked dll_ctrl
++ td strobe1 strobe2 below1 below2 off1 off2 rectifier_core
+xlogic vdd18 gnd rst_n full td strobe1 strobe2 below1 below2 off1 off2 code6 code5 code4 code3 code2 code1 code0 locked
++ dll_ctrl
 .ends rectifier

@@ -4,15 +4,27 @@ from sheet import Sheet
 PORTS = [("drain", "inout"), ("vdrv", "inout"), ("vctl", "inout"), ("vdd18", "inout"), ("gnd", "inout"),
          ("full", "in"), ("wa", "in"), ("wb", "in"), ("below", "in"), ("other_off", "in"),
          ("off", "out"), ("done", "out")]
+QUAL_L = 180
 TAPER = [(1.5, 3, 1), (5, 11, 1), (15, 35, 4), (48, 110, 8)]
 
 s = Sheet(PORTS)
 
+# turn-on qualification
+# A ring dip of the floating drain lasts up to about 5 ns, so below must stay high for QUAL_L's time before the
+# switch may turn on. It clears at once when below falls.
+s.cell("inv_1", "XFI", -600, 0, {"A": "below", "Y": "belb"})
+s.mos("p18", "MFP", -600, 200, "filr", "belb", "vdd18", "vdd18", 0.42, 0.15, note="minimum, the resistor sets the rate")
+s.res("RF", -600, 400, "filr", "filn", QUAL_L, "qualify time: about 7 ns at tt with the MOS load")
+s.mos("n18", "MFN", -400, 200, "filn", "belb", "gnd", "gnd", 0.42, 0.15, note="fast clear on a dip")
+s.mos("p18", "MFC", -400, 400, "vdd18", "filn", "vdd18", "vdd18", 2, 4, note="qualify load")
+s.cell("inv_1", "XFB", -200, 0, {"A": "filn", "Y": "qualb"})
+s.cell("inv_1", "XFQ", -200, 150, {"A": "qualb", "Y": "qual"})
+
 # window, set and gate latch
 s.cell("and2b_1", "XWIN", 0, 0, {"A_N": "wb", "B": "wa", "X": "win"}, "window: wa high, wb low")
 s.cell("inv_1", "XWINB", 0, 150, {"A": "win", "Y": "winb"})
-s.cell("and3_1", "XSET", 0, 300, {"A": "below", "B": "other_off", "C": "win", "X": "set"},
-       "turn-on: drain below, other gate low")
+s.cell("and3_1", "XSET", 0, 300, {"A": "qual", "B": "other_off", "C": "win", "X": "set"},
+       "turn-on: drain held below, other gate low")
 s.cell("nor2_1", "XQ", 0, 450, {"A": "winb", "B": "qb", "Y": "q"}, "gate latch, cleared while the window is shut")
 s.cell("nor2_1", "XQB", 0, 600, {"A": "set", "B": "q", "Y": "qb"})
 s.cell("and2_1", "XSEGB", 0, 750, {"A": "q", "B": "full", "X": "qsegb"}, "second half only in the full range")
