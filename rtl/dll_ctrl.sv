@@ -3,8 +3,8 @@
 // drain no longer conducts at the strobe, so an empty window counts as early.
 // Once the coil has rung up, a successive-approximation search sets one bit
 // every two periods from the MSB, and every change of the range pin starts it
-// again. Tracking then steps down on any late sample but up only after two
-// decisions in a row found both sides early.
+// again. Tracking steps the code down after two decisions in a row with a late
+// sample on either side, and up after two in a row with both sides early.
 
 module dll_ctrl (
     input  logic       rst_n,
@@ -30,7 +30,7 @@ module dll_ctrl (
     logic       full_meta, full_sync, full_seen;
     logic       restart;
     logic [$clog2(START_PERIODS)-1:0] wait_count;
-    logic       started, decide, early_once;
+    logic       started, decide, early_once, late_once;
     logic [6:0] trial;
 
     // Gate seen in the window
@@ -87,6 +87,7 @@ module dll_ctrl (
             started    <= 1'b0;
             decide     <= 1'b0;
             early_once <= 1'b0;
+            late_once  <= 1'b0;
             trial      <= 7'd0;
             locked     <= 1'b0;
             code       <= 7'd0;
@@ -106,6 +107,7 @@ module dll_ctrl (
             end else if (restart) begin
                 decide     <= 1'b0;
                 early_once <= 1'b0;
+                late_once  <= 1'b0;
                 trial      <= FIRST_TRIAL;
                 locked     <= 1'b0;
                 code       <= FIRST_TRIAL;
@@ -117,13 +119,16 @@ module dll_ctrl (
                     trial  <= trial >> 1;
                     locked <= trial[0];
                 end else if (decide && late) begin
+                    // A lone late sample at the lock point is mostly noise
+                    // of the drain's small current, and a step on it would
+                    // widen the dither to three codes.
                     early_once <= 1'b0;
-                    if (code != 7'd0) code <= code - 7'd1;
-                end else if (decide && early_once) begin
-                    early_once <= 1'b0;
-                    if (code != 7'd127) code <= code + 7'd1;
+                    late_once  <= ~late_once;
+                    if (late_once && code != 7'd0) code <= code - 7'd1;
                 end else if (decide) begin
-                    early_once <= 1'b1;
+                    late_once  <= 1'b0;
+                    early_once <= ~early_once;
+                    if (early_once && code != 7'd127) code <= code + 7'd1;
                 end
             end
         end

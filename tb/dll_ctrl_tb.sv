@@ -208,7 +208,7 @@ module dll_ctrl_tb;
     // switch 2's one edge back, or at that edge itself when its strobe came
     // ahead of it. The range pin passes two flops, and a change
     // seen after the start reloads the first trial.
-    bit model_started, model_decide, model_locked, model_early_once;
+    bit model_started, model_decide, model_locked, model_early_once, model_late_once;
     bit model_meta, model_sync, model_seen;
     int model_trial, expected_code;
 
@@ -217,6 +217,7 @@ module dll_ctrl_tb;
         model_decide     = 1'b0;
         model_locked     = 1'b0;
         model_early_once = 1'b0;
+        model_late_once  = 1'b0;
         model_meta       = 1'b0;
         model_sync       = 1'b0;
         model_seen       = 1'b0;
@@ -248,6 +249,7 @@ module dll_ctrl_tb;
             end else if (restart) begin
                 model_decide     = 1'b0;
                 model_early_once = 1'b0;
+                model_late_once  = 1'b0;
                 model_locked     = 1'b0;
                 model_trial      = 64;
                 expected_code    = 64;
@@ -259,12 +261,12 @@ module dll_ctrl_tb;
                     model_locked  = model_trial == 0;
                 end else if (model_decide && late) begin
                     model_early_once = 1'b0;
-                    if (expected_code > 0) expected_code--;
-                end else if (model_decide && model_early_once) begin
-                    model_early_once = 1'b0;
-                    if (expected_code < 127) expected_code++;
+                    if (model_late_once && expected_code > 0) expected_code--;
+                    model_late_once = !model_late_once;
                 end else if (model_decide) begin
-                    model_early_once = 1'b1;
+                    model_late_once = 1'b0;
+                    if (model_early_once && expected_code < 127) expected_code++;
+                    model_early_once = !model_early_once;
                 end
                 model_decide = !model_decide;
             end

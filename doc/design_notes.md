@@ -24,6 +24,31 @@ comparator's threshold just when it was sampled. The switch now sits on the drai
 xschem, which silently shorted a replica mirror device into a clamp. Every device now has its own position, and
 the drawing script checks for overlaps.
 
+**A ring dip turned a switch on.** After each pulse the floating AC nodes ring with the coil at about 90 MHz,
+and the first dip took the idle drain 0.5 V below ground for about 3 ns (tran_full, tt, 4 V peak). The comparator
+fired, the switch latched on about 5 ns later while the node had rung back up, and for the next 15 ns the output
+drove the coil backwards through the other side's PMOS (3 mA out of vrect). A switch now turns on only after below
+has stayed high for the qualification time of an RC filter with a fast clear (7.7 ns at tt, 8.4 ns at ss_cold and
+7.2 ns at ff_hot in a block run of the switch alone), and the `ls_turnon` bench holds a 5.5 ns dip off the gate at
+every corner. The cost is a later turn-on: from the start of conduction to the gate about 10.5 ns at tt, 4 V peak,
+and 13 ns in the light range at ss_cold, 3 V peak, against the 12 ns planned, while the body diode carries the
+rising current.
+
+**A glitching strobe overwrote good samples.** With the strobe's replica at rest (go low) it sits at its trip
+point, and the ring of the drain kicks the shared gate reference through the input device. Right after a window
+opened the strobe fell, rose for a nanosecond and fell again, which took a second, meaningless sample (tran_full,
+tt, 4 V peak). The sample that the next decision needed was overwritten, and the loop settled with every
+turn-off 30 ns early. The strobe is now the replica's answer gated by go in a kit and2b cell, so it can only rise
+once a window has closed and its gate has fallen.
+
+**The strobe read the drain at gate-off, not after it.** The replica flips faster when go pulls it down than the
+comparator releases below when the drain rises, so the stage meant to add about 1 ns only made up the
+difference: below was sampled as it stood about 0.1 ns before gate-off, and the loop locked 0.5 to 1 ns early with
+single turn-offs up to 1.3 ns late (tran_full, tt, 4 and 5 V peak, and tran_light, ss_cold, 3 V peak). The stage's
+length went from 3 to 7 um. In a block run of the comparator with a 0.5 V drain step the strobe now reads the
+drain 0.74 ns after go at tt, 1.39 ns at ss_cold and 0.63 ns at ff_hot in the full range, and 0.07 to 0.79 ns in
+the light range.
+
 ## Delay line
 
 **T latch race at ff_hot.** The arm latches were first cleared from the internal T node, so the set pulse ended
