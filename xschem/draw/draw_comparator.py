@@ -56,11 +56,15 @@ s.mos("p18", "MPBR", 1200, 900, "br", "xr", "vdd18", "vdd18", 2, 0.15)
 s.mos("n18", "MNBR", 1200, 1100, "br", "xr", G, G, 1, 0.15)
 
 # strobe delay
-s.mos("p18", "MPD1", 1500, 900, "sd1", "br", "vdd18", "vdd18", 0.42, 7, note="long L: strobe reads the drain about 1.2 ns after gate-off at tt")
-s.mos("n18", "MND1", 1500, 1100, "sd1", "br", G, G, 0.42, 7)
+s.mos("p18", "MPD1", 1500, 900, "sd1", "br", "vdd18", "vdd18", 0.42, 3, note="starved by long L")
+s.mos("n18", "MND1", 1500, 1100, "sd1", "br", G, G, 0.42, 3)
+s.mos("p18", "MPD2", 1800, 900, "sd2", "sd1", "vdd18", "vdd18", 0.42, 1,
+      note="one more slow stage: the replica answers about as fast as the comparator, so this sets the sample about 1 ns after gate-off")
+s.mos("n18", "MND2", 1800, 1100, "sd2", "sd1", G, G, 0.42, 1)
+
 # The replica rests at its trip point while go is low, where a kick of nref from the ringing drain can
 # make it glitch. Gating the strobe with go keeps those glitches out, so it rises once per closed window.
-s.cell("and2b_1", "XSTB", 1800, 900, {"A_N": "sd1", "B": "go", "X": "strobe"}, "strobe only while go is high")
+s.cell("and2_1", "XSTB", 2100, 900, {"A": "sd2", "B": "go", "X": "strobe"}, "strobe only while go is high")
 
 # range level shifter
 s.mos("p18", "MPF", 0, 1500, "fullb", "full", "vdd18", "vdd18", 1, 0.15)
