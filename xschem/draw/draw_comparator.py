@@ -58,9 +58,9 @@ s.mos("n18", "MNBR", 1200, 1100, "br", "xr", G, G, 1, 0.15)
 # strobe delay
 s.mos("p18", "MPD1", 1500, 900, "sd1", "br", "vdd18", "vdd18", 0.42, 3, note="starved by long L")
 s.mos("n18", "MND1", 1500, 1100, "sd1", "br", G, G, 0.42, 3)
-s.mos("p18", "MPD2", 1800, 900, "sd2", "sd1", "vdd18", "vdd18", 0.42, 1,
-      note="one more slow stage: the replica answers about as fast as the comparator, so this sets the sample about 1 ns after gate-off")
-s.mos("n18", "MND2", 1800, 1100, "sd2", "sd1", G, G, 0.42, 1)
+s.mos("p18", "MPD2", 1800, 900, "sd2", "sd1", "vdd18", "vdd18", 0.42, 0.5,
+      note="one more stage: sets the sample about 1.5 ns before the current zero in the whole circuit")
+s.mos("n18", "MND2", 1800, 1100, "sd2", "sd1", G, G, 0.42, 0.5)
 
 # The replica rests at its trip point while go is low, where a kick of nref from the ringing drain can
 # make it glitch. Gating the strobe with go keeps those glitches out, so it rises once per closed window.

@@ -43,11 +43,14 @@ once a window has closed and its gate has fallen.
 
 **The strobe read the drain at gate-off, not after it.** The replica flips faster when go pulls it down than the
 comparator releases below when the drain rises, so the stage meant to add about 1 ns only made up the
-difference: below was sampled as it stood about 0.1 ns before gate-off, and the loop locked 0.5 to 1 ns early with
-single turn-offs up to 1.3 ns late (tran_full, tt, 4 and 5 V peak, and tran_light, ss_cold, 3 V peak). The stage's
-length went from 3 to 7 um. In a block run of the comparator with a 0.5 V drain step the strobe now reads the
-drain 0.74 ns after go at tt, 1.39 ns at ss_cold and 0.63 ns at ff_hot in the full range, and 0.07 to 0.79 ns in
-the light range.
+difference: below was sampled as it stood about 0.1 ns before gate-off, and the loop locked 0.4 to 1.3 ns early
+with single turn-offs up to 1.3 ns late (tran_full, tt, 4 and 5 V peak, ss_cold, 3 and 5 V peak, and tran_light,
+ss_cold, 3 V peak). Lengthening that stage from 3 to 7 um was tried first. In a block run of the comparator it
+added 1.4 ns at ss_cold, but in the whole circuit it added 6 ns there and the loop locked 6 to 7.7 ns early
+(tran_full, ss_cold, 5 V peak), because the long stage is slow to follow the replica's edge. It went back to
+3 um and one more inverter of 1 um length follows it, which adds 0.89 ns at tt, 1.16 ns at ss_cold and 0.71 ns at
+ff_hot in the block run (go to strobe against a 0.5 V drain step). A kit delay cell (dlygate4sd3_1) was tried
+too, but its 0.42/0.5 high-threshold PMOS stops ngspice at the ss corner with negative model parameters.
 
 ## Delay line
 
