@@ -33,6 +33,7 @@ build/logic/dll_ctrl_xspice.spice: build/logic/dll_ctrl_gates.json scripts/gates
 include logic.mk
 include xschem/draw/draw.mk
 include records.mk
+include crossings.mk
 
 pytest:
 	$(PYTHON) -m pytest -q tests
