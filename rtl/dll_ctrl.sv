@@ -3,8 +3,8 @@
 // drain no longer conducts at the strobe, so an empty window counts as early.
 // Once the coil has rung up, a successive-approximation search sets one bit
 // every two periods from the MSB, and every change of the range pin starts it
-// again. Tracking steps the code down after two decisions in a row with a late
-// sample on either side, and up after two in a row with both sides early.
+// again. Tracking steps the code down after AGREE decisions in a row with a
+// late sample on either side, and up after AGREE in a row with both early.
 
 module dll_ctrl (
     input  logic       rst_n,
@@ -22,6 +22,7 @@ module dll_ctrl (
 
     localparam int START_PERIODS = 16;
     localparam logic [6:0] FIRST_TRIAL = 7'b100_0000;
+    localparam int AGREE = 3;
 
     logic       clear1, mark1, clear2, mark2;
     logic       gated1, gated2;
@@ -30,7 +31,8 @@ module dll_ctrl (
     logic       full_meta, full_sync, full_seen;
     logic       restart;
     logic [$clog2(START_PERIODS)-1:0] wait_count;
-    logic       started, decide, early_once, late_once;
+    logic       started, decide, run_late;
+    logic [1:0] run, run_next;
     logic [6:0] trial;
 
     // Gate seen in the window
@@ -76,6 +78,9 @@ module dll_ctrl (
     // Range change
     assign restart = full_sync ^ full_seen;
 
+    // Decisions in a row that agree, this one included
+    assign run_next = (run != 2'd0 && late == run_late) ? run + 2'd1 : 2'd1;
+
     // Search and tracking
     always_ff @(posedge td or negedge rst_n)
         if (!rst_n) begin
@@ -86,8 +91,8 @@ module dll_ctrl (
             wait_count <= '0;
             started    <= 1'b0;
             decide     <= 1'b0;
-            early_once <= 1'b0;
-            late_once  <= 1'b0;
+            run        <= 2'd0;
+            run_late   <= 1'b0;
             trial      <= 7'd0;
             locked     <= 1'b0;
             code       <= 7'd0;
@@ -106,8 +111,7 @@ module dll_ctrl (
                 end
             end else if (restart) begin
                 decide     <= 1'b0;
-                early_once <= 1'b0;
-                late_once  <= 1'b0;
+                run        <= 2'd0;
                 trial      <= FIRST_TRIAL;
                 locked     <= 1'b0;
                 code       <= FIRST_TRIAL;
@@ -118,17 +122,17 @@ module dll_ctrl (
                     code   <= (code & ~(trial & {7{late}})) | (trial >> 1);
                     trial  <= trial >> 1;
                     locked <= trial[0];
-                end else if (decide && late) begin
-                    // A lone late sample at the lock point is mostly noise
-                    // of the drain's small current, and a step on it would
-                    // widen the dither to three codes.
-                    early_once <= 1'b0;
-                    late_once  <= ~late_once;
-                    if (late_once && code != 7'd0) code <= code - 7'd1;
                 end else if (decide) begin
-                    late_once  <= 1'b0;
-                    early_once <= ~early_once;
-                    if (early_once && code != 7'd127) code <= code + 7'd1;
+                    // Each step waits for AGREE decisions in a row, because the
+                    // coil's envelope keeps a code change in the pulses for
+                    // several periods and a lone sample near the lock point
+                    // is mostly that and the drain's small current.
+                    run_late <= late;
+                    run      <= (run_next == 2'(AGREE)) ? 2'd0 : run_next;
+                    if (run_next == 2'(AGREE) && late && code != 7'd0)
+                        code <= code - 7'd1;
+                    if (run_next == 2'(AGREE) && !late && code != 7'd127)
+                        code <= code + 7'd1;
                 end
             end
         end

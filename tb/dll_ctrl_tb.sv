@@ -10,6 +10,7 @@ module dll_ctrl_tb;
     localparam real GATE_FALL        = 1.0;
     localparam real SETTLE           = 1.0;
     localparam int  START_PERIODS    = 16;
+    localparam int  AGREE            = 3;
     localparam int  LOCK_PERIODS     = 64;
     localparam int  TRACK_PERIODS    = 32;
     localparam int  GATELESS_CODES   = 3;
@@ -208,7 +209,8 @@ module dll_ctrl_tb;
     // switch 2's one edge back, or at that edge itself when its strobe came
     // ahead of it. The range pin passes two flops, and a change
     // seen after the start reloads the first trial.
-    bit model_started, model_decide, model_locked, model_early_once, model_late_once;
+    bit model_started, model_decide, model_locked, model_run_late;
+    int model_run;
     bit model_meta, model_sync, model_seen;
     int model_trial, expected_code;
 
@@ -216,8 +218,8 @@ module dll_ctrl_tb;
         model_started    = 1'b0;
         model_decide     = 1'b0;
         model_locked     = 1'b0;
-        model_early_once = 1'b0;
-        model_late_once  = 1'b0;
+        model_run        = 0;
+        model_run_late   = 1'b0;
         model_meta       = 1'b0;
         model_sync       = 1'b0;
         model_seen       = 1'b0;
@@ -248,8 +250,7 @@ module dll_ctrl_tb;
                 end
             end else if (restart) begin
                 model_decide     = 1'b0;
-                model_early_once = 1'b0;
-                model_late_once  = 1'b0;
+                model_run        = 0;
                 model_locked     = 1'b0;
                 model_trial      = 64;
                 expected_code    = 64;
@@ -259,14 +260,14 @@ module dll_ctrl_tb;
                     model_trial   >>= 1;
                     expected_code |= model_trial;
                     model_locked  = model_trial == 0;
-                end else if (model_decide && late) begin
-                    model_early_once = 1'b0;
-                    if (model_late_once && expected_code > 0) expected_code--;
-                    model_late_once = !model_late_once;
                 end else if (model_decide) begin
-                    model_late_once = 1'b0;
-                    if (model_early_once && expected_code < 127) expected_code++;
-                    model_early_once = !model_early_once;
+                    model_run = (model_run != 0 && late == model_run_late) ? model_run + 1 : 1;
+                    model_run_late = late;
+                    if (model_run == AGREE) begin
+                        if (late && expected_code > 0) expected_code--;
+                        if (!late && expected_code < 127) expected_code++;
+                        model_run = 0;
+                    end
                 end
                 model_decide = !model_decide;
             end
