@@ -122,3 +122,133 @@ ran and the case still fails.
        they took 280 to 424 s of ngspice analysis time, so 11 of 22 went over the 6-minute budget, and the whole
        CI took about 18 minutes on 8 cores.
      - open
+
+Review of the first landed circuit
+==================================
+
+The first whole rectifier was reviewed by rerunning its sign-off on a clean clone and reading its netlists, decks
+and the waveforms of its judged and refused runs. A second review of the plan, made by reading alone, found five
+cases (SP-1 to SP-5) that the waveforms then confirmed. Each finding is kept here with the run or test that now
+covers it. Runs are named by bench, corner and EMF peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV-1, SP-4
+     - After each pulse the idle AC node rings with the coil at 80 to 90 MHz. Its first dip took the drain 0.4
+       to 0.5 V under ground for about 3 ns, the comparator fired, and the switch latched on before its own
+       pulse, so the output drove current back into the coil through the other side's PMOS (tran_full, tt,
+       4 V peak: 3 mA for about 15 ns).
+     - serious
+     - A switch turns on only after below has stayed high for the time of an RC filter with a fast clear, 7.2
+       to 8.4 ns over the corners, which is longer than any dip seen. The turn-on path then takes longer than
+       the 12 ns planned (about 10.5 ns from the start of conduction at tt and 13 ns in the light range at
+       ss_cold), and the body diode carries the rising current meanwhile.
+     - ``ls_turnon`` bench at every corner with the row ``ls_dip_reject`` (a 5.5 ns dip must leave the gate
+       low) and the planted fault ``ls_unqualified_turn_on``. The whole-circuit benches print
+       ``reverse_gate_pct``, the reverse charge while a gate is high, apart from the commutation swing.
+     - done
+   * - RV-2
+     - A late side was a stable state. Tracking moved only when both samples agreed, so with one side late and
+       the other early the code held (tran_full, ff_hot, 5 V peak: one side 5.8 ns late).
+     - serious
+     - A late sample on either side counts as a late decision, so the code can only settle where neither side
+       is late. The benches print each side's turn-off offset.
+     - ``logic_tb`` cases with the two sides' targets up to four codes apart. ``tran_full`` prints
+       ``toff1_early_ns`` to ``toff2_late_ns``.
+     - done
+   * - RV-3, SP-2
+     - The sampler's moment was not where the plan put it. In the first circuit the strobe was already timed
+       from the gate sense, but the replica answers a strobe request about as fast as the comparator releases
+       below, so the drain was read at gate-off and single turn-offs up to 1.3 ns late read early.
+     - serious
+     - One more slow inverter in the strobe path, so the sample reads the drain after gate-off. The strobe is
+       gated by its own request, so it rises once per closed window. Lengthening the existing stage instead
+       was tried and moved the lock point 6 to 7.7 ns early at ss_cold (design notes).
+     - The whole-circuit benches print each side's turn-off offset at every corner. The forced-code sweep was
+       not rerun.
+     - open (records)
+   * - RV-4
+     - The search ran while the coil rang up (envelope time constant about ten periods), and ended far from
+       lock.
+     - serious
+     - The search starts 16 periods of td after reset, and tracking steps only after three agreeing decisions
+       in a row.
+     - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the same start.
+     - done
+   * - RV-5
+     - The bench's operating point missed the 1 uF balance, and 17 of 22 whole-circuit runs were refused.
+     - serious
+     - A bench-only start-up aid makes the 1 uF look small while the loop locks and is released before the
+       measurement window. The 2% rule stays.
+     - Every whole-circuit run prints ``cap_share_pct`` and is refused above 2%.
+     - done
+   * - RV-6, SP-3, SP-5
+     - A code stuck at an end stop passed the lock and dither rows, and a large step at a coarse boundary counted
+       as one fine step.
+     - serious
+     - A run counts as locked only with the locked flag high, the code off both end stops, a turn-on in every
+       half period and no turn-off later than one fine step over the last 32 periods. The delay line bench
+       checks every code step, the coarse boundaries included.
+     - Pytest records of a stuck code, a missing turn-on and a late turn-off that must fail lock. The ``dline``
+       bench's step rows at every corner.
+     - done
+   * - RV-7
+     - The delay line was RC-limited, its fine step was 0.57 ns at tt, and its base delay moved by -24% to +40%
+       over the corners.
+     - serious
+     - A current-starved line, described in the design notes.
+     - ``dline`` bench at every corner.
+     - see pending
+   * - RV-8
+     - Strobes were not one per half period (1.25 per period on one side at ss_cold, 3 V peak).
+     - moderate
+     - The strobe is gated by the strobe request, which rises once per closed window, so a glitch of the
+       resting replica cannot make an extra edge.
+     - The whole-circuit benches print strobes per period on each side.
+     - done
+   * - RV-9
+     - Energy integrals ran at a loose tolerance, and a run at reltol 1e-4 locked one code later.
+     - moderate
+     - Compare the tolerances with the code held fixed.
+     - Not rerun on the new circuit.
+     - open
+   * - RV-10, SP-1
+     - A window that closed before conduction read as late, so after a restart with the output charged high
+       the search could clear every bit and stick at 0.
+     - serious
+     - A sample counts as late only if the switch's gate turned on in that window.
+     - ``logic_tb`` empty-window cases and the stress bench's restart case.
+     - done (logic), stress not rerun
+   * - RV-11
+     - The logic runs as XSPICE gates, so its own current is not in the control current or efficiency.
+     - minor
+     - None yet.
+     - Listed in the pending items.
+     - open
+   * - RV-12
+     - The leaf schematics are written by Python scripts through a small schematic writer.
+     - minor
+     - None. The scripts stay the source.
+     - none
+     - open
+   * - RV-13
+     - With the strobe timed from gate-off, an empty or gateless window would give no usable sample.
+     - serious
+     - The strobe still comes at window close when the gate never rose, and the logic counts it as early
+       because the gate did not turn on in that window.
+     - ``logic_tb`` empty and gateless windows at every search trial.
+     - done
+   * - RV-14
+     - A change of ``full`` while running re-locked only by tracking.
+     - serious
+     - ``full`` is synchronised to td and every change restarts the search.
+     - ``logic_tb`` range changes in both directions. The stress bench's range-change case.
+     - done (logic), stress not rerun
