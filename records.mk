@@ -14,5 +14,5 @@ code-sweep: netlist gates
 		$(RECORDS_OUT)/code_sweep_light/spec/code_sweep/* -o doc/code_sweep.md
 
 stress: netlist gates
-	signoff sim $(RECORDS) stress --corner tt --at scenario=1,2,3,4,5 -j 3 --out $(RECORDS_OUT)/stress
+	signoff sim $(RECORDS) stress --corner tt --at scenario=1,2,3,4,5,6,7,8,9 -j 3 --out $(RECORDS_OUT)/stress
 	$(PYTHON) -m gelpatch.records stress $(RECORDS_OUT)/stress/spec/stress/* -o doc/stress.md

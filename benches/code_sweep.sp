@@ -14,6 +14,8 @@
 .include ../spice/rectifier.spice
 
 vemf emf ac2 sin(0 {vpk} 6.78meg)
+vfull fullsrc 0 {full*vdd}
+rfull fullsrc full 1k
 
 * reset at power-up and again at the restart
 vrst rstsrc 0 pwl(0 {vdd} 10n {vdd} 11n 0 100n 0 102n {vdd} {trestart} {vdd} {trestart+1n} 0 {trestart+90n} 0 {trestart+92n} {vdd})

@@ -1,5 +1,5 @@
 * coil, supplies, ammeters and load shared by code_sweep and stress
-* expects iload, full and vest as parameters, and an EMF source from node emf to ac2
+* expects iload and vest as parameters, an EMF source from node emf to ac2 and a range source driving node full
 
 .param rl={vest/iload}
 .param period={1/6.78meg}
@@ -15,8 +15,6 @@ vsup vdd18 0 {vdd}
 vpin vr out 0
 vctlm out vctl 0
 vdrvm out vdrv 0
-vfull fullsrc 0 {full*vdd}
-rfull fullsrc full 1k
 
 * 200 pF on-chip MIM and the load resistor
 xmim1 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112

@@ -3,9 +3,9 @@
 
 .param rl={vest/iload}
 .param period={1/6.78meg}
-.param tmean0={28*period}
-.param tmean1={44*period}
-.param tswitch={48*period}
+.param taid0={8*period}
+.param taid1={44*period}
+.param taid2={60*period}
 
 * receive coil, series tuned, Q of 30
 vemf emf ac2 sin(0 {vpk} 6.78meg)
@@ -39,27 +39,29 @@ xmim8 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 vloadm out load 0
 rload load 0 {rl}
 
-* Operating point: for the first 48 periods, in which the loop starts up and locks, the output has 22 nF
-* (2.2 nF at 1 mA), which settles in a few periods. The mean output over periods 28 to 44 is integrated, the
-* 1 uF off-chip capacitor (20 mOhm ESR) is charged to it, and at period 48 the small capacitor goes and the
-* 1 uF takes over for 64 more periods.
-vphase phase 0 pwl(0 0 {tswitch} 0 {tswitch+1n} 1)
-bfirst first 0 v={1-v(phase)}
-.model bench_switch sw vt=0.5 vh=0.1 ron=1e-4 roff=1e12
-csmall small 0 {2.2u*iload}
-ssmall out small first 0 bench_switch
-vmean window 0 pwl(0 0 {tmean0} 0 {tmean0+1n} 1 {tmean1} 1 {tmean1+1n} 0)
-bmean 0 mean i={v(out)*v(window)}
-cmean mean 0 {tmean1-tmean0}
-ehold hold 0 mean 0 1
-rhold hold follow 0.01
-sfollow follow big first 0 bench_switch
-sbig out big phase 0 bench_switch
-cbig big esr 1u
+* Operating point
+* The 1 uF off-chip capacitor (20 mOhm ESR) is on the output from the start, precharged to the estimate. While
+* the loop starts up and locks, a bench-only current source outside the IP adds aid times the net output current,
+* low-passed over half a period, so the output settles as on 1 uF/(1+aid) with the ripple of the 1 uF. A
+* conductance on the output's deviation from its slow mean damps the coil envelope against that small capacitance.
+* Both are off for the first periods, in which the coil rings up, and ramp to zero before the measured window, so
+* the window sees the 1 uF alone.
+.param tfilter={period/2}
+.param tdamp={4*period}
+vaidgain aidgain 0 pwl(0 0 {taid0} 0 {taid0+period} 1 {taid1} 1 {taid2} 0)
+bnet net 0 v=i(vpin)-i(vctlm)-i(vdrvm)-i(vloadm)
+rnet net netslow 1k
+cnet netslow 0 {tfilter/1k}
+eoutc outcopy 0 out 0 1
+rout outcopy outslow 1k
+cout outslow 0 {tdamp/1k}
+baid 0 aid i=v(aidgain)*({aid}*v(netslow)-{gdamp}*(v(out)-v(outslow)))
+vaidm aid out 0
+cbig out esr 1u
 resr esr 0 20m
 
-.ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(small)={vest} v(big)={vest}
-+ v(mean)=0 v(esr)=0
+.ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(esr)=0 v(outcopy)={vest}
++ v(outslow)={vest} v(netslow)=0
 
 * looser than the defaults, which halves the number of Newton iterations
 .option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
@@ -68,11 +70,11 @@ resr esr 0 20m
 set num_threads=1
 * keep the analog time-step control that XSPICE devices would otherwise tighten
 set xtrtol=7
-save v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
-tran 0.5n 16.519u 0 uic
+save v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) i(vaidm) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
+tran 0.5n 14.1593u 0 uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata record.txt v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
+wrdata record.txt v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) i(vaidm) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
 rusage time
 .endc

@@ -9,10 +9,15 @@ CARRIER_HZ = 6.78e6
 PERIOD = 1 / CARRIER_HZ
 WINDOW_PERIODS = 32
 CAP_SHARE_LIMIT_PCT = 2.0
+FINE_STEP = 0.5e-9
+CODE_TOP = 127
+
+# sign of the coil current (minus i(vemf)) while each side's switch conducts
+SIDE_POLARITY = {1: -1.0, 2: 1.0}
 
 COLUMNS = {
     "v(rst_n)": "rst_n", "v(ac1)": "ac1", "v(ac2)": "ac2", "i(vemf)": "emf_current", "v(out)": "out", "v(vdd18)": "vdd18",
-    "i(vpin)": "pin", "i(vctlm)": "ctl", "i(vdrvm)": "drv", "i(vloadm)": "load", "i(vsup)": "sup",
+    "i(vpin)": "pin", "i(vctlm)": "ctl", "i(vdrvm)": "drv", "i(vloadm)": "load", "i(vsup)": "sup", "i(vaidm)": "aid",
     "v(xdut.xcore.xsw1.ga)": "gate1", "v(xdut.xcore.xsw2.ga)": "gate2", "v(xdut.xcore.t)": "t", "v(xdut.td)": "td",
     "v(xdut.strobe1)": "strobe1", "v(xdut.strobe2)": "strobe2", "v(locked)": "locked",
     **{f"v(c{bit})": f"c{bit}" for bit in range(7)},
@@ -102,18 +107,65 @@ def lock_cycle(codes):
     return len(codes) + 1
 
 
-def turn_off_offsets(part, gate, level):
-    """Gate falling edge minus the nearest zero of the coil current, for each turn-off in the window."""
-    falls = crossings(part["time"], part[gate], level, rising=False)
-    current = -part["emf_current"]
-    zeros = np.sort(np.concatenate([crossings(part["time"], current, 0.0, True), crossings(part["time"], current, 0.0, False)]))
+def half_periods(time, current, polarity):
+    """(start, end) of every whole half period in which the coil current has the given sign.
+
+    A half period ends at the first zero after its last sample beyond 40% of the peak. The current rings by
+    about a fifth of its peak while the AC nodes swing, and crosses zero up to three times there, so the
+    first of those zeros is taken as the end of conduction.
+    """
+    signed = polarity * current
+    threshold = 0.4 * float(np.max(np.abs(current)))
+    if threshold <= 0:
+        return []
+    state = np.where(signed > threshold, 1, np.where(signed < -threshold, -1, 0))
+    marked = np.nonzero(state)[0]
+    if not marked.size:
+        return []
+    flips = marked[1:][state[marked[1:]] != state[marked[:-1]]]
+    previous = marked[np.searchsorted(marked, flips) - 1]
+    bounds = []
+    for last, first in zip(previous, flips):
+        rising = state[first] > 0
+        zeros = crossings(time[last:first + 1], signed[last:first + 1], 0.0, rising)
+        bounds.append((float(zeros[0]), rising))
+    return [(start, end) for (start, opened), (end, closed) in zip(bounds[:-1], bounds[1:]) if opened and not closed]
+
+
+def turn_off_offsets(part, side, level):
+    """Turn-off minus current zero for every whole half period of the side in which its gate was on.
+
+    The turn-off is the first fall after the last rise before the zero, so a short pulse early in the half
+    period does not hide the one that ends it, and a gate still on at the record's end counts as off there.
+    """
+    time = part["time"]
+    gate = part[f"gate{side}"]
+    rises = crossings(time, gate, level, rising=True)
+    falls = crossings(time, gate, level, rising=False)
     offsets = []
-    for fall in falls:
-        if zeros.size:
-            nearest = zeros[np.argmin(np.abs(zeros - fall))]
-            if abs(nearest - fall) < 20e-9:
-                offsets.append(fall - nearest)
+    for start, end in half_periods(time, -part["emf_current"], SIDE_POLARITY[side]):
+        before = rises[rises <= end]
+        if not before.size and gate[0] <= level:
+            continue
+        after = falls[falls > before[-1]] if before.size else falls
+        fall = float(after[0]) if after.size else float(time[-1])
+        if fall > start:
+            offsets.append(fall - end)
     return np.array(offsets)
+
+
+def missed_turn_ons(part, side, level):
+    """Carrier periods in which the side's gate never rose, from the gaps between its turn-ons.
+
+    The coil current of a skipped half period can stay too small to be told from the ring, so the
+    turn-ons are counted against the carrier instead.
+    """
+    time = part["time"]
+    rises = crossings(time, part[f"gate{side}"], level, rising=True)
+    if not rises.size:
+        return int((time[-1] - time[0]) / PERIOD)
+    gaps = np.concatenate([[rises[0] - time[0]], np.diff(rises), [time[-1] - rises[-1]]])
+    return int(sum(max(round(gap / PERIOD) - 1, 0) for gap in gaps))
 
 
 def on_time(part, gate, level):
@@ -123,7 +175,25 @@ def on_time(part, gate, level):
     return float(np.mean(widths)) if widths else 0.0
 
 
-def figures(record):
+def lock_faults(late_codes, locked, logic_high, missed, offsets):
+    """Reasons why the last periods do not show a working lock, empty if they do."""
+    faults = []
+    if np.min(locked) < logic_high / 2:
+        faults.append("the locked flag falls in the last periods")
+    if late_codes.min() <= 0 or late_codes.max() >= CODE_TOP:
+        faults.append(f"the code reaches an end stop ({late_codes.min()} to {late_codes.max()})")
+    for side in (1, 2):
+        if missed[side]:
+            faults.append(f"switch {side} misses {missed[side]} of its turn-ons")
+        if not offsets[side].size:
+            faults.append(f"switch {side} has no turn-off to judge")
+        elif offsets[side].max() > FINE_STEP:
+            faults.append(f"switch {side} turns off up to {1e9 * offsets[side].max():.2f} ns after its current zero")
+    return faults
+
+
+def figures(record, faults=None):
+    """The bench's figures. Reasons why the run does not count as locked are added to faults."""
     part = window(record)
     time = part["time"]
     span = time[-1] - time[0]
@@ -131,6 +201,8 @@ def figures(record):
     coil_current = -part["emf_current"]
     supply_current = -part["sup"]
 
+    if np.max(np.abs(part["aid"])) > 1e-9:
+        raise RecordError("the bench's start-up aid still drives the output in the measured window")
     energy_ac = integral(time, (part["ac1"] - part["ac2"]) * coil_current)
     energy_vdd18 = integral(time, part["vdd18"] * supply_current)
     net = part["pin"] - part["ctl"] - part["drv"]
@@ -144,26 +216,46 @@ def figures(record):
     if cap_share > CAP_SHARE_LIMIT_PCT:
         raise RecordError(f"the output is still settling: the capacitors take {cap_share:.2f}% of the load charge")
 
+    # reverse charge, split by whether a switch is on
+    gate_level = float(np.mean(part["out"])) / 2
+    gate_on = (part["gate1"] > gate_level) | (part["gate2"] > gate_level)
+    backward = np.maximum(-part["pin"], 0)
     forward = integral(time, np.maximum(part["pin"], 0))
-    reverse = integral(time, np.maximum(-part["pin"], 0))
+    reverse = integral(time, backward)
+    reverse_gate = integral(time, np.where(gate_on, backward, 0.0))
+
     codes = codes_per_period(record, rail, reset_release(record, rail))
     late = codes[-WINDOW_PERIODS:]
-    gate_level = float(np.mean(part["out"])) / 2
-    offsets = np.concatenate([turn_off_offsets(part, "gate1", gate_level), turn_off_offsets(part, "gate2", gate_level)])
+    offsets = {side: turn_off_offsets(part, side, gate_level) for side in (1, 2)}
+    missed = {side: missed_turn_ons(part, side, gate_level) for side in (1, 2)}
+    both = np.concatenate([offsets[1], offsets[2]])
+    reasons = lock_faults(late, part["locked"], rail, missed, offsets)
+    if faults is not None:
+        faults.extend(reasons)
     periods = span / PERIOD
+
+    def worst(values, pick):
+        return 1e9 * float(pick(values)) if values.size else float("nan")
 
     return {
         "eff_pct": 100 * (energy_load + energy_caps) / (energy_ac + energy_vdd18),
         "reverse_pct": 100 * reverse / forward,
-        "lock_cycles": lock_cycle(codes),
+        "reverse_gate_pct": 100 * reverse_gate / forward,
+        "reverse_swing_pct": 100 * (reverse - reverse_gate) / forward,
+        "lock_cycles": len(codes) + 1 if reasons else lock_cycle(codes),
+        "lock_ok": 0 if reasons else 1,
         "dither_steps": int(late.max() - late.min()),
         "ictrl_ua": 1e6 * integral(time, part["ctl"] + supply_current) / span,
         "iload_ma": 1e3 * charge_load / span,
         "vrect_v": float(np.mean(part["out"])),
         "cap_share_pct": cap_share,
         "code_final": int(codes[-1]),
-        "toff_late_ns": 1e9 * float(offsets.max()) if offsets.size else float("nan"),
-        "toff_early_ns": 1e9 * float(offsets.min()) if offsets.size else float("nan"),
+        "toff_late_ns": worst(both, np.max),
+        "toff_early_ns": worst(both, np.min),
+        "toff1_late_ns": worst(offsets[1], np.max),
+        "toff1_early_ns": worst(offsets[1], np.min),
+        "toff2_late_ns": worst(offsets[2], np.max),
+        "toff2_early_ns": worst(offsets[2], np.min),
         "t_edges_per_period": (len(crossings(time, part["t"], rail / 2, True)) + len(crossings(time, part["t"], rail / 2, False))) / periods,
         "strobes1_per_period": len(crossings(time, part["strobe1"], rail / 2, True)) / periods,
         "strobes2_per_period": len(crossings(time, part["strobe2"], rail / 2, True)) / periods,
@@ -174,11 +266,14 @@ def figures(record):
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    faults = []
     try:
-        values = figures(read_record(os.path.join(folder, "record.txt")))
+        values = figures(read_record(os.path.join(folder, "record.txt")), faults)
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if faults:
+        print("not locked: " + "; ".join(faults), file=sys.stderr)
     if any(not np.isfinite(value) for value in values.values()):
         print("error: a figure is not finite: " + ", ".join(name for name, value in values.items() if not np.isfinite(value)), file=sys.stderr)
         return 1

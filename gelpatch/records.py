@@ -16,9 +16,18 @@ CODE_BITS = [f"c{bit}" for bit in range(7)]
 
 SWEEP_COLUMNS = ["vdd18", "rst_n", "ac1", "ac2", "coil", "out", "pin", "ctl", "drv", "load", "sup",
                  "gate1", "gate2", "t", "td", "strobe1", "strobe2", "below1", "below2", *CODE_BITS]
-STRESS_COLUMNS = ["vdd18", "rst_n", "amplitude", "coil", "out", "gate1", "gate1b", "gate2", "gate2b", *CODE_BITS]
+STRESS_COLUMNS = ["vdd18", "rst_n", "amplitude", "range", "ac1", "ac2", "coil", "pin", "out",
+                  "gate1", "gate1b", "gate2", "gate2b", *CODE_BITS]
 STRESS_GATES = ["gate1", "gate1b", "gate2", "gate2b"]
-STRESS_DECK = {"vpk": 5.0, "full": 1.0}
+DIP_WINDOW = 5e-9
+DIP_LEVEL = 0.2
+LOCK_LIMIT = 64
+CODE_TOP = 127
+
+# EMF peak and starting range of each scenario, as set in benches/stress.sp
+STRESS_DECK = {scenario: {"vpk": 5.0, "full": 1.0} for scenario in range(1, 6)}
+STRESS_DECK.update({6: {"vpk": 3.0, "full": 0.0}, 7: {"vpk": 3.0, "full": 0.0},
+                    8: {"vpk": 4.0, "full": 1.0}, 9: {"vpk": 4.0, "full": 0.0}})
 
 STRESS_CASES = {
     1: "20-period carrier gap from a 0 degree start",
@@ -26,6 +35,38 @@ STRESS_CASES = {
     3: "comparator offset of +6.6 mV from a 0 degree start",
     4: "comparator offset of -6.6 mV from a 0 degree start",
     5: "plain start at 180 degrees",
+    6: "light-range start at 3 V peak, where the AC nodes ring after every pulse",
+    7: "light-range restart at 3 V peak with the output precharged for 5 V",
+    8: "range changed from full to light while running",
+    9: "range changed from light to full while running",
+}
+
+# What each scenario must show, as (rule, figure, test) rows. A rule whose figure is missing fails.
+HALF_PERIOD_NS = 1e9 * PERIOD / 2
+GATE_RULE = ("no gate stays high for half a period", "gate_high_max_ns", lambda value: value < HALF_PERIOD_NS)
+START_RULE = ("the loop locks within 64 periods of reset", "lock_start_cycles", lambda value: value <= LOCK_LIMIT)
+STRESS_RULES = {
+    1: [GATE_RULE, START_RULE,
+        ("the loop locks within 64 periods of the carrier's return", "lock_resume_cycles", lambda value: value <= LOCK_LIMIT)],
+    2: [GATE_RULE, START_RULE],
+    3: [GATE_RULE, START_RULE],
+    4: [GATE_RULE, START_RULE],
+    5: [GATE_RULE, START_RULE],
+    6: [GATE_RULE,
+        ("no switch turns on while its drain has rung back above ground", "dip_turn_ons", lambda value: value == 0),
+        ("the loop locks within 64 periods of reset", "lock_start_cycles", lambda value: value <= LOCK_LIMIT),
+        ("both switches turn on in every half period at the end", "turn_on_share", lambda value: value >= 1.0)],
+    7: [GATE_RULE,
+        ("the code is off its end stops when conduction resumes", "code_at_first_turn_on",
+         lambda value: 0 < value < CODE_TOP),
+        ("the loop locks within 64 periods of the first turn-on", "lock_first_on_cycles", lambda value: value <= LOCK_LIMIT),
+        ("both switches turn on in every half period at the end", "turn_on_share_end", lambda value: value >= 1.0)],
+    8: [GATE_RULE, START_RULE,
+        ("the loop locks within 64 periods of the range change", "lock_change_cycles", lambda value: value <= LOCK_LIMIT),
+        ("both switches turn on in every half period at the end", "turn_on_share_end", lambda value: value >= 1.0)],
+    9: [GATE_RULE, START_RULE,
+        ("the loop locks within 64 periods of the range change", "lock_change_cycles", lambda value: value <= LOCK_LIMIT),
+        ("both switches turn on in every half period at the end", "turn_on_share_end", lambda value: value >= 1.0)],
 }
 
 
@@ -216,14 +257,45 @@ def code_range(codes):
     return int(tail.min()), int(tail.max())
 
 
+def first_change(time, values, size):
+    changes = np.nonzero(np.abs(values - values[0]) > size)[0]
+    return float(time[changes[0]]) if changes.size else None
+
+
+def dip_turn_ons(part, gate_level):
+    """Turn-ons in whose first DIP_WINDOW the switch's own drain is above DIP_LEVEL, which only a ring dip gives."""
+    time = part["time"]
+    count = 0
+    for switch in (1, 2):
+        for rise in crossings(time, part[f"gate{switch}"], gate_level, rising=True):
+            inside = (time >= rise) & (time <= rise + DIP_WINDOW)
+            if np.any(part[f"ac{switch}"][inside] > DIP_LEVEL):
+                count += 1
+    return count
+
+
+def reverse_shares(part, gate_level, start, stop):
+    """Negative vrect-pin charge between start and stop, in all and while a gate is on, as shares of the positive."""
+    piece = restrict(part, start, stop)
+    time = piece["time"]
+    backward = np.maximum(-piece["pin"], 0)
+    forward = integral(time, np.maximum(piece["pin"], 0))
+    if forward <= 0:
+        return None, None
+    gate_on = (piece["gate1"] > gate_level) | (piece["gate2"] > gate_level)
+    return 100 * integral(time, backward) / forward, 100 * integral(time, np.where(gate_on, backward, 0.0)) / forward
+
+
 def stress_figures(record):
     release = last_release(record)
     part = restrict(record, release, record["time"][-1])
     time = part["time"]
     gate_level = float(np.mean(part["out"])) / 2
     amplitude = part["amplitude"]
-    changes = np.nonzero(np.abs(amplitude - amplitude[0]) > 0.05)[0]
-    event = float(time[changes[0]]) if changes.size else None
+    carrier_event = first_change(time, amplitude, 0.05)
+    range_event = first_change(time, part["range"], logic_level(record))
+    events = [when for when in (carrier_event, range_event) if when is not None]
+    event = min(events) if events else None
 
     widths = []
     for gate in STRESS_GATES:
@@ -231,6 +303,7 @@ def stress_figures(record):
     values = {
         "gate_high_max_ns": 1e9 * max(widths, default=0.0),
         "coil_peak_ma": 1e3 * float(np.max(np.abs(part["coil"]))),
+        "dip_turn_ons": dip_turn_ons(part, gate_level),
     }
 
     codes = codes_per_period(record, 2 * logic_level(record), release)
@@ -241,12 +314,34 @@ def stress_figures(record):
     values["start_periods"] = start_periods
     values["code_start"] = code_range(codes[:start_periods])
 
-    # turn-ons per half period over the last periods before the event or the end
+    # turn-ons per half period over the last periods before the event or the end, and at the end
     stop = time[-1] if event is None else event
     rises = [edge for gate in ("gate1", "gate2") for edge in crossings(time, part[gate], gate_level, rising=True)]
     values["turn_on_share"] = sum(stop - LOCK_TAIL_PERIODS * PERIOD <= edge < stop for edge in rises) / (2 * LOCK_TAIL_PERIODS)
+    values["turn_on_share_end"] = sum(edge >= time[-1] - LOCK_TAIL_PERIODS * PERIOD for edge in rises) / (2 * LOCK_TAIL_PERIODS)
+    reverse, reverse_gate = reverse_shares(part, gate_level, stop - LOCK_TAIL_PERIODS * PERIOD, stop)
+    if reverse is not None:
+        values["reverse_pct"] = reverse
+        values["reverse_gate_pct"] = reverse_gate
 
-    if event is not None:
+    # the first conduction after reset, which comes late where the output starts above its balance
+    if rises:
+        first_on = min(rises)
+        values["first_turn_on_period"] = int((first_on - release) // PERIOD) + 1
+        values["code_at_first_turn_on"] = int(codes[min(values["first_turn_on_period"], len(codes)) - 1])
+        first = int(np.ceil((first_on - release) / PERIOD - 1e-9))
+        values["lock_first_on_cycles"] = settled_lock(codes[first:])
+        values["first_on_periods"] = len(codes) - first
+        values["code_end"] = code_range(codes[first:])
+
+    if range_event is not None:
+        first = int(np.ceil((range_event - release) / PERIOD))
+        values["lock_change_cycles"] = settled_lock(codes[first:])
+        values["change_periods"] = len(codes) - first
+        values["code_end"] = code_range(codes[first:])
+
+    if carrier_event is not None:
+        event = carrier_event
         falls = []
         for switch in (1, 2):
             edges = crossings(time, part[f"gate{switch}"], gate_level, rising=False)
@@ -274,6 +369,15 @@ def stress_figures(record):
                 values["resume_periods"] = len(codes) - first
                 values["code_end"] = code_range(codes[first:])
     return values
+
+
+def stress_verdicts(scenario, values):
+    """(rule, passed) for every rule of the scenario; a rule whose figure the run did not give fails."""
+    verdicts = []
+    for rule, figure, test in STRESS_RULES.get(scenario, [GATE_RULE]):
+        value = values.get(figure)
+        verdicts.append((rule, value is not None and bool(test(value))))
+    return verdicts
 
 
 # Summaries
@@ -391,19 +495,27 @@ def sweep_document(results):
 
 STRESS_HEAD = """# Stress bench
 
-The testbench `stress` runs the whole `rectifier` with its own logic at the typical corner, in the full range with a 10 mA load and a 5 V peak EMF, and disturbs the carrier in ways that the steady benches never do. The EMF is a sine whose amplitude follows a piecewise-linear source. The output starts on the 1 uF precharged to its estimated value and the coil starts at rest, so every run begins with the real start-up, in which the tank rings up over about ten periods. There is no operating-point phase, because none of these figures needs a settled output.
+The testbench `stress` runs the whole `rectifier` with its own logic at the typical corner and disturbs it in ways that the steady benches never do. The EMF is a sine whose amplitude follows a piecewise-linear source, and the range pin follows another. The output starts on the 1 uF precharged to its estimated value and the coil starts at rest, so every run begins with the real start-up, in which the tank rings up over about ten periods. There is no operating-point phase, because none of these figures needs a settled output.
 
-The cases are chosen for the failure in which switch 1 is left on with nobody to turn it off. Each event starts at an upward zero of the EMF, which ends a half period of side 1, and the table shows which side really conducted last. From the 180 degree start side 1 skips the half period before period 49, so the step is placed half a period earlier, after its last pulse.
+Scenarios 1 to 5 run the full range with a 10 mA load and a 5 V peak EMF, and are chosen for the failure in which switch 1 is left on with nobody to turn it off. Each event starts at an upward zero of the EMF, which ends a half period of side 1, and the table shows which side really conducted last. From the 180 degree start side 1 skips the half period before period 49, so the step is placed half a period earlier, after its last pulse.
 
-| Scenario | Start phase | Event | Periods |
-|---|---|---|---|
-| 1 | 0 degrees | EMF off for 20 periods from period 50 | 145 |
-| 2 | 180 degrees | EMF steps from 5 V to 3 V peak at period 48.5 | 70 |
-| 3 | 0 degrees | none, comparator offset +6.6 mV | 80 |
-| 4 | 0 degrees | none, comparator offset -6.6 mV | 80 |
-| 5 | 180 degrees | none | 80 |
+Scenario 6 runs the light range at 1 mA and a 3 V peak, where the AC nodes ring at about 80 MHz after every pulse. Scenario 7 restarts the light range at 3 V peak with the output precharged to the 5 V estimate (4.55 V), so that every window closes before conduction until the output has fallen to the 3 V balance. That takes milliseconds on 1 uF, so this case has 4.7 nF instead, and conduction resumes after about 35 periods. Scenarios 8 and 9 change the range pin while the carrier runs at 4 V peak, with the load switched between 10 mA and 1 mA at the same moment.
 
-A gate is high while it is above half of vdrv, and the limit is half a carrier period (73.7 ns). Both gate segments of both switches are watched for the whole run. The lock cycle is counted as in the whole-circuit benches, as the first period from which the code never again spans more than two adjacent values. It is counted once from the release of reset and once from the first turn-on after the carrier returns, and only where at least eight recorded periods follow it. The limit on lock is 64 periods.
+| Scenario | Start phase | Range and load | Event | Periods |
+|---|---|---|---|---|
+| 1 | 0 degrees | full, 10 mA | EMF off for 20 periods from period 50 | 145 |
+| 2 | 180 degrees | full, 10 mA | EMF steps from 5 V to 3 V peak at period 48.5 | 70 |
+| 3 | 0 degrees | full, 10 mA | none, comparator offset +6.6 mV | 80 |
+| 4 | 0 degrees | full, 10 mA | none, comparator offset -6.6 mV | 80 |
+| 5 | 180 degrees | full, 10 mA | none | 80 |
+| 6 | 0 degrees | light, 1 mA, 3 V peak | none | 80 |
+| 7 | 0 degrees | light, 1 mA, 3 V peak, output at 4.55 V on 4.7 nF | restart above the balance | 110 |
+| 8 | 0 degrees | full, 10 mA, 4 V peak | light range and 1 mA from period 64.3 | 136 |
+| 9 | 0 degrees | light, 1 mA, 4 V peak | full range and 10 mA from period 64.3 | 136 |
+
+A gate is high while it is above half of vdrv, and the limit is half a carrier period (73.7 ns). Both gate segments of both switches are watched for the whole run. The lock cycle is counted as in the whole-circuit benches, as the first period from which the code never again spans more than two adjacent values. It is counted from the release of reset, from the first turn-on after the carrier returns, from the first turn-on of a restart and from a range change, and only where at least eight recorded periods follow it. The limit on lock is 64 periods.
+
+A turn-on counts as a ring-dip turn-on when the switch's own drain is above +0.2 V at any time in the 5 ns after its gate has risen through half of vdrv. A turn-on that follows a real conduction finds the drain at the body diode's drop below ground. Reverse charge is the negative vrect-pin charge over the last eight periods before the event or the end as a share of the positive, in all and while a gate is high.
 
 The comparator offsets are made in the testbench alone. Before the run, the threshold of the input transistor (XM2) of both comparators is raised or lowered by 6.6 mV, which the design review takes as three sigma, with `alter` of its delvto instance parameter on top of the value that the PDK gives it. A higher threshold on this common-gate input means the drain must go further below ground before below_k is asserted. Nothing in the netlist changes.
 
@@ -413,7 +525,7 @@ The comparator offsets are made in the testbench alone. Before the run, the thre
 
 STRESS_TAIL = """## Not run
 
-Only the typical corner, the full range and a 5 V peak start were run. The ss_cold and ff_hot corners and the light range were not run for any case.
+Only the typical corner was run. The ss_cold and ff_hot corners were not run for any case, and the range changes were not run at 3 or 5 V peak.
 
 This page is written by `make stress` (gelpatch/records.py) from the runs named in its tables.
 """
@@ -444,12 +556,25 @@ def stress_document(results):
     events = ["| Case | Side last on | Longest gate high after event (ns) | Peak coil current after event (mA) | "
               "Turn-ons after event | Lock after resume (cycles) | Codes at end |",
               "|---|---|---|---|---|---|---|"]
+    further = ["| Case | Ring-dip turn-ons | Reverse charge (%) | With a gate high (%) | First turn-on (period) | "
+               "Code then | Lock from first turn-on (cycles) | Lock after range change (cycles) | Codes at end |",
+               "|---|---|---|---|---|---|---|---|---|"]
+    rules = ["| Case | Rule | Result |", "|---|---|---|"]
     verdicts = []
     for label, scenario, values in results:
         name = STRESS_CASES.get(scenario, f"scenario {scenario}")
         lines.append(f"| {name} | {label} | {values['gate_high_max_ns']:.1f} | {values['coil_peak_ma']:.0f} | "
                      f"{lock_text(values['lock_start_cycles'], values['start_periods'])} | {span(values['code_start'])} | "
                      f"{100 * values['turn_on_share']:.0f} |")
+        reverse = f"{values['reverse_pct']:.2f} | {values['reverse_gate_pct']:.2f}" if "reverse_pct" in values else "n/a | n/a"
+        change = lock_text(values["lock_change_cycles"], values["change_periods"]) if "change_periods" in values else "n/a"
+        first_on = (f"{values['first_turn_on_period']} | {values['code_at_first_turn_on']} | "
+                    f"{lock_text(values['lock_first_on_cycles'], values['first_on_periods'])}"
+                    if "first_turn_on_period" in values else "none | n/a | n/a")
+        further.append(f"| {name} | {values['dip_turn_ons']} | {reverse} | {first_on} | {change} | "
+                       f"{span(values['code_end']) if 'code_end' in values else 'n/a'} |")
+        for rule, passed in stress_verdicts(scenario, values):
+            rules.append(f"| {name} | {rule} | {'met' if passed else 'not met'} |")
         sentence = f"With a {name}, "
         longest = values["gate_high_max_ns"]
         if longest >= 1e9 * HALF_PERIOD:
@@ -480,7 +605,8 @@ def stress_document(results):
             if values["last_side"] != 1:
                 sentence += ". Side 2, not side 1, conducted last before the event, so this run misses the case it was meant for"
         verdicts.append(sentence + ".")
-    lines += ["", "Cases with an event:", "", *events, ""]
+    lines += ["", "Cases with an event:", "", *events, "", "Ring, restart and range change:", "", *further, "",
+              "What each case must show:", "", *rules, ""]
     for verdict in verdicts:
         lines += [verdict, ""]
     lines.append(STRESS_TAIL)
@@ -534,7 +660,8 @@ def main(argv):
             else:
                 scenario = int(params.get("scenario", 0))
                 values = stress_figures(read_columns(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
-                results.append((run_label("stress", corner, {**STRESS_DECK, **params}), scenario, values))
+                deck = STRESS_DECK.get(scenario, {})
+                results.append((run_label("stress", corner, {**deck, **params}), scenario, values))
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

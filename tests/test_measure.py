@@ -21,6 +21,7 @@ def clean_record(periods=40, code=37, vout=3.0, iload=10e-3, vdd18=1.8, ivdd=50e
     record["out"] = np.full_like(time, vout)
     record["vdd18"] = np.full_like(time, vdd18)
     record["rst_n"] = np.where(time > 0.2 * PERIOD, vdd18, 0.0)
+    record["locked"] = np.where(time > 2 * PERIOD, vdd18, 0.0)
     record["sup"] = np.full_like(time, -ivdd)
     record["ctl"] = np.full_like(time, ictl)
     record["load"] = np.full_like(time, iload)
@@ -92,6 +93,142 @@ def test_turn_off_sign_and_worst_in_both_orders():
         assert values["ton2_ns"] == pytest.approx(30 + offset2 * 1e9, abs=0.05)
 
 
+def test_reverse_charge_split_by_gate():
+    pulse = 20e-3
+    record = clean_record(ictl=0.0, iload=0.4875 * pulse)
+    where = (record["time"] % PERIOD) / PERIOD
+    # 2% of the forward charge flows back while gate 1 is high (its pulse ends at the rising current zero, at
+    # the period's end) and 0.5% just after that zero, with both gates low
+    record["pin"] = np.where(where < 0.5, pulse, 0.0)
+    record["pin"] -= np.where((where > 0.9) & (where < 0.98), 0.125 * pulse, 0.0)
+    record["pin"] -= np.where((where > 0.5) & (where < 0.52), 0.125 * pulse, 0.0)
+    for gate1_first in (True, False):
+        if not gate1_first:
+            record["gate1"], record["gate2"] = record["gate2"].copy(), record["gate1"].copy()
+            record["emf_current"], record["ac1"] = -record["emf_current"], -record["ac1"]
+        values = measure.figures(record)
+        assert values["reverse_gate_pct"] == pytest.approx(2.0, rel=0.05)
+        assert values["reverse_swing_pct"] == pytest.approx(0.5, rel=0.15)
+        assert values["reverse_pct"] == pytest.approx(values["reverse_gate_pct"] + values["reverse_swing_pct"], rel=1e-9)
+
+
+def late_gates(record, offset1, offset2, changed=None):
+    """Gate pulses ending offset1 and offset2 after their current zeros, one pulse of changed=(side, index, offset) apart."""
+    time = record["time"]
+    current = -record["emf_current"]
+    zeros = {1: measure.crossings(time, current, 0.0, True), 2: measure.crossings(time, current, 0.0, False)}
+    for side, offset in ((1, offset1), (2, offset2)):
+        offsets = np.full(zeros[side].size, offset)
+        if changed and changed[0] == side:
+            offsets[changed[1]] = changed[2]
+        gate = np.zeros_like(time)
+        for zero, shift in zip(zeros[side], offsets):
+            gate += gate_pulses(time, [zero], shift, 3.0)
+        record[f"gate{side}"] = gate
+    return record
+
+
+def test_each_side_turn_off_in_both_orders():
+    for offset1, offset2 in ((-2e-9, 0.3e-9), (0.3e-9, -2e-9)):
+        values = measure.figures(late_gates(clean_record(), offset1, offset2))
+        assert values["toff1_early_ns"] == pytest.approx(1e9 * offset1, abs=0.02)
+        assert values["toff1_late_ns"] == pytest.approx(1e9 * offset1, abs=0.02)
+        assert values["toff2_early_ns"] == pytest.approx(1e9 * offset2, abs=0.02)
+        assert values["toff2_late_ns"] == pytest.approx(1e9 * offset2, abs=0.02)
+        assert values["lock_ok"] == 1
+
+
+def test_early_and_late_worst_within_a_side():
+    # one pulse of side 2 is 1.5 ns earlier than the others, then 0.2 ns later (still inside the fine step)
+    record = late_gates(clean_record(), -1e-9, -1e-9, changed=(2, 36, -2.5e-9))
+    values = measure.figures(record)
+    assert values["toff2_early_ns"] == pytest.approx(-2.5, abs=0.02)
+    assert values["toff2_late_ns"] == pytest.approx(-1.0, abs=0.02)
+    assert values["toff1_early_ns"] == pytest.approx(-1.0, abs=0.02)
+    record = late_gates(clean_record(), -1e-9, -1e-9, changed=(1, 36, 0.4e-9))
+    values = measure.figures(record)
+    assert values["toff1_late_ns"] == pytest.approx(0.4, abs=0.02)
+    assert values["toff1_early_ns"] == pytest.approx(-1.0, abs=0.02)
+    assert values["toff2_late_ns"] == pytest.approx(-1.0, abs=0.02)
+    assert values["lock_ok"] == 1
+
+
+def not_locked(record, reason):
+    faults = []
+    values = measure.figures(record, faults)
+    periods = len(measure.codes_per_period(record, 1.8, measure.reset_release(record, 1.8)))
+    assert values["lock_ok"] == 0
+    assert values["lock_cycles"] == periods + 1
+    assert any(reason in fault for fault in faults), faults
+
+
+def test_locked_record_counts_its_lock():
+    faults = []
+    values = measure.figures(clean_record(), faults)
+    assert values["lock_ok"] == 1 and values["lock_cycles"] == 1 and not faults
+
+
+def test_stuck_code_is_not_locked():
+    not_locked(clean_record(code=0), "end stop")
+    not_locked(clean_record(code=127), "end stop")
+    values = measure.figures(clean_record(code=126))
+    assert values["lock_ok"] == 1 and values["dither_steps"] == 0
+
+
+def test_missing_turn_on_is_not_locked():
+    for side in (1, 2):
+        record = late_gates(clean_record(), -1e-9, -1e-9)
+        time = record["time"]
+        # drop one pulse in the window
+        record[f"gate{side}"] = np.where(np.abs(time - (30.5 + side / 2) * PERIOD) < PERIOD / 2,
+                                         0.0, record[f"gate{side}"])
+        not_locked(record, f"switch {side} misses 1 of")
+
+
+def test_late_turn_off_is_not_locked():
+    for side in (1, 2):
+        record = late_gates(clean_record(), -1e-9, -1e-9, changed=(side, 30, 0.7e-9))
+        not_locked(record, f"switch {side} turns off up to 0.70 ns")
+        values = measure.figures(record)
+        assert values[f"toff{side}_late_ns"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_ring_around_the_zero_and_a_weak_skipped_half_period():
+    record = clean_record()
+    time = record["time"]
+    current = -record["emf_current"]
+    zeros = np.sort(np.concatenate([measure.crossings(time, current, 0.0, True), measure.crossings(time, current, 0.0, False)]))
+    record = late_gates(record, -1e-9, -1e-9)
+    # the current rings by a fifth of its peak for 10 ns after every zero, crossing zero twice more
+    ring = np.zeros_like(time)
+    for zero in zeros:
+        after = (time > zero) & (time < zero + 10e-9)
+        ring[after] += 0.2 * 0.040 * np.sin(2 * np.pi * (time[after] - zero) / 5e-9)
+    record["emf_current"] = record["emf_current"] - ring
+    values = measure.figures(record)
+    assert values["toff1_early_ns"] == pytest.approx(-1.0, abs=0.05) and values["toff2_late_ns"] == pytest.approx(-1.0, abs=0.05)
+    assert values["lock_ok"] == 1
+
+    # one period in which gate 1 stays off and the current is a third of its size
+    skipped = np.abs(time - 30.75 * PERIOD) < PERIOD / 2
+    record["gate1"] = np.where(skipped, 0.0, record["gate1"])
+    record["emf_current"] = np.where(skipped, record["emf_current"] / 3, record["emf_current"])
+    not_locked(record, "switch 1 misses 1 of")
+
+
+def test_locked_flag_low_is_not_locked():
+    record = clean_record()
+    record["locked"] = np.where(np.abs(record["time"] - 30 * PERIOD) < 5e-9, 0.0, record["locked"])
+    not_locked(record, "locked flag")
+
+
+def test_aid_left_on_is_refused():
+    record = clean_record()
+    record["aid"] = np.where(record["time"] > 20 * PERIOD, 1e-6, 0.0)
+    with pytest.raises(RecordError, match="aid"):
+        measure.figures(record)
+
+
 def test_settling_record_is_refused():
     record = clean_record()
     # 5% more current than the load takes goes into the capacitors
@@ -101,7 +238,7 @@ def test_settling_record_is_refused():
 
 
 def test_lock_counts_from_the_last_reset():
-    record = clean_record(periods=50)
+    record = clean_record(periods=60)
     time = record["time"]
     # the code settles 12 periods after a restart at period 10
     settle = 10 * PERIOD + 12 * PERIOD
@@ -142,9 +279,20 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    write(tmp_path / "record.txt", clean_record(), names=[name for name in measure.COLUMNS if name != "i(vloadm)"])
-    with pytest.raises(RecordError, match="vloadm"):
-        measure.read_record(tmp_path / "record.txt")
+    for name in ("i(vloadm)", "v(locked)", "i(vaidm)"):
+        write(tmp_path / "record.txt", clean_record(), names=[other for other in measure.COLUMNS if other != name])
+        with pytest.raises(RecordError, match=name.replace("(", r"\(").replace(")", r"\)")):
+            measure.read_record(tmp_path / "record.txt")
+        assert measure.main(["measure", str(tmp_path)]) == 1
+
+
+def test_not_locked_prints_its_reason(tmp_path, capsys):
+    write(tmp_path / "record.txt", clean_record(code=0))
+    assert measure.main(["measure", str(tmp_path)]) == 0
+    printed = capsys.readouterr()
+    # 39 whole periods follow the reset's release at 0.2 periods
+    assert "lock_ok = 0" in printed.out and "lock_cycles = 40" in printed.out
+    assert "end stop" in printed.err
 
 
 def test_garbled_line_fails(tmp_path):

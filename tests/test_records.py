@@ -230,3 +230,89 @@ def test_skipped_half_periods_lower_the_turn_on_share():
     record = stress_record()
     record["gate2"] = np.zeros_like(record["time"])
     assert records.stress_figures(record)["turn_on_share"] == pytest.approx(0.5)
+
+
+def steady_record():
+    """Fifty periods of carrier with every turn-on at a negative drain, 1 V below ground."""
+    record = stress_record(long_pulse=40e-9, gap=(60, 60))
+    record["ac1"] = np.full_like(record["time"], -1.0)
+    record["ac2"] = np.full_like(record["time"], -1.0)
+    record["range"] = np.full_like(record["time"], VDD)
+    return record
+
+
+def test_ring_dip_turn_on_is_counted_on_either_side():
+    assert records.stress_figures(steady_record())["dip_turn_ons"] == 0
+    for switch, other in ((1, 2), (2, 1)):
+        record = steady_record()
+        time = record["time"]
+        rises = records.crossings(time, record[f"gate{switch}"], 3.9 / 2, rising=True)
+        # the drain has rung back to +0.9 V 3 ns after one turn-on, and the other side's drain sits at +0.9 V
+        # between its pulses, where no turn-on is judged
+        record[f"ac{switch}"] = np.where(np.abs(time - (rises[20] + 3e-9)) < 0.5e-9, 0.9, -1.0)
+        record[f"ac{other}"] = np.where(record[f"gate{other}"] > 0.1, -1.0, 0.9)
+        assert records.stress_figures(record)["dip_turn_ons"] == 1
+        record[f"ac{switch}"] = np.where(np.abs(time - (rises[20] + 7e-9)) < 0.5e-9, 0.9, -1.0)
+        assert records.stress_figures(record)["dip_turn_ons"] == 0
+
+
+def test_reverse_share_while_a_gate_is_high():
+    record = steady_record()
+    time = record["time"]
+    where = (time % PERIOD) / PERIOD
+    # 20 mA forward for half of each period, 1 mA back for a tenth while gate 1 is high (0.1 to 0.37 of
+    # the period) and 0.5 mA back for a tenth while both gates are low
+    record["pin"] = np.where((where > 0.4) & (where < 0.9), 20e-3, 0.0)
+    record["pin"] -= np.where((where > 0.15) & (where < 0.25), 1e-3, 0.0)
+    record["pin"] -= np.where(where > 0.9, 0.5e-3, 0.0)
+    values = records.stress_figures(record)
+    assert values["reverse_gate_pct"] == pytest.approx(1.0, rel=0.05)
+    assert values["reverse_pct"] == pytest.approx(1.5, rel=0.05)
+
+
+def test_range_change_lock_and_rules():
+    record = steady_record()
+    time = record["time"]
+    # the range falls at period 20.3, and the code moves from 84 to 60 and settles 6 periods later
+    record["range"] = np.where(time < 20.3 * PERIOD, VDD, 0.0)
+    code = np.where(time < 21 * PERIOD, 84, np.where(time < 27 * PERIOD, 50 + (time / PERIOD).astype(int), 60))
+    for bit in range(7):
+        record[f"c{bit}"] = VDD * ((code >> bit) & 1)
+    values = records.stress_figures(record)
+    assert values["lock_change_cycles"] == 7
+    assert values["code_end"] == (60, 60)
+    assert values["lock_start_cycles"] == 1
+    verdicts = dict(records.stress_verdicts(8, values))
+    assert verdicts["the loop locks within 64 periods of the range change"]
+    assert verdicts["the loop locks within 64 periods of reset"]
+    values["lock_change_cycles"] = None
+    assert not dict(records.stress_verdicts(8, values))["the loop locks within 64 periods of the range change"]
+    del values["turn_on_share_end"]
+    assert not dict(records.stress_verdicts(8, values))["both switches turn on in every half period at the end"]
+
+
+def test_late_first_turn_on():
+    record = steady_record()
+    time = record["time"]
+    # no conduction for the first 15 periods, with the code run up to 127 and back
+    for gate in records.STRESS_GATES:
+        record[gate] = np.where(time < 15 * PERIOD, 0.0, record[gate])
+    code = np.where(time < 15 * PERIOD, 127, np.where(time < 18 * PERIOD, 100, 90))
+    for bit in range(7):
+        record[f"c{bit}"] = VDD * ((code >> bit) & 1)
+    values = records.stress_figures(record)
+    # the first rise is at 15.1 periods, 14.8 after the release of reset
+    assert values["first_turn_on_period"] == 15
+    assert values["code_at_first_turn_on"] == 100
+    assert values["lock_first_on_cycles"] == 3
+    verdicts = dict(records.stress_verdicts(7, values))
+    assert verdicts["the code is off its end stops when conduction resumes"]
+    record = steady_record()
+    for gate in records.STRESS_GATES:
+        record[gate] = np.where(time < 15 * PERIOD, 0.0, record[gate])
+    code = np.where(time < 16 * PERIOD, 127, 90)
+    for bit in range(7):
+        record[f"c{bit}"] = VDD * ((code >> bit) & 1)
+    values = records.stress_figures(record)
+    assert values["code_at_first_turn_on"] == 127
+    assert not dict(records.stress_verdicts(7, values))["the code is off its end stops when conduction resumes"]
