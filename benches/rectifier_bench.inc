@@ -4,7 +4,7 @@
 .param rl={vest/iload}
 .param period={1/6.78meg}
 .param taid0={8*period}
-.param taid1={44*period}
+.param taid1={56*period}
 .param taid2={60*period}
 
 * receive coil, series tuned, Q of 30
@@ -42,26 +42,19 @@ rload load 0 {rl}
 * Operating point
 * The 1 uF off-chip capacitor (20 mOhm ESR) is on the output from the start, precharged to the estimate. While
 * the loop starts up and locks, a bench-only current source outside the IP adds aid times the net output current,
-* low-passed over half a period, so the output settles as on 1 uF/(1+aid) with the ripple of the 1 uF. A
-* conductance on the output's deviation from its slow mean damps the coil envelope against that small capacitance.
-* Both are off for the first periods, in which the coil rings up, and ramp to zero before the measured window, so
-* the window sees the 1 uF alone.
+* low-passed over half a period, so the output settles as on 1 uF/(1+aid) but keeps the ripple of the 1 uF. The
+* source is off while the coil rings up and ramps to zero over the four periods before the measured window.
 .param tfilter={period/2}
-.param tdamp={4*period}
 vaidgain aidgain 0 pwl(0 0 {taid0} 0 {taid0+period} 1 {taid1} 1 {taid2} 0)
 bnet net 0 v=i(vpin)-i(vctlm)-i(vdrvm)-i(vloadm)
 rnet net netslow 1k
 cnet netslow 0 {tfilter/1k}
-eoutc outcopy 0 out 0 1
-rout outcopy outslow 1k
-cout outslow 0 {tdamp/1k}
-baid 0 aid i=v(aidgain)*({aid}*v(netslow)-{gdamp}*(v(out)-v(outslow)))
+baid 0 aid i={aid}*v(aidgain)*v(netslow)
 vaidm aid out 0
 cbig out esr 1u
 resr esr 0 20m
 
-.ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(esr)=0 v(outcopy)={vest}
-+ v(outslow)={vest} v(netslow)=0
+.ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(esr)=0 v(netslow)=0
 
 * looser than the defaults, which halves the number of Newton iterations
 .option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13

@@ -3,7 +3,6 @@
 .param iload=1m
 .param vest={0.945*vpk-0.175}
 .param aid=100
-.param gdamp=0
 .include rectifier_bench.inc
 .include ../spice/rectifier.spice
 .end
