@@ -263,15 +263,15 @@ def first_change(time, values, size):
 
 
 def dip_turn_ons(part, gate_level):
-    """Turn-ons in whose first DIP_WINDOW the switch's own drain is above DIP_LEVEL, which only a ring dip gives."""
+    """Times of the turn-ons in whose first DIP_WINDOW the switch's own drain is above DIP_LEVEL, which only a ring dip gives."""
     time = part["time"]
-    count = 0
+    found = []
     for switch in (1, 2):
         for rise in crossings(time, part[f"gate{switch}"], gate_level, rising=True):
             inside = (time >= rise) & (time <= rise + DIP_WINDOW)
             if np.any(part[f"ac{switch}"][inside] > DIP_LEVEL):
-                count += 1
-    return count
+                found.append(float(rise))
+    return sorted(found)
 
 
 def reverse_shares(part, gate_level, start, stop):
@@ -303,8 +303,10 @@ def stress_figures(record):
     values = {
         "gate_high_max_ns": 1e9 * max(widths, default=0.0),
         "coil_peak_ma": 1e3 * float(np.max(np.abs(part["coil"]))),
-        "dip_turn_ons": dip_turn_ons(part, gate_level),
     }
+    dips = dip_turn_ons(part, gate_level)
+    values["dip_turn_ons"] = len(dips)
+    values["dip_periods"] = [int((dip - release) // PERIOD) + 1 for dip in dips]
 
     codes = codes_per_period(record, 2 * logic_level(record), release)
     start_periods = len(codes) if event is None else int((event - release) / PERIOD)
@@ -560,6 +562,7 @@ def stress_document(results):
                "Code then | Lock from first turn-on (cycles) | Lock after range change (cycles) | Codes at end |",
                "|---|---|---|---|---|---|---|---|---|"]
     rules = ["| Case | Rule | Result |", "|---|---|---|"]
+    dips = []
     verdicts = []
     for label, scenario, values in results:
         name = STRESS_CASES.get(scenario, f"scenario {scenario}")
@@ -575,6 +578,9 @@ def stress_document(results):
                        f"{span(values['code_end']) if 'code_end' in values else 'n/a'} |")
         for rule, passed in stress_verdicts(scenario, values):
             rules.append(f"| {name} | {rule} | {'met' if passed else 'not met'} |")
+        if values["dip_periods"]:
+            dips.append(f"With a {name}, the ring-dip turn-ons come in period{'s' if len(values['dip_periods']) > 1 else ''} "
+                        f"{', '.join(map(str, values['dip_periods']))} after the release of reset.")
         sentence = f"With a {name}, "
         longest = values["gate_high_max_ns"]
         if longest >= 1e9 * HALF_PERIOD:
@@ -605,8 +611,10 @@ def stress_document(results):
             if values["last_side"] != 1:
                 sentence += ". Side 2, not side 1, conducted last before the event, so this run misses the case it was meant for"
         verdicts.append(sentence + ".")
-    lines += ["", "Cases with an event:", "", *events, "", "Ring, restart and range change:", "", *further, "",
-              "What each case must show:", "", *rules, ""]
+    lines += ["", "Cases with an event:", "", *events, "", "Ring, restart and range change:", "", *further, ""]
+    for dip in dips:
+        lines += [dip, ""]
+    lines += ["What each case must show:", "", *rules, ""]
     for verdict in verdicts:
         lines += [verdict, ""]
     lines.append(STRESS_TAIL)

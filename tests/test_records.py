@@ -251,7 +251,10 @@ def test_ring_dip_turn_on_is_counted_on_either_side():
         # between its pulses, where no turn-on is judged
         record[f"ac{switch}"] = np.where(np.abs(time - (rises[20] + 3e-9)) < 0.5e-9, 0.9, -1.0)
         record[f"ac{other}"] = np.where(record[f"gate{other}"] > 0.1, -1.0, 0.9)
-        assert records.stress_figures(record)["dip_turn_ons"] == 1
+        values = records.stress_figures(record)
+        assert values["dip_turn_ons"] == 1
+        # the rise at 20.1 or 20.6 periods is 19.8 or 20.3 periods after the release of reset
+        assert values["dip_periods"] == [20 if switch == 1 else 21]
         record[f"ac{switch}"] = np.where(np.abs(time - (rises[20] + 7e-9)) < 0.5e-9, 0.9, -1.0)
         assert records.stress_figures(record)["dip_turn_ons"] == 0
 
