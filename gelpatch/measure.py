@@ -212,26 +212,30 @@ def figures(record, faults=None):
     charge_caps = integral(time, net - part["load"])
     if charge_load <= 0 or energy_ac + energy_vdd18 <= 0:
         raise RecordError("no power reaches the load")
+
+    # lock, judged before the settling so that a refusal still names a broken lock
+    gate_level = float(np.mean(part["out"])) / 2
+    codes = codes_per_period(record, rail, reset_release(record, rail))
+    late = codes[-WINDOW_PERIODS:]
+    offsets = {side: turn_off_offsets(part, side, gate_level) for side in (1, 2)}
+    missed = {side: missed_turn_ons(part, side, gate_level) for side in (1, 2)}
+    reasons = lock_faults(late, part["locked"], rail, missed, offsets)
+    if faults is not None:
+        faults.extend(reasons)
+
     cap_share = 100 * abs(charge_caps) / charge_load
     if cap_share > CAP_SHARE_LIMIT_PCT:
-        raise RecordError(f"the output is still settling: the capacitors take {cap_share:.2f}% of the load charge")
+        also = f" (and not locked: {'; '.join(reasons)})" if reasons else ""
+        raise RecordError(f"the output is still settling: the capacitors take {cap_share:.2f}% of the load charge{also}")
 
     # reverse charge, split by whether a switch is on
-    gate_level = float(np.mean(part["out"])) / 2
     gate_on = (part["gate1"] > gate_level) | (part["gate2"] > gate_level)
     backward = np.maximum(-part["pin"], 0)
     forward = integral(time, np.maximum(part["pin"], 0))
     reverse = integral(time, backward)
     reverse_gate = integral(time, np.where(gate_on, backward, 0.0))
 
-    codes = codes_per_period(record, rail, reset_release(record, rail))
-    late = codes[-WINDOW_PERIODS:]
-    offsets = {side: turn_off_offsets(part, side, gate_level) for side in (1, 2)}
-    missed = {side: missed_turn_ons(part, side, gate_level) for side in (1, 2)}
     both = np.concatenate([offsets[1], offsets[2]])
-    reasons = lock_faults(late, part["locked"], rail, missed, offsets)
-    if faults is not None:
-        faults.extend(reasons)
     periods = span / PERIOD
 
     def worst(values, pick):

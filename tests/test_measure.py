@@ -237,6 +237,13 @@ def test_settling_record_is_refused():
         measure.figures(record)
 
 
+def test_refusal_names_a_broken_lock():
+    record = clean_record(code=127)
+    record["pin"] = record["pin"] + 0.05 * record["load"]
+    with pytest.raises(RecordError, match="settling.*not locked: the code reaches an end stop"):
+        measure.figures(record)
+
+
 def test_lock_counts_from_the_last_reset():
     record = clean_record(periods=60)
     time = record["time"]
