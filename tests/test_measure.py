@@ -216,6 +216,23 @@ def test_ring_around_the_zero_and_a_weak_skipped_half_period():
     not_locked(record, "switch 1 misses 1 of")
 
 
+def test_coarse_jump_is_not_locked():
+    # the code dithers across the coarse boundary at 64, where the line's step is 4 ns instead of 0.5 ns
+    record = clean_record()
+    time = record["time"]
+    code = np.where((time // PERIOD) % 2 == 0, 63, 64)
+    for bit in range(7):
+        record[f"c{bit}"] = 1.8 * ((code >> bit) & 1)
+    current = -record["emf_current"]
+    for side, rising in ((1, True), (2, False)):
+        zeros = measure.crossings(time, current, 0.0, rising)
+        record[f"gate{side}"] = sum(gate_pulses(time, [zero], -1e-9 if (zero // PERIOD) % 2 == 0 else 3e-9, 3.0)
+                                    for zero in zeros)
+    values = measure.figures(record)
+    assert values["dither_steps"] == 1
+    not_locked(record, "turns off up to 3.00 ns")
+
+
 def test_locked_flag_low_is_not_locked():
     record = clean_record()
     record["locked"] = np.where(np.abs(record["time"] - 30 * PERIOD) < 5e-9, 0.0, record["locked"])
