@@ -587,7 +587,11 @@ def stress_document(results):
             sentence += f"a gate stays high for {longest:.1f} ns, which fails the half-period limit, "
         else:
             sentence += f"no gate stays high for half a period (longest {longest:.1f} ns), "
-        sentence += "and the loop " + lock_verdict(values["lock_start_cycles"], values["start_periods"], "from reset")
+        if scenario == 7 and "first_on_periods" in values:
+            sentence += (f"conduction starts in period {values['first_turn_on_period']}, and the loop "
+                         + lock_verdict(values["lock_first_on_cycles"], values["first_on_periods"], "from the first turn-on"))
+        else:
+            sentence += "and the loop " + lock_verdict(values["lock_start_cycles"], values["start_periods"], "from reset")
         if values["code_start"][0] == 0 or values["code_start"][1] == 127:
             sentence += ". The code runs into the end of its range, so the loop is stuck rather than locked"
         if values["turn_on_share"] < 0.95:
