@@ -164,8 +164,11 @@ def missed_turn_ons(part, side, level):
     rises = crossings(time, part[f"gate{side}"], level, rising=True)
     if not rises.size:
         return int((time[-1] - time[0]) / PERIOD)
-    gaps = np.concatenate([[rises[0] - time[0]], np.diff(rises), [time[-1] - rises[-1]]])
-    return int(sum(max(round(gap / PERIOD) - 1, 0) for gap in gaps))
+    inner = sum(max(round(gap / PERIOD) - 1, 0) for gap in np.diff(rises))
+
+    # at either end of the window a turn-on more than a quarter period overdue is missed
+    ends = [rises[0] - time[0], time[-1] - rises[-1]]
+    return int(inner + sum(max(int(gap / PERIOD - 0.25), 0) for gap in ends))
 
 
 def on_time(part, gate, level):

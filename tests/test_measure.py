@@ -233,6 +233,15 @@ def test_coarse_jump_is_not_locked():
     not_locked(record, "turns off up to 3.00 ns")
 
 
+def test_missing_last_turn_on_is_not_locked():
+    record = late_gates(clean_record(), -1e-9, -1e-9)
+    time = record["time"]
+    # gate 1's last rise is at 38.8 periods, 1.2 before the end; dropping that pulse leaves 2.2 periods
+    # without a turn-on, one of which is missed
+    record["gate1"] = np.where(time > 38.5 * PERIOD, 0.0, record["gate1"])
+    not_locked(record, "switch 1 misses 1 of")
+
+
 def test_locked_flag_low_is_not_locked():
     record = clean_record()
     record["locked"] = np.where(np.abs(record["time"] - 30 * PERIOD) < 5e-9, 0.0, record["locked"])
