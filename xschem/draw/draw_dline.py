@@ -52,17 +52,23 @@ for k in (1, 2):
     s.cell("inv_1", f"XQQ{k}", X + 1200, y, {"A": f"qualb{k}", "Y": f"qual{k}"})
 
 # arm latches and T latch
-s.cell("nor3_1", "XARM1", X + 1500, Y + 300, {"A": "t", "B": "rst", "C": "armb1", "Y": "arm1"})
+s.cell("nor3_1", "XARM1", X + 1500, Y + 300, {"A": "tlate", "B": "rst", "C": "armb1", "Y": "arm1"})
 s.cell("nor2_1", "XARMB1", X + 1700, Y + 300, {"A": "qual1", "B": "arm1", "Y": "armb1"})
-s.cell("nor3_1", "XARM2", X + 1500, Y + 600, {"A": "tn", "B": "rst", "C": "armb2", "Y": "arm2"})
+s.cell("nor3_1", "XARM2", X + 1500, Y + 600, {"A": "tnlate", "B": "rst", "C": "armb2", "Y": "arm2"})
 s.cell("nor2_1", "XARMB2", X + 1700, Y + 600, {"A": "qual2", "B": "arm2", "Y": "armb2"})
 s.cell("and2_1", "XSET", X + 2000, Y + 300, {"A": "above1", "B": "arm1", "X": "tset"})
 s.cell("and2_1", "XCLR", X + 2000, Y + 600, {"A": "above2", "B": "arm2", "X": "tclr"})
 s.cell("nor3_1", "XTQ", X + 2300, Y + 300, {"A": "tclr", "B": "rst", "C": "tqb", "Y": "tq"})
 s.cell("nor2_1", "XTQB", X + 2300, Y + 600, {"A": "tset", "B": "tq", "Y": "tqb"})
-s.cell("buf_2", "XTOUT", X + 2600, Y + 300, {"A": "tq", "X": "t"},
-       "arms clear from the buffered t, so T has latched first")
-s.cell("inv_1", "XTN", X + 2600, Y + 600, {"A": "t", "Y": "tn"})
+s.cell("buf_2", "XTOUT", X + 2600, Y + 300, {"A": "tq", "X": "t"})
+
+# The set or clear pulse lasts until its arm is cleared. Cleared straight from t it ended a few gate delays after
+# T began to move, and now and then T fell back before its latch had regenerated (a T edge lost in tran_full,
+# tt, 4 V peak). The arms now clear from t delayed by three buffers.
+s.cell("buf_1", "XTL1", X + 2900, Y + 300, {"A": "t", "X": "tl1"}, "about 0.3 ns at tt")
+s.cell("buf_1", "XTL2", X + 3200, Y + 300, {"A": "tl1", "X": "tl2"})
+s.cell("buf_1", "XTL3", X + 3500, Y + 300, {"A": "tl2", "X": "tlate"})
+s.cell("inv_1", "XTLN", X + 3500, Y + 600, {"A": "tlate", "Y": "tnlate"})
 
 # code complements
 for k in range(7):
