@@ -3,8 +3,8 @@
 // drain no longer conducts at the strobe, so an empty window counts as early.
 // Once the coil has rung up, a successive-approximation search sets one bit
 // every two periods from the MSB, and every change of the range pin starts it
-// again. Tracking steps the code down after AGREE decisions in a row with a
-// late sample on either side, and up after AGREE in a row with both early.
+// again. Tracking steps the code down once AGREE decisions in a row had a late
+// sample on either side, and up once AGREE in a row found both sides early.
 
 module dll_ctrl (
     input  logic       rst_n,
@@ -78,8 +78,9 @@ module dll_ctrl (
     // Range change
     assign restart = full_sync ^ full_seen;
 
-    // Decisions in a row that agree, this one included
-    assign run_next = (run != 2'd0 && late == run_late) ? run + 2'd1 : 2'd1;
+    // Decisions in a row that agree, this one included, up to AGREE
+    assign run_next = (run == 2'd0 || late != run_late) ? 2'd1 :
+                      (run == 2'(AGREE)) ? run : run + 2'd1;
 
     // Search and tracking
     always_ff @(posedge td or negedge rst_n)
@@ -123,12 +124,14 @@ module dll_ctrl (
                     trial  <= trial >> 1;
                     locked <= trial[0];
                 end else if (decide) begin
-                    // Each step waits for AGREE decisions in a row, because the
+                    // A step waits for AGREE decisions in a row, because the
                     // coil's envelope keeps a code change in the pulses for
                     // several periods and a lone sample near the lock point
-                    // is mostly that and the drain's small current.
+                    // is mostly that and the drain's small current. Once a
+                    // run has stepped, each further agreeing decision steps
+                    // again, so a long way to lock is still covered quickly.
                     run_late <= late;
-                    run      <= (run_next == 2'(AGREE)) ? 2'd0 : run_next;
+                    run      <= run_next;
                     if (run_next == 2'(AGREE) && late && code != 7'd0)
                         code <= code - 7'd1;
                     if (run_next == 2'(AGREE) && !late && code != 7'd127)

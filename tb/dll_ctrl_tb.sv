@@ -261,12 +261,12 @@ module dll_ctrl_tb;
                     expected_code |= model_trial;
                     model_locked  = model_trial == 0;
                 end else if (model_decide) begin
-                    model_run = (model_run != 0 && late == model_run_late) ? model_run + 1 : 1;
+                    if (model_run == 0 || late != model_run_late) model_run = 1;
+                    else if (model_run < AGREE) model_run++;
                     model_run_late = late;
                     if (model_run == AGREE) begin
                         if (late && expected_code > 0) expected_code--;
                         if (!late && expected_code < 127) expected_code++;
-                        model_run = 0;
                     end
                 end
                 model_decide = !model_decide;

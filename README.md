@@ -118,24 +118,34 @@ which `signoff/rectifier.toml` includes. The benches are plain ngspice decks in 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| tran_full | whole rectifier, 10 mA, full range, 3, 4 and 5 V peak | eff_pct, reverse_pct, lock_cycles, dither_steps, ictrl_ua, iload_ma, cap_share_pct, toff_early_ns, toff_late_ns, t_edges_per_period, strobes per period, on-times |
+| tran_full | whole rectifier, 10 mA, full range, 3, 4 and 5 V peak | eff_pct, reverse_pct, reverse_gate_pct, reverse_swing_pct, lock_cycles, lock_ok, dither_steps, ictrl_ua, iload_ma, cap_share_pct, turn-off offsets of each side, t_edges_per_period, strobes per period, on-times |
 | tran_light | the same at 1 mA, light range | the same |
 | cmp_offset | one comparator with its bias, 40 mismatch samples a corner and range | offset_mv, tcmp_ns, icmp_ua |
 | bias_startup | supply ramp from 0 to vrect in 10 us | t_start_us |
 | bias_step | 0.3 V supply step up and back | t_settle_ns |
+| ls_turnon | one switch with its window open: a 5.5 ns ring dip of below, then a real pulse | dip_gate_v, t_on_ns |
 | dline | delay at codes 0, 8, 119 and 127, with ring dips on the inputs | d0_ns, d8_ns, d119_ns, d127_ns, dskew_ns, tedges, idd_ua |
 | logic_tb | self-checking RTL testbench with a plant model, every target code | failures, unknown_outputs |
 
-A whole-circuit run finds its own operating point: for 48 periods, in which the loop starts up and locks, the
-output has 22 nF (2.2 nF at 1 mA), which settles in a few periods. The mean output over periods 28 to 44 is
-integrated and the 1 uF capacitor is charged to it. At period 48 the 1 uF takes over, and after 64 more periods the
-last 32 whole periods are measured. The measurement
-(`gelpatch/measure.py`) refuses a record in which the output capacitors take more than 2% of the load charge.
+A whole-circuit run settles on its own 1 uF capacitor (20 mOhm ESR), which is on the output from the start and
+is precharged to an estimate of the balance. While the loop starts up and locks, a bench-only source outside
+the IP adds a multiple of the net output current, low-passed over half a period (10 times at 10 mA, 100 times
+at 1 mA), so the output settles as on a capacitor that many times smaller. The source is off for the first 8
+periods, in which the coil rings up, acts until period 56 and ramps to zero by period 60. The run is 96 periods
+long, and the last 32 are measured with the 1 uF alone. The measurement (`gelpatch/measure.py`) refuses a
+record in which the source still acts in the window or the output capacitors take more than 2% of the load
+charge.
 
 Efficiency is output energy (load plus the change in the output capacitors) over the energy into the coil
 terminals and the 1.8 V rail. Reverse charge is the negative part of the current out of the vrect pin as a share
-of the positive part. The lock cycle is the first period after reset from which the code never again spans more
-than two adjacent values, and dither is the code's span over the last 32 periods.
+of the positive part, and it is also split into the part that flows while a gate is high (`reverse_gate_pct`)
+and the part while both are low (`reverse_swing_pct`). The lock cycle is the first period after reset from which
+the code never again spans more than two adjacent values. A run counts as locked only if, over the last 32
+periods, the locked flag stays high, the code stays strictly between 0 and 127, each switch turns on in every
+period, and no turn-off comes later than 0.5 ns after its current zero. Otherwise `lock_cycles` is printed as
+the number of recorded periods plus one, `lock_ok` as 0, and the reason on stderr. Dither is the code's span
+over the last 32 periods. Turn-off offsets (gate fall minus the zero of the coil current that ends the
+conduction) are printed for each side.
 
 The logic runs in the whole-circuit benches as the Yosys synthesis of `rtl/dll_ctrl.sv` to generic gates, written
 as XSPICE digital gates, because the same logic at transistor level costs several times the CPU budget of a run.

@@ -97,6 +97,22 @@ ground, even stages at vdd18), which is when the code changes, so reconnecting i
 **Reset check in Icarus.** Icarus 13 returns 1 from `$isunknown` on a concatenation even when every bit is known,
 so every reset check failed at first. The testbench tests `^{code, locked} === 1'bx` instead.
 
+**A lone late sample widened the dither.** With the first tracking rule of this loop (down at once on any late
+sample, up after two decisions in a row with both sides early) the code spanned three and four values over the
+last 32 periods (tran_full, tt, 5 V peak, codes 83 to 86, and ss_cold, 5 V peak, 54 to 56). Near the lock point
+the drain carries little current at the strobe, and a code change stays in the pulses for several periods
+through the coil's envelope, so single samples there are partly noise. Two decisions in a row for a step down
+as well still left 81 to 83 (tran_full, tt, 4 V peak). Three agreeing decisions in a row for every step gave one
+step of dither at tt, 4 and 5 V peak, and at ss_cold, 3 V peak in the light range.
+
+**The sampler's reset value is not observable in the logic bench.** A sampler that reset to late passed every
+case, because each window is strobed before the first decision reads it. The reset value (early) rests on the
+RTL alone.
+
+**Text in a conditional is padded in Icarus.** A conditional between two string literals of different length,
+passed to `$sformatf`, came out padded with spaces, because Icarus treats the literals as bit vectors of the
+longer width. The testbench picks its format text with an if statement.
+
 ## Simulation
 
 **XSPICE tightens the time step.** Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit,
@@ -138,6 +154,65 @@ crept from 83 to 89 over the last 60 periods while the turn-off moved to 7 ns af
 capacitors took 37% of the load charge. The sampler reads some late turn-offs as early there, as the forced-code
 sweep also found on small pulses, so the fix belongs in the sign sampling and not in the tracking filter. The
 change was not kept.
+
+**Settling on the 1 uF itself (kept).** The 1 uF (20 mOhm ESR) is now on the output for the whole run,
+precharged to an estimate, and a bench source outside the IP adds k times the net output current, low-passed
+with a time constant of half a period. It is off for the first 8 periods while the coil rings up, on until
+period 56 and ramped to zero by period 60, and the window is periods 64 to 96. We use k = 10 at 10 mA and
+k = 100 at 1 mA. Read from the recovery after a disturbance, the output resistance is about 7 ohm at 10 mA and
+about 20 ohm at 1 mA, so the output settles with a time constant of about 4 periods (full) and 1.5 periods
+(light) while the source acts, and of about 47 and 140 periods on the bare 1 uF. The window allows 0.94 mV of
+drift at 10 mA and 94 uV at 1 mA, so the output must be within about 2 mV and 0.4 mV of its balance at release.
+With the code forced at tt and reltol 1e-4, the capacitors took 0.08% of the load charge at 4 V peak (code 83)
+and 0.05% at 3 V peak (code 81). At 1 mA and 4 V peak (code 81, reltol 2e-3) they took 1.43%. There the
+output rings by about 0.6 mV with a period of about 10 carrier periods while the source acts at a gain of 100,
+and the release catches it at some phase. A gain of 30 does not ring but tracks too slowly (4.0% in the same
+case), so 100 is kept.
+
+**A gain of 20 turned missed turn-ons into a relaxation oscillation.** At tt, 4 V peak (tran_full and the
+forced-code bench, codes 82 to 84), on the circuit as it was before its switches waited out ring dips, the IP misses a turn-on as soon as the output reaches about 3.0 V: a
+switch turns on at a ring dip, T glitches, and both switches skip a period. The source multiplied each miss
+21-fold, so the output fell by 60 to 100 mV every 17 to 21 periods and was released wherever it happened to
+be (20 to 43% of the load charge in the capacitors). A gain of 10 halves the swing. The cause is the ring-dip
+turn-on in the IP, and the bench only shows it.
+
+**A damping term did not help.** A conductance of 0.05 S on the output's deviation from its 4-period mean was
+tried against the coil envelope. With forced code 82 at tt, 4 V peak it made no difference that could be told
+apart from the missed turn-ons, and it adds low-frequency capacitance of its own, so it was dropped. No
+oscillation at the envelope frequency was seen with the filtered source at a gain of 10 or 20.
+
+**The coil current crosses zero three times at commutation.** While the AC nodes swing, the coil current rings by
+about a fifth of its peak, so a zero finder at a tenth of the peak split every half period in three (95 half
+periods in 32 periods at tt, 4 V peak). Half periods now end at the first zero after the last sample beyond 40%
+of the peak, and turn-ons are counted against the carrier, because in a skipped period the current stays below
+that level.
+
+**Solver tolerance (forced code, tt, full range).** Two pairs were run with the code held fixed, at reltol
+2e-3 (vntol 1e-5, abstol 1e-10, chgtol 1e-13) and at reltol 1e-4 (vntol 1e-6, abstol 1e-12, chgtol 1e-14).
+Where both runs had settled and neither missed a turn-on, they agree to within 0.3 points:
+
+| Case | Periods | eff_pct at 1e-4 | eff_pct at 2e-3 | reverse_pct at 1e-4 | reverse_pct at 2e-3 |
+|---|---|---|---|---|---|
+| 4 V peak, code 83 | 40 to 54 | 91.72 | 91.67 | 5.73 | 5.44 |
+| 3 V peak, code 81 | 40 to 54 | 89.51 | 89.29 | 1.41 | 1.19 |
+| 3 V peak, code 81 | 60 to 78 | 89.52 | 89.32 | 1.42 | 1.47 |
+
+Over the measured window, though, both runs at 2e-3 missed turn-ons (six from period 54 on at 4 V, one in
+period 79 at 3 V), and neither run at 1e-4 missed any in 96 periods. The window figures then differ by 1.2 and
+1.4 points of efficiency and 1.9 and 0.7 points of reverse charge (4 V: 90.47 and 3.86 against 91.71 and 5.79;
+3 V: 88.08 and 2.07 against 89.52 and 1.41), and the capacitors took 2.60% and 18.7% against 0.08% and 0.05%.
+So the missed turn-ons seen in the forced-code runs may come from the loose tolerance rather than from the
+circuit. The runs at 1e-4 took 1297 s and 1021 s of analysis against 290 s and 287 s.
+
+**The light-range balance is not the old estimate.** The light-range estimate 0.945 vpk - 0.175 was 110 to
+180 mV above the balances found at tt (2.54, 3.43 and 4.34 V at 3, 4 and 5 V peak), so the load was about
+0.95 mA. The estimate is now 0.9 vpk - 0.16. The full-range estimate is now 0.8 vpk - 0.22 (2.18, 2.98 and
+3.78 V seen).
+
+**A turn-on missing at the end of the window went unnoticed.** Turn-ons were first counted from the gaps
+between them, and a gap to the window's end of 1.38 periods at tran_light tt, 3 V peak was read as no miss,
+while the plot shows switch 1 skipping its last half period. A turn-on more than a quarter period overdue at
+either end of the window now counts as missed.
 
 ## Records
 
