@@ -2,7 +2,7 @@
 .param full=1
 .param iload=10m
 .param vest={0.8*vpk-0.22}
-.param aid=10
+.param aid=40
 .include rectifier_bench.inc
 .include ../spice/rectifier.spice
 .end
