@@ -11,21 +11,36 @@ PORTS = [("vdd18", "inout"), ("gnd", "inout"), ("rst_n", "in"), ("below1", "in")
 RQ = 300
 QUAL_W, QUAL_L = 2, 4
 
-# delay stage
-STAGES = 12
-RL = 70
-WN, WP, LI = 0.42, 0.84, 0.5
-FIX_W, FIX_L = 0.42, 0.5
-FINE_W, FINE_L = 0.76, 0.5
-COARSE = 2.93
+# capacitor unit, shared by the loads and the reference
+UNIT_W, UNIT_L = 1, 0.5
+FINE_UNITS = 1
+COARSE_UNITS = 5.47
+REF_UNITS = 17
+BASE_W, BASE_L = 12, 0.5
+
+# current mirrors, stage current is RATIO times the reference current
+LB = 1
+NB_W, PB_W = 1, 3
+RATIO = 8
+TAIL_W = 1.5
+START_W = 1
+CG_W, CG_L = 16, 10
+RPC = 150
+RF = 30
+RDV = 500
+CF_W, CF_L = 20, 20
+
+# delay stages
+STAGES = 8
+HALF = STAGES // 2
+FINE_STAGES = (1, HALF + 1)
+COARSE_STAGES = (2, 3, 4, HALF + 2, HALF + 3, HALF + 4)
 
 s = Sheet(PORTS)
 
 
-def mos_cap(tag, x, y, node, w, l, note=None):
-    # Load the node with an NMOS to ground and a PMOS to the rail, so the capacitance stays nearly flat over the swing.
-    s.mos("n18", f"MCN{tag}", x, y, "gnd", node, "gnd", "gnd", w, l, 1, note)
-    s.mos("p18", f"MCP{tag}", x + 200, y, "vdd18", node, "vdd18", "vdd18", w, l, 1)
+def nf(w, finger=4):
+    return max(1, math.ceil(w / finger))
 
 
 # wire loads
@@ -35,7 +50,7 @@ s.cap("CW5", -800, 400, "t", "30f")
 s.cap("CW6", -800, 500, "td", "30f")
 
 # qualify filters
-X, Y = 0, -2000
+X, Y = 0, -4000
 s.cell("inv_1", "XRST", X, Y, {"A": "rst_n", "Y": "rst"})
 for k in (1, 2):
     y = Y + 300 * k
@@ -68,44 +83,113 @@ s.cell("inv_1", "XTN", X + 2600, Y + 600, {"A": "t", "Y": "tn"})
 for k in range(7):
     s.cell("inv_1", f"XCI{k}", X + 300 * k, Y + 1000, {"A": f"c{k}", "Y": f"cb{k}"})
 
-# delay stages, fine bits 0-3 on stages 1 and 2, coarse bits 4-6 on the rest
+# non-overlapping phases from t, phase a while t is high
+X, Y = 0, -2600
+s.cell("inv_1", "XPI", X, Y, {"A": "t", "Y": "tb"})
+s.cell("nor2_1", "XPA", X + 300, Y, {"A": "tb", "B": "pbd", "Y": "pa"})
+s.cell("nor2_1", "XPB", X + 300, Y + 300, {"A": "t", "B": "pad", "Y": "pb"})
+s.cell("inv_1", "XPA1", X + 600, Y, {"A": "pa", "Y": "pan"})
+s.cell("inv_1", "XPA2", X + 900, Y, {"A": "pan", "Y": "pad"})
+s.cell("inv_1", "XPB1", X + 600, Y + 300, {"A": "pb", "Y": "pbn"})
+s.cell("inv_1", "XPB2", X + 900, Y + 300, {"A": "pbn", "Y": "pbd"})
+
+# reference capacitors, each charged to the rail for half a period and then shared onto x
+X = 1300
+for j, (cap, dump, dumpn, charge_n) in enumerate((("ka", "pa", "pan", "pbn"), ("kb", "pb", "pbn", "pan"))):
+    x = X + 900 * j
+    first = j == 0
+    s.mos("p18", f"MRC{j}", x, Y, cap, charge_n, "vdd18", "vdd18", 0.42, 0.15,
+          note="precharge to the rail" if first else None)
+    s.mos("n18", f"MRN{j}", x, Y + 200, "x", dump, cap, "gnd", 0.42, 0.15,
+          note="dump switch, settles in about 1 ns" if first else None)
+    s.mos("p18", f"MRP{j}", x + 200, Y + 200, "x", dumpn, cap, "vdd18", 0.42, 0.15)
+    s.mos("n18", f"MCR{j}", x + 400, Y, "gnd", cap, "gnd", "gnd", round(UNIT_W * REF_UNITS, 2), UNIT_L, REF_UNITS,
+          note="reference, made of load units" if first else None)
+
+# reference level: four equal resistors, vref at a quarter of the rail
+X, Y = 0, -1800
+for j, (top, bottom) in enumerate((("vdd18", "v3"), ("v3", "v2"), ("v2", "v1"), ("v1", "gnd"))):
+    s.res(f"RDV{j}", X + 200 * j, Y, top, bottom, RDV, "2 MOhm in all, 0.9 uA" if j == 0 else None)
+s.mos("p18", "MCV", X, Y + 300, "vdd18", "v1", "vdd18", "vdd18", 6, 6, note="holds vref against coupling")
+
+# A load charged from 0 V to the rail holds the charge of its NMOS gate above threshold. The sink draws the
+# reference from the rail down to a quarter of it, below threshold at every corner, in a quarter period: the
+# comparator sinks from vc while x is above vref and sources while below, so it settles on equal times.
+# Both charges then follow the same threshold and the delay follows C_load / C_ref times the period.
+X = 1000
+s.mos("n18", "MXS", X, Y, "x", "vsn", "gnd", "gnd", NB_W, LB, note="reference sink, same gate as the stages")
+s.mos("p18lvt", "MOA", X + 300, Y, "oa", "v1", "tail", "tail", 2, 1, note="low-threshold pair for inputs near 0.45 V")
+s.mos("p18lvt", "MOB", X + 500, Y, "vc", "x", "tail", "tail", 2, 1)
+s.mos("n18", "MOL1", X + 300, Y + 200, "oa", "oa", "gnd", "gnd", 1, 2, note="mirror load")
+s.mos("n18", "MOL2", X + 500, Y + 200, "vc", "oa", "gnd", "gnd", 1, 2)
+s.mos("p18", "MOT", X + 400, Y - 200, "tail", "vgp", "vdd18", "vdd18", TAIL_W, LB, note="tail, half the master current")
+s.mos("p18", "MCG", X + 800, Y, "vdd18", "vc", "vdd18", "vdd18", CG_W, CG_L, note="loop integrator")
+
+# master current and start current
+X = 2200
+s.res("RPC", X, Y - 200, "vdd18", "sc", RPC, "degeneration, lowers the loop gain")
+s.mos("p18", "MPC", X, Y, "vgn", "vc", "sc", "vdd18", 2, 1, note="loop-controlled part of the master current")
+s.mos("p18", "MPS", X + 300, Y, "vgn", "gnd", "vdd18", "vdd18", START_W, 20,
+      note="start current, below I_ref at every corner")
+s.mos("n18", "MND", X + 600, Y, "vgn", "vgn", "gnd", "gnd", NB_W, LB, note="master diode")
+s.mos("n18", "MNM", X + 900, Y, "vgp", "vsn", "gnd", "gnd", NB_W, LB, note="copy for the PMOS master")
+s.mos("p18", "MPD", X + 900, Y - 200, "vgp", "vgp", "vdd18", "vdd18", PB_W, LB, note="PMOS master diode")
+
+# The comparator ripple and the kicks of the stage drains are filtered out of the stage gates. The
+# reference sink shares the filtered gate, so the loop regulates exactly the current the stages get.
+s.res("RFN", X + 1200, Y, "vgn", "vsn", RF, "filter, about 0.1 us, inside the loop")
+s.mos("p18", "MFN", X + 1400, Y, "vdd18", "vsn", "vdd18", "vdd18", CF_W, CF_L, note="PMOS, inverted at this level")
+s.res("RFP", X + 1200, Y + 300, "vgp", "vsp", RF)
+s.mos("n18", "MFP", X + 1400, Y + 300, "gnd", "vsp", "gnd", "gnd", CF_W, CF_L)
+
+# delay stages, a current-starved inverter and a restoring inverter each
 for i in range(1, STAGES + 1):
     y = 1600 * (i - 1)
     first = i == 1
-    node_in, node = ("t" if first else f"n{i - 1}"), f"n{i}"
-    s.mos("p18", f"MIP{i}", 0, y, f"o{i}", node_in, "vdd18", "vdd18", WP, LI,
-          note="long L limits crowbar on the slow ramp" if first else None)
-    s.mos("n18", f"MIN{i}", 0, y + 100, f"o{i}", node_in, "gnd", "gnd", WN, LI,
-          note="trip near mid-rail, pairs cancel the rest" if first else None)
-    s.res(f"RL{i}", 200, y, f"o{i}", node, RL, "stage R, sets t ~ RC" if first else None)
-    mos_cap(f"F{i}", 400, y, node, FIX_W, FIX_L, note="base delay" if first else None)
+    node_in = "t" if first else ("mid" if i == HALF + 1 else f"o{i - 1}")
+    r = f"r{i}"
+    s.mos("p18", f"MSP{i}", 0, y - 200, f"pu{i}", "vsp", "vdd18", "vdd18", PB_W * RATIO, LB,
+          nf(PB_W * RATIO), note="starving source, RATIO times the master" if first else None)
+    s.mos("p18", f"MTP{i}", 0, y, r, node_in, f"pu{i}", "vdd18", 0.84, 0.15, note="switch" if first else None)
+    s.mos("n18", f"MTN{i}", 0, y + 100, r, node_in, f"pd{i}", "gnd", 0.42, 0.15)
+    s.mos("n18", f"MSN{i}", 0, y + 300, f"pd{i}", "vsn", "gnd", "gnd", NB_W * RATIO, LB, nf(NB_W * RATIO))
+    s.mos("p18", f"MHP{i}", 200, y, f"o{i}", r, "vdd18", "vdd18", 0.84, 1,
+          note="restoring inverter, long L against crowbar on the ramp" if first else None)
+    s.mos("n18", f"MHN{i}", 200, y + 100, f"o{i}", r, "gnd", "gnd", 0.42, 1)
+    s.mos("n18", f"MCF{i}", 400, y, "gnd", r, "gnd", "gnd", BASE_W, BASE_L, nf(BASE_W), "base delay" if first else None)
 
-    bits = range(4) if i <= 2 else range(4, 7)
-    for j, k in enumerate(bits):
-        weight = 2 ** k if i <= 2 else COARSE * 2 ** (k - 4)
-        w = round(FINE_W * weight, 2)
-        w_switch = round(0.42 * weight, 2)
-        x = 900 + 700 * j
-        note = {(1, 0): "fine unit", (3, 0): "coarse unit, 15.5 fine steps over ten stages"}.get((i, j))
-        s.mos("n18", f"MSN{i}_{k}", x, y, node, f"c{k}", f"s{i}_{k}", "gnd", w_switch, 0.15,
-              max(1, math.ceil(w_switch / 4)), note="switch scales with its bit" if first and j == 0 else None)
-        s.mos("p18", f"MSP{i}_{k}", x, y + 100, node, f"cb{k}", f"s{i}_{k}", "vdd18", w_switch, 0.15,
-              max(1, math.ceil(w_switch / 4)))
-        s.mos("n18", f"MCN{i}_{k}", x + 250, y, "gnd", f"s{i}_{k}", "gnd", "gnd", w, FINE_L,
-              max(1, math.ceil(w / 4)), note)
-
-        # A load that is switched off is parked at the level its node has while t is high, which is when the
-        # code changes, so reconnecting it shares no charge and cannot make an edge.
-        park = "parks the load at the node's level with t high" if j == 0 and i <= 2 else None
-        if i % 2:
-            s.mos("n18", f"MPK{i}_{k}", x + 500, y, f"s{i}_{k}", f"cb{k}", "gnd", "gnd", 0.42, 0.15, 1, park)
+    # Every bit is made of whole unit cells, so each load and its switch parasitics scale together. Loads
+    # are parked at the level their node holds while t is high, when the code changes, so connecting one
+    # shares no charge and cannot make an edge. The first half is low then, the second half high.
+    if i in FINE_STAGES:
+        cells = [(k, 1, n) for k in range(4) for n in range(2 ** k)]
+    elif i in COARSE_STAGES:
+        cells = [(k, COARSE_UNITS, n) for k in range(4, 7) for n in range(2 ** (k - 4))]
+    else:
+        cells = []
+    for j, (k, units, n) in enumerate(cells):
+        tag = f"{i}_{k}_{n}"
+        x = 900 + 900 * j
+        fingers = int(units)
+        w_switch = round(0.44 * fingers, 2) if fingers > 1 else 0.42
+        labels = j == 0 and i in (FINE_STAGES[0], COARSE_STAGES[0])
+        s.mos("n18", f"MSWN{tag}", x, y, r, f"c{k}", f"s{tag}", "gnd", w_switch, 0.15, fingers,
+              note="switch, scaled with its load" if labels else None)
+        s.mos("p18", f"MSWP{tag}", x, y + 100, r, f"cb{k}", f"s{tag}", "vdd18", w_switch, 0.15, fingers)
+        s.mos("n18", f"MCN{tag}", x + 250, y, "gnd", f"s{tag}", "gnd", "gnd", round(UNIT_W * units, 2), UNIT_L, fingers,
+              note=("fine unit" if units == 1 else "coarse unit, 15.5 fine steps over six stages") if labels else None)
+        if i <= HALF:
+            s.mos("n18", f"MPK{tag}", x + 650, y, f"s{tag}", f"cb{k}", "gnd", "gnd", w_switch, 0.15, fingers,
+                  "parks the load" if labels else None)
         else:
-            s.mos("p18", f"MPK{i}_{k}", x + 500, y, f"s{i}_{k}", f"c{k}", "vdd18", "vdd18", 0.42, 0.15, 1, park)
+            s.mos("p18", f"MPK{tag}", x + 650, y, f"s{tag}", f"c{k}", "vdd18", "vdd18", w_switch, 0.15, fingers,
+                  "parks the load" if labels else None)
 
-# output receiver
-y = 1600 * STAGES
-s.mos("p18", "MOP", 0, y, "tdb", f"n{STAGES}", "vdd18", "vdd18", WP, LI, note="same as a stage inverter")
-s.mos("n18", "MON", 0, y + 100, "tdb", f"n{STAGES}", "gnd", "gnd", WN, LI)
-s.cell("inv_2", "XTDOUT", 300, y, {"A": "tdb", "Y": "td"})
+    # The second half starts inverted, so each half's threshold error cancels the other's in rise against fall.
+    if i == HALF:
+        s.cell("inv_1", "XMID", 400, y + 400, {"A": f"o{i}", "Y": "mid"})
 
-s.write("dline", -1000, title="dline: qualified T latch and 7-bit delay line")
+# output
+s.cell("inv_2", "XTDOUT", 300, 1600 * STAGES, {"A": f"o{STAGES}", "Y": "td"})
+
+s.write("dline", -1000, title="dline: qualified T latch and current-starved 7-bit delay line")

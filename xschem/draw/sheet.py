@@ -7,7 +7,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/xs
 OUT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VERSION = "v {xschem version=3.4.5 file_version=1.2}"
 
-MODELS = {"n5": "nfet_g5v0d10v5", "p5": "pfet_g5v0d10v5", "n18": "nfet_01v8", "p18": "pfet_01v8"}
+MODELS = {"n5": "nfet_g5v0d10v5", "p5": "pfet_g5v0d10v5", "n18": "nfet_01v8", "p18": "pfet_01v8", "p18lvt": "pfet_01v8_lvt"}
 PORT_SYMBOLS = {"in": "ipin", "out": "opin", "inout": "iopin"}
 CAP_PINS = {"p": (0, -30), "m": (0, 30)}
 
