@@ -25,7 +25,7 @@ RATIO = 8
 TAIL_W = 1.5
 START_W = 1
 CG_W, CG_L = 16, 10
-RPC = 150
+RPC = 50
 RF = 30
 RDV = 500
 CF_W, CF_L = 20, 20
@@ -118,17 +118,21 @@ s.mos("p18", "MCV", X, Y + 300, "vdd18", "v1", "vdd18", "vdd18", 6, 6, note="hol
 # Both charges then follow the same threshold and the delay follows C_load / C_ref times the period.
 X = 1000
 s.mos("n18", "MXS", X, Y, "x", "vsn", "gnd", "gnd", NB_W, LB, note="reference sink, same gate as the stages")
-s.mos("p18lvt", "MOA", X + 300, Y, "oa", "v1", "tail", "tail", 2, 1, note="low-threshold pair for inputs near 0.45 V")
-s.mos("p18lvt", "MOB", X + 500, Y, "vc", "x", "tail", "tail", 2, 1)
+s.mos("p18lvt", "MOA", X + 300, Y, "oa", "x", "tail", "tail", 2, 1, note="low-threshold pair for inputs near 0.45 V")
+s.mos("p18lvt", "MOB", X + 500, Y, "vc", "v1", "tail", "tail", 2, 1)
 s.mos("n18", "MOL1", X + 300, Y + 200, "oa", "oa", "gnd", "gnd", 1, 2, note="mirror load")
 s.mos("n18", "MOL2", X + 500, Y + 200, "vc", "oa", "gnd", "gnd", 1, 2)
 s.mos("p18", "MOT", X + 400, Y - 200, "tail", "vgp", "vdd18", "vdd18", TAIL_W, LB, note="tail, half the master current")
-s.mos("p18", "MCG", X + 800, Y, "vdd18", "vc", "vdd18", "vdd18", CG_W, CG_L, note="loop integrator")
+s.mos("n18", "MCG", X + 800, Y, "gnd", "vc", "gnd", "gnd", CG_W, CG_L, note="loop integrator")
 
 # master current and start current
+# The comparator output cannot rise above its tail, so it drives an NMOS, which it can turn fully off. A PMOS
+# here stayed on at ff_hot and held the current above the reference.
 X = 2200
-s.res("RPC", X, Y - 200, "vdd18", "sc", RPC, "degeneration, lowers the loop gain")
-s.mos("p18", "MPC", X, Y, "vgn", "vc", "sc", "vdd18", 2, 1, note="loop-controlled part of the master current")
+s.res("RPC", X, Y + 200, "sc", "gnd", RPC, "degeneration, lowers the loop gain")
+s.mos("n18", "MNC", X, Y, "vgc", "vc", "sc", "gnd", 2, 1, note="loop-controlled part of the master current")
+s.mos("p18", "MPE", X - 200, Y - 200, "vgc", "vgc", "vdd18", "vdd18", PB_W, LB, note="turns it round")
+s.mos("p18", "MPF", X + 150, Y - 200, "vgn", "vgc", "vdd18", "vdd18", PB_W, LB)
 s.mos("p18", "MPS", X + 300, Y, "vgn", "gnd", "vdd18", "vdd18", START_W, 20,
       note="start current, below I_ref at every corner")
 s.mos("n18", "MND", X + 600, Y, "vgn", "vgn", "gnd", "gnd", NB_W, LB, note="master diode")
