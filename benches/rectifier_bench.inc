@@ -3,7 +3,7 @@
 
 .param rl={vest/iload}
 .param period={1/6.78meg}
-.param taid0={8*period}
+.param taid0={30*period}
 .param taid1={56*period}
 .param taid2={60*period}
 
@@ -43,7 +43,8 @@ rload load 0 {rl}
 * The 1 uF off-chip capacitor (20 mOhm ESR) is on the output from the start, precharged to the estimate. While
 * the loop starts up and locks, a bench-only current source outside the IP adds aid times the net output current,
 * low-passed over half a period, so the output settles as on 1 uF/(1+aid) but keeps the ripple of the 1 uF. The
-* source is off while the coil rings up and ramps to zero over the four periods before the measured window.
+* source is off until the search has ended, because at code 0 it would pull the output to the balance of the body
+* diodes, and it ramps to zero over the four periods before the measured window.
 .param tfilter={period/2}
 vaidgain aidgain 0 pwl(0 0 {taid0} 0 {taid0+period} 1 {taid1} 1 {taid2} 0)
 bnet net 0 v=i(vpin)-i(vctlm)-i(vdrvm)-i(vloadm)
