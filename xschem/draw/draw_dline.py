@@ -55,8 +55,7 @@ s.cell("inv_1", "XRST", X, Y, {"A": "rst_n", "Y": "rst"})
 for k in (1, 2):
     y = Y + 300 * k
     first = k == 1
-    s.cell("nand2_1", f"XQI{k}", X, y, {"A": f"below{k}", "B": "tn" if first else "t", "Y": f"belb{k}"},
-           "counts only in its own half of T" if first else None)
+    s.cell("inv_1", f"XQI{k}", X, y, {"A": f"below{k}", "Y": f"belb{k}"})
     s.mos("p18", f"MQP{k}", X + 200, y, f"qr{k}", f"belb{k}", "vdd18", "vdd18", 0.42, 0.15,
           note="minimum, the resistor sets the rate" if first else None)
     s.res(f"RQ{k}", X + 400, y, f"qr{k}", f"qn{k}", RQ, "qualify time: about 12 ns with the MOS load" if first else None)
@@ -89,7 +88,7 @@ s.cell("inv_1", "XTLN", X + 3500, Y + 600, {"A": "tlate", "Y": "tnlate"})
 # A below that had already lasted the qualify time while T was still in the other half armed its side the
 # moment T changed, and T was set again 7 ns after it fell (tran_full, ff_hot, 5 V peak). Each filter now counts
 # only while T is in its own half.
-s.cell("inv_1", "XTN", X + 3800, Y + 600, {"A": "t", "Y": "tn"})
+
 
 # code complements
 for k in range(7):

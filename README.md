@@ -39,7 +39,7 @@ of the current zero.
 | ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense |
 | comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe |
 | bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
-| dline | `xschem/dline.sch` | vdd18 | qualified T latch, 12 RC-limited inverter stages with switched MOS loads (3 coarse and 4 fine bits) |
+| dline | `xschem/dline.sch` | vdd18 | qualified T latch, 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |
 | dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, successive-approximation search, up/down tracking |
 | rectifier | `spice/rectifier.spice` | | top level: the blocks above |
 
@@ -124,7 +124,8 @@ which `signoff/rectifier.toml` includes. The benches are plain ngspice decks in 
 | bias_startup | supply ramp from 0 to vrect in 10 us | t_start_us |
 | bias_step | 0.3 V supply step up and back | t_settle_ns |
 | ls_turnon | one switch with its window open: a 5.5 ns ring dip of below, then a real pulse | dip_gate_v, t_on_ns |
-| dline | delay at codes 0, 8, 119 and 127, with ring dips on the inputs | d0_ns, d8_ns, d119_ns, d127_ns, dskew_ns, tedges, idd_ua |
+| dline | the delay line stepped through every code that a fine or coarse step needs, with ring dips on the inputs | d0_ns, d127_ns, fine_step_ns, step_min_ns, step_max_ns, step_faults, dskew_ns, tedges, td_runts, idd_ua, reach_lo_ns, reach_hi_ns, settle_periods |
+| dline_loop | the line's switched-capacitor reference after a 5% step of the carrier period | loop_track_pct, loop_overshoot_pct, loop_settle_periods |
 | logic_tb | self-checking RTL testbench with a plant model, every target code | failures, unknown_outputs |
 
 A whole-circuit run settles on its own 1 uF capacitor (20 mOhm ESR), which is on the output from the start and
@@ -151,6 +152,9 @@ The logic runs in the whole-circuit benches as the Yosys synthesis of `rtl/dll_c
 as XSPICE digital gates, because the same logic at transistor level costs several times the CPU budget of a run.
 Its own supply current is therefore not in the efficiency and control-current figures. The synthesis to
 sky130_fd_sc_hd cells (`make logic`) and the conversion of that netlist to kit-cell SPICE are kept and built.
+
+Each block's shortest bench was also run once, outside CI, at the crossings of the corners that the
+specification's ranges allow (`make crossings`, recorded in `doc/crossings.md`).
 
 The design review's findings and the runs that cover them are in `doc/design_review.rst`, and the design failures
 met so far, with their causes and fixes, are in `doc/design_notes.md`.

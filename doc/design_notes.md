@@ -9,6 +9,16 @@ ngspice with "could not find a valid modelname", because the kit's model bins en
 device is drawn as repeated 600 um instances (two per switch and two per PMOS), which is also how the switch's
 two half-width segments are formed.
 
+**A ring dip turned a switch on.** After each pulse the floating AC nodes ring with the coil at about 90 MHz,
+and the first dip took the idle drain 0.5 V below ground for about 3 ns (tran_full, tt, 4 V peak). The comparator
+fired, the switch latched on about 5 ns later while the node had rung back up, and for the next 15 ns the output
+drove the coil backwards through the other side's PMOS (3 mA out of vrect). A switch now turns on only after below
+has stayed high for the qualification time of an RC filter with a fast clear (7.7 ns at tt, 8.4 ns at ss_cold and
+7.2 ns at ff_hot in a block run of the switch alone), and the `ls_turnon` bench holds a 5.5 ns dip off the gate at
+every corner. The cost is a later turn-on: from the start of conduction to the gate about 10.5 ns at tt, 4 V peak,
+and 13 ns in the light range at ss_cold, 3 V peak, against the 12 ns planned, while the body diode carries the
+rising current.
+
 ## Comparator and bias
 
 **Clamp leakage gave offset.** A single PMOS diode clamping the first-stage output leaked at ff_hot and gave
@@ -23,16 +33,6 @@ comparator's threshold just when it was sampled. The switch now sits on the drai
 **Two devices on one spot.** Two devices placed at the same schematic coordinates had their pins merged by
 xschem, which silently shorted a replica mirror device into a clamp. Every device now has its own position, and
 the drawing script checks for overlaps.
-
-**A ring dip turned a switch on.** After each pulse the floating AC nodes ring with the coil at about 90 MHz,
-and the first dip took the idle drain 0.5 V below ground for about 3 ns (tran_full, tt, 4 V peak). The comparator
-fired, the switch latched on about 5 ns later while the node had rung back up, and for the next 15 ns the output
-drove the coil backwards through the other side's PMOS (3 mA out of vrect). A switch now turns on only after below
-has stayed high for the qualification time of an RC filter with a fast clear (7.7 ns at tt, 8.4 ns at ss_cold and
-7.2 ns at ff_hot in a block run of the switch alone), and the `ls_turnon` bench holds a 5.5 ns dip off the gate at
-every corner. The cost is a later turn-on: from the start of conduction to the gate about 10.5 ns at tt, 4 V peak,
-and 13 ns in the light range at ss_cold, 3 V peak, against the 12 ns planned, while the body diode carries the
-rising current.
 
 **A glitching strobe overwrote good samples.** With the strobe's replica at rest (go low) it sits at its trip
 point, and the ring of the drain kicks the shared gate reference through the input device. Right after a window
@@ -66,10 +66,55 @@ capacitors behind transmission gates whose width scales with each bit.
 code 127 showed 1.7 ns of skew between rising and falling edges. Twelve shorter stages brought the worst skew to
 0.57 ns (dline bench, ss_cold).
 
-**Not current starved.** Each stage is limited by its own 70 kOhm res_high_po resistor rather than by a current
-mirrored from vdd18 over a resistor, because the RC form needs no mirror or amplifier and tracks the rail by
-itself. Over the corners the line still moves more than the planned 12% (base -24% to +40%, slope -15% to +25%),
-so the fine step was set to about 0.57 ns at typical to keep the required reach with 8 codes to spare.
+**The first line was not current starved.** Each stage of the first line was limited by its own 70 kOhm
+res_high_po resistor, its fine step was 0.57 ns at tt, and its base delay moved by -24% to +40% over the corners,
+because a delay set by R times C keeps the spread of both. It was replaced by the line below.
+
+**Current-starved line biased from the carrier.** The line has eight current-starved stages. Each stage is a
+starved inverter that ramps its node with a mirrored current (16 uA at tt), followed by a restoring inverter. The
+second half starts inverted, so the thresholds of the restoring inverters cancel between the rising and the
+falling edge. The loads are NMOS gates behind transmission gates, built from whole unit cells: one cell per fine
+step on stages 1 and 5, and coarse cells of 5.47 units on stages 2 to 4 and 6 to 8. A load that is switched off is
+still parked at the level its node holds while t is high.
+
+The stage current comes from a switched-capacitor reference clocked by t. Two reference capacitors of 17 load
+units are charged to the rail on alternate half periods and then hung on a node that a copy of the stage current
+drains. A comparator with a low-threshold PMOS pair compares that node with a quarter of the rail and integrates
+its output, which sets the master current through an NMOS. The loop settles when the node crosses a quarter of
+the rail exactly a quarter period after each dump, so the stage delay follows C_load/C_ref times the carrier
+period and the threshold shift of a corner cancels. The stage gates and the reference sink share one RC-filtered
+gate (30 kOhm and about 3 pF), and a weak PMOS start current keeps the line running before t toggles. In the dline
+bench the base delay moves by -8.5% and +13.4% and the fine step by -6% and +2% over the corners, and the line
+comes within a quarter fine step of its final delay 12 to 15 periods after t starts. The reference loop has its
+own bench (dline_loop), which steps the carrier period by 5%.
+
+Things that did not work on the way: an NMOS-input amplifier comparing the node with half the rail, whose output
+could not sink while the node was high; a reference of NMOS and PMOS gate pairs, whose charge ratio moved with the
+corner because the two thresholds differ by about 0.5 V; a PMOS control device, which the comparator could not
+turn off at ff_hot, so the line ran 15% fast; four stages, whose rise-fall skew reached 11 ns, and twelve, whose
+base delay ran 16% slow at ss_cold; stage gates driven straight from the master diode, whose current moved with
+the code; and cascodes on the starving devices, which changed neither the coarse steps nor the skew.
+
+**Still open in the line.** Across the coarse boundaries the step shrinks once the delay passes half a period,
+when two edges are in the line at once. At tt the steps into 96 and 112 are -0.02 and -0.09 ns, and at ss_cold the
+steps into 32 and 48 are 0.55 and 0.65 ns against a 0.49 ns fine step. The rise-fall skew grows the same way, to
+1.17 ns at ss_cold above code 95, while up to code 80 it stays within 0.4 ns at every corner. The cause of the
+interaction between the two edges is not found yet.
+
+**The line's bench needs a tight truncation error.** At ngspice's default truncation error the delay scattered by
+0.2 ns from period to period and read 0.7 ns short. The dline benches run trap integration with trtol=1, which
+agrees with reltol=1e-4 within 0.05 ns.
+
+**A T edge was lost now and then.** The T latch's set or clear pulse lasts until its arm is cleared, and the arms
+were cleared straight from the buffered t. Now and then T fell back before its latch had regenerated, and both
+switches skipped a period (tran_full, tt, 4 V peak: two such losses in the measured window). The arms now clear
+from t delayed by three buffers.
+
+**A T edge still comes back a few ns after it fell.** At ff_hot, 5 V peak (tran_full, with the current-starved
+line) T fell at the end of side 2 and rose again 3.6 to 7 ns later, so both switches skipped about two periods
+and the output dropped by 100 mV. Gating each qualify filter so that it counts only while T is in its own half
+was tried and did not remove it, so the arm was not set early. The likely cause is a clear pulse cut short when
+above2 falls back on the ring of the drain, which leaves the T latch half flipped. This is open.
 
 ## Logic
 
@@ -168,6 +213,12 @@ and 0.05% at 3 V peak (code 81). At 1 mA and 4 V peak (code 81, reltol 2e-3) the
 output rings by about 0.6 mV with a period of about 10 carrier periods while the source acts at a gain of 100,
 and the release catches it at some phase. A gain of 30 does not ring but tracks too slowly (4.0% in the same
 case), so 100 is kept.
+
+With the loop's own fixes in place, the output at tt, 3 V peak still took about 3 us to settle at a gain of 10
+(tran_full), which fits the 35 ohm output resistance of the architecture rather than the 7 ohm read above, and
+the source pulled the output down to the balance of the body diodes while the code was still 0. The gain at
+10 mA is now 40, and the source starts at period 30, after the search, so the output settles with a time
+constant of about 6 periods on the loop's own balance.
 
 **A gain of 20 turned missed turn-ons into a relaxation oscillation.** At tt, 4 V peak (tran_full and the
 forced-code bench, codes 82 to 84), on the circuit as it was before its switches waited out ring dips, the IP misses a turn-on as soon as the output reaches about 3.0 V: a
