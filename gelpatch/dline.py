@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from gelpatch.measure import RecordError, crossings, integral, read_columns
+from gelpatch.measure import RecordError, crossings, integral, print_figures, read_columns
 
 BITS = [f"v(c{bit})" for bit in range(7)]
 COLUMNS = ["v(hi)", "v(t)", "v(td)", *BITS, "i(vs)"]
@@ -212,12 +212,7 @@ def main(argv):
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if any(not np.isfinite(value) for value in values.values()):
-        print("error: a figure is not finite: " + ", ".join(name for name, value in values.items() if not np.isfinite(value)), file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(values)
 
 
 if __name__ == "__main__":

@@ -281,6 +281,11 @@ def main(argv):
         return 1
     if faults:
         print("not locked: " + "; ".join(faults), file=sys.stderr)
+    return print_figures(values)
+
+
+def print_figures(values):
+    """Print each figure as "name = value" for the sign-off, or fail when one is not finite."""
     if any(not np.isfinite(value) for value in values.values()):
         print("error: a figure is not finite: " + ", ".join(name for name, value in values.items() if not np.isfinite(value)), file=sys.stderr)
         return 1
