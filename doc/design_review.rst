@@ -83,8 +83,10 @@ ran and the case still fails.
      - The turn-on path is budgeted at 12 ns at ss_cold in both ranges, with the specification's half
        comparator bias kept. A strobe is taken every half period when the window closes, whether or not the
        switch turned on.
-     - ``tran_light`` prints each switch's on-time (``ton1_ns``, ``ton2_ns``) and strobes per period.
-     - open (corners)
+     - ``tran_light`` prints each switch's on-time (``ton1_ns``, ``ton2_ns``) and strobes per period. The
+       ``ls_turnon`` bench prints the switch's own part of the turn-on path (11.5 ns at ss_cold), which grew by
+       the ring-dip qualification of RV-1, so the 12 ns budget is exceeded once the comparator's delay is added.
+     - open (budget)
    * - DR-8
      - At 10 mA, 5 V peak, ff_hot, 1,600 um of PMOS puts 3.8 pF on each AC node, which returns 1.6% of the
        charge to the coil at each commutation. With 3 ns of lateness the total is 2.04%.
@@ -110,8 +112,9 @@ ran and the case still fails.
      - serious
      - The slow corner's vrect parameter is 2.0 V, and each block's shortest bench also runs once at 1.9 V as
        a crossing.
-     - ``tran_full`` prints ``vrect_v`` at ss_cold. The crossings record is not made yet.
-     - open
+     - ``tran_full`` prints ``vrect_v`` at ss_cold. ``make crossings`` ran the block benches at vrect 1.9 V at
+       tt and ss_cold devices, and every row held (``doc/crossings.md``).
+     - done (blocks)
    * - DR-11
      - CI needs 31 to 37 whole-circuit runs. At 5 CPU minutes each it needs 31 to 35 minutes on 8 cores, and a
        run that saves every node can take 2.4 GB.
@@ -172,8 +175,8 @@ covers it. Runs are named by bench, corner and EMF peak.
      - One more slow inverter in the strobe path, so the sample reads the drain after gate-off. The strobe is
        gated by its own request, so it rises once per closed window. Lengthening the existing stage instead
        was tried and moved the lock point 6 to 7.7 ns early at ss_cold (design notes).
-     - The whole-circuit benches print each side's turn-off offset at every corner. The forced-code sweep was
-       not rerun.
+     - The whole-circuit benches print each side's turn-off offset at every corner (tran_full, tt, 4 V peak:
+       every turn-off 0.5 to 2.0 ns early on both sides). The forced-code sweep was not rerun.
      - open (records)
    * - RV-4
      - The search ran while the coil rang up (envelope time constant about ten periods), and ended far from
@@ -204,9 +207,13 @@ covers it. Runs are named by bench, corner and EMF peak.
      - The delay line was RC-limited, its fine step was 0.57 ns at tt, and its base delay moved by -24% to +40%
        over the corners.
      - serious
-     - A current-starved line, described in the design notes.
-     - ``dline`` bench at every corner.
-     - see pending
+     - Eight current-starved stages, biased from a switched-capacitor reference clocked by T, so the delay
+       follows the ratio of load to reference capacitance times the carrier period. The reference loop has its
+       own bench.
+     - ``dline`` bench at every corner with rows of the project's own on reach, on every code step (the seven
+       coarse boundaries included), on T edges and on extra td edges, and ``dline_loop`` with a row on its
+       overshoot.
+     - open (coarse steps)
    * - RV-8
      - Strobes were not one per half period (1.25 per period on one side at ss_cold, 3 V peak).
      - moderate

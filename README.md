@@ -11,6 +11,15 @@ by half a period minus the loop's own delay, marks the current zero of the other
 drain just after turn-off, and a small digital loop trims a 7-bit delay code until every turn-off lands just ahead
 of the current zero.
 
+A switch turns on only after its comparator has reported the drain below ground for about 7.7 ns, which is
+longer than the ring of the floating AC nodes after each pulse can hold it there. The strobe that samples the
+drain comes after the switch's gate has really fallen, delayed by a replica of the comparator's output path and
+one more slow stage, so the sample shows whether the body diode still conducts about a nanosecond after
+turn-off. A sample counts as late only if the gate turned on in that window, so a window that closed before
+conduction reads as early. The search starts 16 periods after reset, once the coil has rung up, and every change
+of `full` starts it again. Tracking then steps down once three decisions in a row had a late sample on either
+side and up once three in a row found both sides early, so the loop settles where neither side is late.
+
 ## Block diagram
 
 ```
@@ -36,8 +45,8 @@ of the current zero.
 | Block | Source | Supply | Contents |
 |---|---|---|---|
 | hs_pair | `xschem/hs_pair.sch` | vrect | cross-coupled pfet_g5v0d10v5 pair, 2 x 600 um a side |
-| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense |
-| comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe |
+| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | turn-on qualification (below must last about 7.7 ns), window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense |
+| comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe, gated by the strobe request |
 | bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
 | dline | `xschem/dline.sch` | vdd18 | qualified T latch, 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |
 | dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, successive-approximation search, up/down tracking |
@@ -60,40 +69,49 @@ The schematics are drawn by the scripts in `xschem/draw/` (`make schematics`), a
 
 ## Results
 
-All figures are from `signoff run signoff/rectifier.toml` (the test command), on schematics with estimated wire
-loads. No layout exists yet. A whole-circuit run is named by its bench, corner and EMF amplitude. A run that the
-bench refused gives no figure, because its output capacitors still took more than 2% of the load charge over the
-measurement window.
+All figures are from one run of `.ci/run` on a clean clone (its `signoff run signoff/rectifier.toml`), on
+schematics with estimated wire loads. No layout exists yet. A whole-circuit run is named by its bench, corner and
+EMF amplitude. A run that the bench refused gives no figure, either because its output capacitors still took
+more than 2% of the load charge over the measurement window, or because a switch missed a turn-on there.
 
 | Figure | Limit | Run | Value |
 |---|---|---|---|
-| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 3 V peak | 89.5% |
-| | | tran_full, ss_cold, 3 V peak | 89.5% |
-| | | tran_full, ff_hot, 3 V peak | 88.1% |
-| | | tran_full, ff_hot, 5 V peak | 89.6% |
-| | | tran_full, tt, 4 V peak, mismatch sample 1 | 90.7% |
-| | | tran_full at tt 4 and 5 V, ss_cold 4 and 5 V, ff_hot 4 V, mismatch samples 2 to 4 | refused |
-| Efficiency, 1 mA, light range | at least 60% | tran_light, ss_cold, 3 V peak | 85.3% |
-| | | the other eight tran_light runs | refused |
-| Reverse charge, full range | at most 2% | tran_full, tt, 3 V peak | 1.7% |
-| | | tran_full, ss_cold, 3 V peak | 2.5% |
-| | | tran_full, ff_hot, 5 V peak | 5.1% |
-| Lock, full range | at most 64 cycles | tran_full, tt, 3 V peak | 92 cycles |
-| | | tran_full, ss_cold, 3 V peak | 23 cycles |
-| Dither, full range | at most 1 step | tran_full, tt, 3 V peak | 2 steps |
-| Control current, full range, typical | at most 300 uA | tran_full, tt, 3 V peak | 135 uA (logic current not included) |
-| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst of tt, ss_cold, ff_hot | 2.30 mV (ss_cold, light range) |
+| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.8% and 92.9% |
+| | | tran_full, ss_cold, 4 and 5 V peak | 91.8% and 93.1% |
+| | | tran_full, ff_hot, 4 V peak | 90.9% |
+| | | tran_full at 3 V peak on every corner and ff_hot, 5 V peak | refused (7.5 to 20% of the load charge in the capacitors) |
+| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.7 to 91.9% (met) |
+| Efficiency, 1 mA, light range | at least 60% | tran_light, tt, 4 and 5 V peak | 81.0% and 79.8% |
+| | | tran_light, ss_cold, 5 V peak, and ff_hot, 3 V peak | 81.1% and 78.2% |
+| | | the other five tran_light runs | refused (3.1 to 22%) |
+| Reverse charge, full range | at most 2% | tran_full, where judged | 0.49 to 0.68%, none of it while a gate is high |
+| Turn-off before the current zero, full range | 0.5 to 2.5 ns planned | tran_full, where judged | 0.9 to 3.9 ns early on both sides (0.3 to 3.1 ns in the mismatch samples) |
+| Lock, full range | at most 64 cycles | tran_full, where judged | 66 to 92 cycles (30 to 78 with mismatch) |
+| Dither, full range | at most 1 step | tran_full, where judged | 2 to 4 steps (1 to 2 with mismatch) |
+| Lock and dither, light range | 64 cycles, 1 step | tran_light, where judged | 36 to 74 cycles, 1 to 3 steps |
+| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 175 and 187 uA (logic current not included) |
+| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 2.30 mV (ss_cold, light range) |
 | Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.58 us (ff_hot) |
-| Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 187 ns (ss_cold) |
-| Logic testbench failures and unknown outputs after reset | 0 | logic_tb | 0 and 0 |
+| Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 186.5 ns (ss_cold) |
+| Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 |
+| Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
+| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.9 ns (ss_cold), 78.95 ns (ff_hot) |
+| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.491, 0.486 and 0.476 ns |
+| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.11 ns (tt), 0.63 ns (ss_cold) |
+| Rise-fall skew of the line | none | dline, worst corner | 1.15 ns (ss_cold) |
+| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 7.1% (tt) |
 
-So far only the 3 V peak runs hold still enough to be judged at tt. After lock the code keeps wandering by two to
-five steps, and at 4 and 5 V peak that moves the output by several millivolts on the 1 uF, which is more than the
-2% the measurement allows. The sign sampler reads some late turn-offs as early there (see `doc/design_notes.md`). The efficiency row at the typical corner (`eff_typ`) is therefore not yet met, and it
-stands in `signoff/pending` with every other open item.
+Every judged run is locked by the bench's rule (locked flag, code off the end stops, a turn-on in every half
+period, no turn-off late), and every turn-off in them is early. What fails is the time to lock and the dither:
+after the search the code keeps creeping by several steps while the output settles, and the delay line's coarse
+steps are not monotonic above about half a period. In the refused runs a switch now and then misses a
+turn-on because T is set again a few nanoseconds after it fell, which costs a few millivolts on the 1 uF. These
+rows and the causes stand in `signoff/pending`.
 
-The forced-code sweep (`make code-sweep`, `doc/code_sweep.md`) and the stress bench (`make stress`,
-`doc/stress.md`) are recorded outside CI. They were run at tt before the last two loop fixes.
+A whole-circuit run took 624 to 837 s of ngspice analysis time with eight running at once, against the planned
+6 CPU minutes, and the whole of `.ci/run` took about 40 minutes on 8 cores. The forced-code sweep
+(`doc/code_sweep.md`) and the stress bench (`doc/stress.md`) were recorded on the first circuit and have not been
+rerun on this one.
 
 ## Running it
 
