@@ -184,15 +184,19 @@ covers it. Runs are named by bench, corner and EMF peak.
      - serious
      - The search starts 16 periods of td after reset, and tracking steps only after three agreeing decisions
        in a row.
-     - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the same start.
-     - done
+     - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the same start. In the CI run
+       the code still crept by several steps after the search while the output settled (lock 66 to 92
+       cycles in the full range, dither 2 to 4 steps).
+     - open
    * - RV-5
      - The bench's operating point missed the 1 uF balance, and 17 of 22 whole-circuit runs were refused.
      - serious
      - A bench-only start-up aid makes the 1 uF look small while the loop locks and is released before the
        measurement window. The 2% rule stays.
-     - Every whole-circuit run prints ``cap_share_pct`` and is refused above 2%.
-     - done
+     - Every whole-circuit run prints ``cap_share_pct`` and is refused above 2%. With the code held fixed the
+       capacitors took 0.05 to 0.08% at tt (10 mA, reltol 1e-4). In the CI run 13 of 22 whole-circuit runs
+       were judged. The refused ones skip a period in the window (see RV-15).
+     - done (bench)
    * - RV-6, SP-3, SP-5
      - A code stuck at an end stop passed the lock and dither rows, and a large step at a coarse boundary counted
        as one fine step.
@@ -225,8 +229,10 @@ covers it. Runs are named by bench, corner and EMF peak.
      - Energy integrals ran at a loose tolerance, and a run at reltol 1e-4 locked one code later.
      - moderate
      - Compare the tolerances with the code held fixed.
-     - Not rerun on the new circuit.
-     - open
+     - Forced-code core bench at tt, 3 and 4 V peak, on the circuit before the loop fixes: where both runs had
+       settled, efficiency agreed within 0.3 points and reverse charge within 0.3 points (design notes). Not
+       rerun on this circuit.
+     - done (first circuit)
    * - RV-10, SP-1
      - A window that closed before conduction read as late, so after a restart with the output charged high
        the search could clear every bit and stick at 0.
@@ -259,3 +265,11 @@ covers it. Runs are named by bench, corner and EMF peak.
      - ``full`` is synchronised to td and every change restarts the search.
      - ``logic_tb`` range changes in both directions. The stress bench's range-change case.
      - done (logic), stress not rerun
+   * - RV-15
+     - T is now and then set again 3.6 to 8 ns after it fell, so both switches skip about two periods. Seen on
+       this circuit in tran_full at ff_hot, 5 V peak, and at tt, 3 V peak in the CI run.
+     - serious
+     - The arms of the T latch now clear from a delayed t, which removed the lost T edges seen at tt, 4 V peak.
+       The remaining case is thought to be a clear pulse that ends while the latch is near its balance point.
+     - tran_full at every corner (``lock_ok`` and the refusal of a run with a skipped period).
+     - open

@@ -110,11 +110,14 @@ were cleared straight from the buffered t. Now and then T fell back before its l
 switches skipped a period (tran_full, tt, 4 V peak: two such losses in the measured window). The arms now clear
 from t delayed by three buffers.
 
-**A T edge still comes back a few ns after it fell.** At ff_hot, 5 V peak (tran_full, with the current-starved
-line) T fell at the end of side 2 and rose again 3.6 to 7 ns later, so both switches skipped about two periods
-and the output dropped by 100 mV. Gating each qualify filter so that it counts only while T is in its own half
-was tried and did not remove it, so the arm was not set early. The likely cause is a clear pulse cut short when
-above2 falls back on the ring of the drain, which leaves the T latch half flipped. This is open.
+**A T edge still comes back a few ns after it fell.** T falls at the end of side 2 and rises again 3.6 to 8 ns
+later, so both switches skip about two periods and the output drops by up to 100 mV (tran_full, ff_hot, 5 V
+peak, and in the clean-clone CI run tran_full, tt, 3 V peak at 12.61 us). Gating each qualify filter so that it
+counts only while T is in its own half was tried and did not remove it, and a block run of the line shows that
+its qualify filter rejects below pulses of up to 10 ns at ff_hot and 11 ns at tt and ss_cold, longer than the
+8 to 9 ns that side 1's below lasted there. So the arm was not set by a ring. The likely cause is a clear pulse
+that ends while the T latch is still near its balance point, so the latch hovers behind its buffer and is
+tipped over later by the next ring of the drain. This is open, and it is what refuses the 3 V peak runs.
 
 ## Logic
 
