@@ -70,6 +70,22 @@ A few readings need care:
 
 ## What was not run
 
-- The delay line bench `dline` is left out because the line is being redesigned. Its crossings, including ff devices with low resistors and capacitors (RV-7), are to be run on the new line.
+- The delay line bench `dline` is not part of `make crossings`. Its first cut of the current-starved line was run
+  once by hand at four crossings, by rerunning the deck that `signoff sim` wrote at tt with its header swapped, and
+  its post step on each result (table below). That cut had the T latch as it was before its arms cleared from a
+  delayed t, which does not touch the delay path.
+- The comparator and switch figures above were made before one more slow stage went into the comparator's
+  strobe path. That stage is outside the input path, the offset and the turn-on.
 - The whole-circuit benches `tran_full` and `tran_light` are left out, because a single run takes several CPU minutes and a crossing set at three amplitudes in both benches would take 36 of them. So the efficiency, reverse charge and lock rows have not been seen at any crossing, and the whole circuit at vrect near 1.9 V still rests on `tran_full` at ss_cold (DR-10).
 - Other pairings, such as ss devices hot or ff devices cold, were not run.
+
+Delay line (`dline`, first cut of the current-starved line, run by hand). Reach needs code 8 at most 36 ns and
+code 119 at least 74 ns. Every code step must be positive and at most one fine step.
+
+| Crossing | d0_ns | fine_step_ns | reach_lo_ns | reach_hi_ns | step into 96, 112 (ns) | dskew_ns | idd_ua | Status |
+|---|---|---|---|---|---|---|---|---|
+| ss, res/cap high, 0 C, vdd 1.98 V | 26.79 | 0.465 | 30.53 | 80.27 | -0.0004, -0.016 | 0.72 | 33.6 | reach met, steps missed |
+| ff, res/cap low, 85 C, vdd 1.62 V | 25.60 | 0.494 | 29.51 | 81.02 | 0.14, 0.05 | 0.29 | 38.2 | reach met, steps missed |
+| ff, res/cap high, 85 C, vdd 1.98 V | 26.20 | 0.503 | 30.17 | 83.03 | 0.19, 0.10 | 0.30 | 38.3 | reach met, steps missed |
+| ss, res/cap low, 0 C, vdd 1.62 V | 26.69 | 0.470 | 30.44 | 79.99 | 0.04, -0.017 | 0.77 | 33.9 | reach met, steps missed |
+
