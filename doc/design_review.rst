@@ -150,8 +150,8 @@ covers it. Runs are named by bench, corner and EMF peak.
        pulse, so the output drove current back into the coil through the other side's PMOS (tran_full, tt,
        4 V peak: 3 mA for about 15 ns).
      - serious
-     - A switch turns on only after below has stayed high for the time of an RC filter with a fast clear, 7.2
-       to 8.4 ns over the corners, which is longer than any dip seen. The turn-on path then takes longer than
+     - A switch turns on only after below has stayed high for the time of an RC filter with a fast clear, 6.8
+       to 7.9 ns over the corners, which is longer than any dip seen. The turn-on path then takes longer than
        the 12 ns planned (about 10.5 ns from the start of conduction at tt and 13 ns in the light range at
        ss_cold), and the body diode carries the rising current meanwhile.
      - ``ls_turnon`` bench at every corner with the row ``ls_dip_reject`` (a 5.5 ns dip must leave the gate

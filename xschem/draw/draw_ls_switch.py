@@ -14,7 +14,7 @@ s = Sheet(PORTS)
 # switch may turn on. It clears at once when below falls.
 s.cell("inv_1", "XFI", -600, 0, {"A": "below", "Y": "belb"})
 s.mos("p18", "MFP", -600, 200, "filr", "belb", "vdd18", "vdd18", 0.42, 0.15, note="minimum, the resistor sets the rate")
-s.res("RF", -600, 400, "filr", "filn", QUAL_L, "qualify time: about 7 ns at tt with the MOS load")
+s.res("RF", -600, 400, "filr", "filn", QUAL_L, "qualify time: about 7.3 ns at tt with the MOS load")
 s.mos("n18", "MFN", -400, 200, "filn", "belb", "gnd", "gnd", 0.42, 0.15, note="fast clear on a dip")
 s.mos("p18", "MFC", -400, 400, "vdd18", "filn", "vdd18", "vdd18", 2, 4, note="qualify load")
 s.cell("inv_1", "XFB", -200, 0, {"A": "filn", "Y": "qualb"})

@@ -11,7 +11,7 @@ by half a period minus the loop's own delay, marks the current zero of the other
 drain just after turn-off, and a small digital loop trims a 7-bit delay code until every turn-off lands just ahead
 of the current zero.
 
-A switch turns on only after its comparator has reported the drain below ground for about 7.7 ns, which is
+A switch turns on only after its comparator has reported the drain below ground for about 7.3 ns, which is
 longer than the ring of the floating AC nodes after each pulse can hold it there. The strobe that samples the
 drain comes after the switch's gate has really fallen, delayed by a replica of the comparator's output path and
 one more slow stage, so the sample shows whether the body diode still conducts about a nanosecond after
@@ -45,7 +45,7 @@ side and up once three in a row found both sides early, so the loop settles wher
 | Block | Source | Supply | Contents |
 |---|---|---|---|
 | hs_pair | `xschem/hs_pair.sch` | vrect | cross-coupled pfet_g5v0d10v5 pair, 2 x 600 um a side |
-| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | turn-on qualification (below must last about 7.7 ns), window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense |
+| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | turn-on qualification (below must last about 7.3 ns), window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense |
 | comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe, gated by the strobe request |
 | bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
 | dline | `xschem/dline.sch` | vdd18 | qualified T latch, 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |

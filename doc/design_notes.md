@@ -13,8 +13,8 @@ two half-width segments are formed.
 and the first dip took the idle drain 0.5 V below ground for about 3 ns (tran_full, tt, 4 V peak). The comparator
 fired, the switch latched on about 5 ns later while the node had rung back up, and for the next 15 ns the output
 drove the coil backwards through the other side's PMOS (3 mA out of vrect). A switch now turns on only after below
-has stayed high for the qualification time of an RC filter with a fast clear (7.7 ns at tt, 8.4 ns at ss_cold and
-7.2 ns at ff_hot in a block run of the switch alone), and the `ls_turnon` bench holds a 5.5 ns dip off the gate at
+has stayed high for the qualification time of an RC filter with a fast clear (7.3 ns at tt, 7.9 ns at ss_cold and
+6.8 ns at ff_hot in a block run of the switch alone, which rejects a 6.5 ns dip at each), and the `ls_turnon` bench holds a 5.5 ns dip off the gate at
 every corner. The cost is a later turn-on: from the start of conduction to the gate about 10.5 ns at tt, 4 V peak,
 and 13 ns in the light range at ss_cold, 3 V peak, against the 12 ns planned, while the body diode carries the
 rising current.
