@@ -1,10 +1,14 @@
 // Delay-code search and tracking for the delay-locked turn-off. Each side's
 // sample is late only when its switch really turned on in the window and the
 // drain no longer conducts at the strobe, so an empty window counts as early.
-// Once the coil has rung up, a successive-approximation search sets one bit
-// every two periods from the MSB, and every change of the range pin starts it
-// again. Tracking steps the code down once AGREE decisions in a row had a late
-// sample on either side, and up once AGREE in a row found both sides early.
+// A few periods after reset the code jumps to a value early at every corner,
+// so that the coil rings up on conducting switches, and then ramps by four
+// codes a decision towards the lock point, which it approaches from one side
+// and never passes by more than one ramp step. At the first decision against
+// the ramp it steps back half a ramp step and tracks: one code down once AGREE
+// decisions in a row had a late sample on either side, one up once AGREE in a
+// row found both sides early. Every change of the range pin starts the ramp
+// again.
 
 module dll_ctrl (
     input  logic       rst_n,
@@ -20,8 +24,9 @@ module dll_ctrl (
     output logic       locked
 );
 
-    localparam int START_PERIODS = 16;
-    localparam logic [6:0] FIRST_TRIAL = 7'b100_0000;
+    localparam int START_PERIODS = 8;
+    localparam logic [6:0] RAMP_FROM = 7'd48;
+    localparam logic [6:0] RAMP_STEP = 7'd4;
     localparam int AGREE = 3;
 
     logic       clear1, mark1, clear2, mark2;
@@ -32,8 +37,9 @@ module dll_ctrl (
     logic       restart;
     logic [$clog2(START_PERIODS)-1:0] wait_count;
     logic       started, decide, run_late;
+    logic       ramping, heading_known, heading_up, against, at_stop;
     logic [1:0] run, run_next;
-    logic [6:0] trial;
+    logic [6:0] ramped;
 
     // Gate seen in the window
     // The clear flop copies the mark and the mark flop copies the inverted
@@ -78,25 +84,32 @@ module dll_ctrl (
     // Range change
     assign restart = full_sync ^ full_seen;
 
-    // Decisions in a row that agree, this one included, up to AGREE
-    assign run_next = (run == 2'd0 || late != run_late) ? 2'd1 :
-                      (run == 2'(AGREE)) ? run : run + 2'd1;
+    // Decisions in a row that agree, this one included
+    assign run_next = (run == 2'd0 || late != run_late) ? 2'd1 : run + 2'd1;
+
+    // The ramp's next code, held at the end stops
+    assign ramped  = late ? (code > RAMP_STEP ? code - RAMP_STEP : 7'd0)
+                          : (code < 7'd127 - RAMP_STEP ? code + RAMP_STEP : 7'd127);
+    assign against = heading_known && (late == heading_up);
+    assign at_stop = late ? code == 7'd0 : code == 7'd127;
 
     // Search and tracking
     always_ff @(posedge td or negedge rst_n)
         if (!rst_n) begin
-            held1      <= 1'b0;
-            full_meta  <= 1'b0;
-            full_sync  <= 1'b0;
-            full_seen  <= 1'b0;
-            wait_count <= '0;
-            started    <= 1'b0;
-            decide     <= 1'b0;
-            run        <= 2'd0;
-            run_late   <= 1'b0;
-            trial      <= 7'd0;
-            locked     <= 1'b0;
-            code       <= 7'd0;
+            held1         <= 1'b0;
+            full_meta     <= 1'b0;
+            full_sync     <= 1'b0;
+            full_seen     <= 1'b0;
+            wait_count    <= '0;
+            started       <= 1'b0;
+            decide        <= 1'b0;
+            ramping       <= 1'b0;
+            heading_known <= 1'b0;
+            heading_up    <= 1'b0;
+            run           <= 2'd0;
+            run_late      <= 1'b0;
+            locked        <= 1'b0;
+            code          <= 7'd0;
         end else begin
             held1     <= late1;
             full_meta <= full;
@@ -107,31 +120,41 @@ module dll_ctrl (
                 wait_count <= wait_count + 1'b1;
                 if (wait_count == $bits(wait_count)'(START_PERIODS - 1)) begin
                     started <= 1'b1;
-                    trial   <= FIRST_TRIAL;
-                    code    <= FIRST_TRIAL;
+                    ramping <= 1'b1;
+                    code    <= RAMP_FROM;
                 end
             end else if (restart) begin
-                decide     <= 1'b0;
-                run        <= 2'd0;
-                trial      <= FIRST_TRIAL;
-                locked     <= 1'b0;
-                code       <= FIRST_TRIAL;
+                decide        <= 1'b0;
+                ramping       <= 1'b1;
+                heading_known <= 1'b0;
+                run           <= 2'd0;
+                locked        <= 1'b0;
+                code          <= RAMP_FROM;
             end else begin
                 decide <= ~decide;
 
-                if (decide && trial != 7'd0) begin
-                    code   <= (code & ~(trial & {7{late}})) | (trial >> 1);
-                    trial  <= trial >> 1;
-                    locked <= trial[0];
+                if (decide && ramping) begin
+                    // The ramp goes the way of its first decision. A decision
+                    // against it, or one that would pass an end stop, ends it.
+                    heading_known <= 1'b1;
+                    if (!heading_known) heading_up <= ~late;
+                    if (against) begin
+                        code    <= heading_up ? code - RAMP_STEP / 2 : code + RAMP_STEP / 2;
+                        ramping <= 1'b0;
+                        locked  <= 1'b1;
+                    end else if (at_stop) begin
+                        ramping <= 1'b0;
+                        locked  <= 1'b1;
+                    end else begin
+                        code <= ramped;
+                    end
                 end else if (decide) begin
-                    // A step waits for AGREE decisions in a row, because the
-                    // coil's envelope keeps a code change in the pulses for
-                    // several periods and a lone sample near the lock point
-                    // is mostly that and the drain's small current. Once a
-                    // run has stepped, each further agreeing decision steps
-                    // again, so a long way to lock is still covered quickly.
+                    // A step waits for AGREE decisions in a row and then starts
+                    // a new run, because the sample near the lock point is
+                    // partly the drain's small current and the turn-off's
+                    // jitter from period to period.
                     run_late <= late;
-                    run      <= run_next;
+                    run      <= run_next == 2'(AGREE) ? 2'd0 : run_next;
                     if (run_next == 2'(AGREE) && late && code != 7'd0)
                         code <= code - 7'd1;
                     if (run_next == 2'(AGREE) && !late && code != 7'd127)

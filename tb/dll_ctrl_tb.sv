@@ -9,7 +9,9 @@ module dll_ctrl_tb;
     localparam real STROBE_MAX       = 20.0;
     localparam real GATE_FALL        = 1.0;
     localparam real SETTLE           = 1.0;
-    localparam int  START_PERIODS    = 16;
+    localparam int  START_PERIODS    = 8;
+    localparam int  RAMP_FROM        = 48;
+    localparam int  RAMP_STEP        = 4;
     localparam int  AGREE            = 3;
     localparam int  LOCK_PERIODS     = 64;
     localparam int  TRACK_PERIODS    = 32;
@@ -204,27 +206,30 @@ module dll_ctrl_tb;
     end
 
     // Reference model
-    // The first trial is loaded at rising edge START_PERIODS of td, and every
-    // second edge after it decides on switch 1's turn-off two edges back and
-    // switch 2's one edge back, or at that edge itself when its strobe came
-    // ahead of it. The range pin passes two flops, and a change
-    // seen after the start reloads the first trial.
+    // The ramp's first code is loaded at rising edge START_PERIODS of td, and
+    // every second edge after it decides on switch 1's turn-off two edges back
+    // and switch 2's one edge back, or at that edge itself when its strobe came
+    // ahead of it. The range pin passes two flops, and a change seen after the
+    // start loads the ramp's first code again.
     bit model_started, model_decide, model_locked, model_run_late;
+    bit model_ramping, model_heading_known, model_heading_up;
     int model_run;
     bit model_meta, model_sync, model_seen;
-    int model_trial, expected_code;
+    int expected_code;
 
     task automatic reset_model();
-        model_started    = 1'b0;
-        model_decide     = 1'b0;
-        model_locked     = 1'b0;
-        model_run        = 0;
-        model_run_late   = 1'b0;
-        model_meta       = 1'b0;
-        model_sync       = 1'b0;
-        model_seen       = 1'b0;
-        model_trial      = 0;
-        expected_code    = 0;
+        model_started       = 1'b0;
+        model_decide        = 1'b0;
+        model_locked        = 1'b0;
+        model_ramping       = 1'b0;
+        model_heading_known = 1'b0;
+        model_heading_up    = 1'b0;
+        model_run           = 0;
+        model_run_late      = 1'b0;
+        model_meta          = 1'b0;
+        model_sync          = 1'b0;
+        model_seen          = 1'b0;
+        expected_code       = 0;
     endtask
 
     always @(posedge td)
@@ -245,28 +250,42 @@ module dll_ctrl_tb;
             if (!model_started) begin
                 if (edge_count == START_PERIODS) begin
                     model_started = 1'b1;
-                    model_trial   = 64;
-                    expected_code = 64;
+                    model_ramping = 1'b1;
+                    expected_code = RAMP_FROM;
                 end
             end else if (restart) begin
-                model_decide     = 1'b0;
-                model_run        = 0;
-                model_locked     = 1'b0;
-                model_trial      = 64;
-                expected_code    = 64;
+                model_decide        = 1'b0;
+                model_ramping       = 1'b1;
+                model_heading_known = 1'b0;
+                model_run           = 0;
+                model_locked        = 1'b0;
+                expected_code       = RAMP_FROM;
             end else begin
-                if (model_decide && model_trial != 0) begin
-                    if (late) expected_code &= ~model_trial;
-                    model_trial   >>= 1;
-                    expected_code |= model_trial;
-                    model_locked  = model_trial == 0;
+                if (model_decide && model_ramping) begin
+                    if (model_heading_known && late == model_heading_up) begin
+                        expected_code += model_heading_up ? -RAMP_STEP / 2 : RAMP_STEP / 2;
+                        model_ramping = 1'b0;
+                        model_locked  = 1'b1;
+                    end else if (late ? expected_code == 0 : expected_code == 127) begin
+                        model_ramping = 1'b0;
+                        model_locked  = 1'b1;
+                    end else if (late) begin
+                        expected_code = expected_code > RAMP_STEP ? expected_code - RAMP_STEP : 0;
+                    end else begin
+                        expected_code = expected_code < 127 - RAMP_STEP ? expected_code + RAMP_STEP : 127;
+                    end
+                    if (!model_heading_known) begin
+                        model_heading_known = 1'b1;
+                        model_heading_up    = !late;
+                    end
                 end else if (model_decide) begin
                     if (model_run == 0 || late != model_run_late) model_run = 1;
-                    else if (model_run < AGREE) model_run++;
+                    else model_run++;
                     model_run_late = late;
                     if (model_run == AGREE) begin
                         if (late && expected_code > 0) expected_code--;
                         if (!late && expected_code < 127) expected_code++;
+                        model_run = 0;
                     end
                 end
                 model_decide = !model_decide;
@@ -430,8 +449,9 @@ module dll_ctrl_tb;
                 run_case(target, target + offset, start_high[0], 1'b0);
             end
 
-        // Empty windows at the first trials: the current starts only a few
-        // codes under the target, so the trial at 64 closes before it
+        // Empty windows at the first codes of the ramp: the current starts only
+        // a few codes under the target, so the windows of the ramp's first codes
+        // close before it
         for (int start_high = 0; start_high < 2; start_high++)
             for (target = 66; target <= 72; target++) begin
                 conduction1 = GATELESS_CODES + 1;
@@ -439,7 +459,7 @@ module dll_ctrl_tb;
                 full_target1 = target;
                 full_target2 = target + start_high;
                 noisy        = 1'b0;
-                start_case($sformatf("empty first trial, targets %0d/%0d phase %0d", target, target + start_high, start_high),
+                start_case($sformatf("empty windows on the ramp, targets %0d/%0d phase %0d", target, target + start_high, start_high),
                            start_high[0], 1'b1);
                 watch_lock("the first T edge");
                 end_case();
