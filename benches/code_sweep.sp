@@ -73,7 +73,7 @@ resr esr 0 20m
 .ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(small)={vest} v(big)={vest}
 + v(avgin)={vest} v(avg)={vest} v(hold)={vest} v(follow)={vest} v(esr)=0
 
-.tran 0.5n {tstop} 0 uic
+.tran 0.5n {tstop} 0 0.2n uic
 
 .control
 set num_threads=1

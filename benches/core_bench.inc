@@ -28,5 +28,5 @@ xmim8 out 0 sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 vloadm out load 0
 rload load 0 {rl}
 
-* looser than the defaults, which halves the number of Newton iterations
+* looser than the defaults, which halves the number of Newton iterations (the decks cap the step at 0.2 ns)
 .option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13

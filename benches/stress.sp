@@ -56,7 +56,7 @@ resr esr 0 20m
 .ic v(out)={vstart} v(vr)={vstart} v(vctl)={vstart} v(vdrv)={vstart} v(load)={vstart} v(extra)=0 v(esr)=0
 
 .csparam offset={offset}
-.tran 0.5n {nstop*period} 0 uic
+.tran 0.5n {nstop*period} 0 0.2n uic
 
 .control
 set num_threads=1

@@ -85,11 +85,6 @@ s.cell("buf_1", "XTL2", X + 3200, Y + 300, {"A": "tl1", "X": "tl2"})
 s.cell("buf_1", "XTL3", X + 3500, Y + 300, {"A": "tl2", "X": "tlate"})
 s.cell("inv_1", "XTLN", X + 3500, Y + 600, {"A": "tlate", "Y": "tnlate"})
 
-# A below that had already lasted the qualify time while T was still in the other half armed its side the
-# moment T changed, and T was set again 7 ns after it fell (tran_full, ff_hot, 5 V peak). Each filter now counts
-# only while T is in its own half.
-
-
 # code complements
 for k in range(7):
     s.cell("inv_1", f"XCI{k}", X + 300 * k, Y + 1000, {"A": f"c{k}", "Y": f"cb{k}"})

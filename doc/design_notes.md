@@ -110,14 +110,19 @@ were cleared straight from the buffered t. Now and then T fell back before its l
 switches skipped a period (tran_full, tt, 4 V peak: two such losses in the measured window). The arms now clear
 from t delayed by three buffers.
 
-**A T edge still comes back a few ns after it fell.** T falls at the end of side 2 and rises again 3.6 to 8 ns
-later, so both switches skip about two periods and the output drops by up to 100 mV (tran_full, ff_hot, 5 V
-peak, and in the clean-clone CI run tran_full, tt, 3 V peak at 12.61 us). Gating each qualify filter so that it
-counts only while T is in its own half was tried and did not remove it, and a block run of the line shows that
-its qualify filter rejects below pulses of up to 10 ns at ff_hot and 11 ns at tt and ss_cold, longer than the
-8 to 9 ns that side 1's below lasted there. So the arm was not set by a ring. The likely cause is a clear pulse
-that ends while the T latch is still near its balance point, so the latch hovers behind its buffer and is
-tipped over later by the next ring of the drain. This is open, and it is what refuses the 3 V peak runs.
+**A T edge came back a few ns after it fell.** T fell at the end of side 2 and rose again 3.6 to 8 ns later,
+so both switches skipped about two periods and the output dropped by up to 100 mV (clean-clone CI run, tran_full
+at tt, 3 V peak, 12.61 us, and ff_hot, 3 and 5 V peak). Gating each qualify filter so that it counts only while T
+is in its own half was tried first and did not remove it. A rerun of the tt case with the latch's inputs saved
+showed the set and clear inputs and both arms at ground before and after the event, while the two latch nodes,
+t and the three buffers behind it all changed state between two time points 0.5 ns apart, less than the delay of
+those buffers. This is the solver and not the circuit. The decks' charge tolerance is far above the charge of a
+node of a few femtofarads, so the truncation error never shortens the step there, and at the maximum step of
+0.5 ns the Newton solve now and then settled on the other state of a latch that nothing drove. With the step
+capped at 0.2 ns the same deck (old logic) and tran_full at ff_hot, 4 V peak (new logic, where T had come back at
+8.63 us) kept every T edge, and the ff_hot run locked in 52 periods with one step of dither instead of 85 and
+two. The cap roughly doubles the run time (1340 and 1420 s of analysis against about 700 s, eight runs at once).
+A charge tolerance of 1e-15 instead of 1e-13 was slower still and was stopped.
 
 ## Logic
 
@@ -152,6 +157,20 @@ the drain carries little current at the strobe, and a code change stays in the p
 through the coil's envelope, so single samples there are partly noise. Two decisions in a row for a step down
 as well still left 81 to 83 (tran_full, tt, 4 V peak). Three agreeing decisions in a row for every step gave one
 step of dither at tt, 4 and 5 V peak, and at ss_cold, 3 V peak in the light range.
+
+**The search ended several codes early.** The binary search set one bit every two periods from period 16. Its
+trials at codes 96 and 80 were late, while the coil was still ringing up from the periods at code 0, and a late
+turn-off is followed by a late T edge (the own comparator fires only once the reversed current has built up a
+voltage on the switch), so the next trial starts late as well. At tt, 4 V peak code 80 read +2.5 to +7 ns during
+the search against -4.6 ns once settled, the search ended at 79 in five of the seven tt runs, and tracking then crept for 20
+to 30 periods to 86 (clean-clone CI run, lock 66 to 92 cycles). The code now jumps to 48, early at every corner
+and range (the lowest lock code in that CI run was 66), eight periods after reset, and ramps by four codes a decision. The
+coil rings up while the switches already conduct, and the ramp reaches the lock point from the early side, where
+a turn-off never starts a late run. At the first decision against the ramp the code steps back two and tracking
+takes over, and every tracking step now needs a new run of three agreeing decisions. The first runs: tran_full at
+tt, 4 V peak locked in 30 cycles with one step of dither, ss_cold, 4 V peak in 47 and one, tran_light at tt,
+4 V peak in 38 and one (these three at the old 0.5 ns time step). The logic testbench's reference model follows the ramp, and its
+slowest lock over 399 cases is 57 periods (a target at code 127).
 
 **The sampler's reset value is not observable in the logic bench.** A sampler that reset to late passed every
 case, because each window is strobed before the first decision reads it. The reset value (early) rests on the
