@@ -2,17 +2,25 @@
 
 RECORDS := records/records.toml
 RECORDS_OUT := build/records
+RECORD_CORNERS ?= tt ss_cold ff_hot
+RECORD_JOBS ?= 3
 
 .PHONY: code-sweep stress
 
-# three whole-circuit runs, one ngspice thread each
+# three whole-circuit runs a corner, one ngspice thread each
 code-sweep: netlist gates
-	signoff sim $(RECORDS) code_sweep --corner tt --at vpk=3,5 --at full=1 -j 2 --out $(RECORDS_OUT)/code_sweep_full & \
-	signoff sim $(RECORDS) code_sweep --corner tt --at vpk=5 --at full=0 -j 1 --out $(RECORDS_OUT)/code_sweep_light & \
-	wait
-	$(PYTHON) -m gelpatch.records sweep $(RECORDS_OUT)/code_sweep_full/spec/code_sweep/* \
-		$(RECORDS_OUT)/code_sweep_light/spec/code_sweep/* -o doc/code_sweep.md
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim $(RECORDS) code_sweep --corner $$corner --at vpk=3,5 --at full=1 -j 2 --out $(RECORDS_OUT)/code_sweep_full_$$corner & \
+		signoff sim $(RECORDS) code_sweep --corner $$corner --at vpk=5 --at full=0 -j 1 --out $(RECORDS_OUT)/code_sweep_light_$$corner & \
+		wait; \
+	done
+	$(PYTHON) -m gelpatch.records sweep $(foreach corner,$(RECORD_CORNERS),$(RECORDS_OUT)/code_sweep_full_$(corner)/spec/code_sweep/* \
+		$(RECORDS_OUT)/code_sweep_light_$(corner)/spec/code_sweep/*) -o doc/code_sweep.md
 
 stress: netlist gates
-	signoff sim $(RECORDS) stress --corner tt --at scenario=1,2,3,4,5,6,7,8,9 -j 3 --out $(RECORDS_OUT)/stress
-	$(PYTHON) -m gelpatch.records stress $(RECORDS_OUT)/stress/spec/stress/* -o doc/stress.md
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim $(RECORDS) stress --corner $$corner --at scenario=1,2,3,4,5,6,7,8,9 -j $(RECORD_JOBS) \
+			--out $(RECORDS_OUT)/stress_$$corner; \
+	done
+	$(PYTHON) -m gelpatch.records stress $(foreach corner,$(RECORD_CORNERS),$(RECORDS_OUT)/stress_$(corner)/spec/stress/*) \
+		-o doc/stress.md

@@ -16,9 +16,11 @@ longer than the ring of the floating AC nodes after each pulse can hold it there
 drain comes after the switch's gate has really fallen, delayed by a replica of the comparator's output path and
 one more slow stage, so the sample shows whether the body diode still conducts about a nanosecond after
 turn-off. A sample counts as late only if the gate turned on in that window, so a window that closed before
-conduction reads as early. The search starts 16 periods after reset, once the coil has rung up, and every change
-of `full` starts it again. Tracking then steps down once three decisions in a row had a late sample on either
-side and up once three in a row found both sides early, so the loop settles where neither side is late.
+conduction reads as early. Eight periods after reset the code jumps to 48, which is early at every corner, so
+the coil rings up on conducting switches. It then ramps by four codes a decision (one decision every two periods)
+until a decision goes against the ramp, steps back two codes and tracks. Every change of `full` starts the ramp
+again. Tracking steps down once three decisions in a row had a late sample on either side and up once three in a
+row found both sides early, so the loop settles where neither side is late.
 
 ## Block diagram
 
@@ -38,7 +40,7 @@ side and up once three in a row found both sides early, so the loop settles wher
    |  bias: beta multiplier with start-up -----+                |
    |                                                            |
    |  dline: qualified T latch, 7-bit delay line  --> T, td     |
-   |  dll_ctrl (logic): sign samplers, search, tracking --> code|
+   |  dll_ctrl (logic): sign samplers, ramp, tracking   --> code|
    +------------------------------------------------------------+
 ```
 
@@ -49,7 +51,7 @@ side and up once three in a row found both sides early, so the loop settles wher
 | comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe, gated by the strobe request |
 | bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
 | dline | `xschem/dline.sch` | vdd18 | qualified T latch, 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |
-| dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, successive-approximation search, up/down tracking |
+| dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, start-up ramp, up/down tracking |
 | rectifier | `spice/rectifier.spice` | | top level: the blocks above |
 
 The schematics are drawn by the scripts in `xschem/draw/` (`make schematics`), and netlisted by xschem into
@@ -65,7 +67,7 @@ The schematics are drawn by the scripts in `xschem/draw/` (`make schematics`), a
 | gnd | | 0 V | ground and substrate |
 | full | in | 1.8 V logic | 1 selects full switch width and comparator bias, 0 half of each |
 | rst_n | in | 1.8 V logic | reset, active low: clears T, both gate latches and the code |
-| code6..code0, locked | out | 1.8 V logic | delay code and search-done flag, for observation |
+| code6..code0, locked | out | 1.8 V logic | delay code and ramp-done flag, for observation |
 
 ## Results
 
