@@ -1,7 +1,7 @@
 * tran_full: whole rectifier, 10 mA, full range
 .param full=1
 .param iload=10m
-.param vest={0.8*vpk-0.22}
+.param vest={0.887*vpk-0.545}
 .param aid=40
 .include rectifier_bench.inc
 .include ../spice/rectifier.spice

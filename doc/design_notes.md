@@ -101,6 +101,32 @@ steps into 32 and 48 are 0.55 and 0.65 ns against a 0.49 ns fine step. The rise-
 1.17 ns at ss_cold above code 95, while up to code 80 it stays within 0.4 ns at every corner. The cause of the
 interaction between the two edges is not found yet.
 
+**Attempts on the coarse steps.** The steps still fail with the line as it stands. A block run with the stage
+gates forced from ideal sources (tt) made the 15-code segments even (7.39 to 7.47 ns), so the shrinking at long
+delays comes from the ripple and kicks on the shared gate node, while the boundary steps still fell from 0.38 to
+0.03 ns, so a stage's delay is also sublinear in its load. Four stages on ideal bias showed why: with the
+restoring inverters at L = 1 one coarse unit adds 1.30 ns to an empty stage and 1.24 ns to a stage that already
+carries seven, because the inverter lags a fast ramp by more than a slow one. At L = 0.25 the two are 1.21 and
+1.19 ns. Five variants were then run on the dline bench:
+
+1. Restoring inverters at L = 0.2: boundary steps 0.23 to 0.46 ns at tt, but the delay at code 119 fell to
+   72.0 ns (at least 74 needed).
+2. The same with the stage gates on their own 100 kOhm and 6.8 pF filter outside the reference loop (no DC
+   current, so the stages still get the regulated current): the most even steps (0.19 to 0.32 ns at tt), but
+   the line was still settling during the sweep and code 119 gave 72.6 ns.
+3. L = 0.2, an 18 kOhm filter and a reference of 15 units instead of 17: every step positive at tt and ff_hot
+   (0.21 to 0.37 ns), but 0.67 to 0.87 ns at ss_cold against a 0.44 ns fine step.
+4. The same with a 10 kOhm filter: about the same at tt.
+5. L = 0.3 with the filter of 3: every boundary step positive at every corner (0.21 to 0.63 ns) and the skew
+   down to 0.27 to 0.39 ns, but three boundary steps at ss_cold above one fine step, a fine step of 0.54 ns at
+   tt, and fine steps that drift from 0.75 to 0.37 ns across the sweep because the bias was still settling 16
+   periods after T started.
+
+None was taken into the IP. The old line comes within a quarter fine step of its final delay 12 to 15 periods
+after T starts, while variant 5 drifted by several fine steps during the bench's sweep after period 16 and would
+move the lock point while the ramp runs. The old line's steps across the boundaries the loop uses (codes 64 to
+96) are positive at every corner. Rows dline_step_min and dline_step_max stay open with these five attempts.
+
 **The line's bench needs a tight truncation error.** At ngspice's default truncation error the delay scattered by
 0.2 ns from period to period and read 0.7 ns short. The dline benches run trap integration with trtol=1, which
 agrees with reltol=1e-4 within 0.05 ns.
@@ -286,6 +312,33 @@ circuit. The runs at 1e-4 took 1297 s and 1021 s of analysis against 290 s and 2
 between them, and a gap to the window's end of 1.38 periods at tran_light tt, 3 V peak was read as no miss,
 while the plot shows switch 1 skipping its last half period. A turn-on more than a quarter period overdue at
 either end of the window now counts as missed.
+
+**Settling at 3 V peak and in the light range (open).** With the ramp and the 0.2 ns step, the runs that are
+still refused are at 3 V peak and in the light range, where the output is 25 to 130 mV from its balance at the
+start and the coil's envelope (about 1.4 us) lags the output. Four ways of driving the start-up source were tried
+against the committed one (k = 40 at 10 mA, 100 at 1 mA, low-pass of half a period, on from period 30 to 56), on
+tran_full at tt and ss_cold, 3 V peak, and tran_light at ss_cold, 3 V peak:
+
+1. k = 15 at 10 mA from period 20 (low-pass unchanged). The output crept towards its balance and was released
+   still moving: 17.7% (tt) and 17.0% (ss_cold) of the load charge in the capacitors, and 21.4% in the light
+   range.
+2. The source fed from a one-period moving average of the net current (a lossless line as a bench delay)
+   instead of the low-pass, k = 40 and 100 from period 24. The low-pass had passed enough of the pulsed current
+   that the source itself moved the operating point (60 mA peaks, 5 mV of output ripple against 0.7 mV, 3 mA
+   more rectifier current at the same mean output), and the average removes that. The output still rang once
+   at about 3 us and was released 1 mA from its balance: 8.0% (tt) and 27.6% (light). A line delay of exactly one
+   period put its breakpoints on the logic's events and stopped the run (time step too small), so the average
+   runs over 1.02 periods.
+3. The moving average with k = 20 from period 20: 11.6% (tt) and 29.5% (ss_cold).
+4. The moving average with a lead of 1.4 us (the envelope's time constant) and k = 40: the output oscillated
+   by 100 mV with the source swinging by 900 mA, and 9.9% and 10.0%.
+
+The committed source stays, since none of these was better in every case. Before release the output must be
+within about 7 mV of its balance at 10 mA and 4 mV at 1 mA, and with a lag of 1.4 us in the rectifier's answer a
+source of this kind settles with a time constant of at least 2.8 us, about the length of the window it has. The
+estimates that precharge the output now follow the balances seen at tt in the clean-clone CI run (0.887 vpk -
+0.545 at 10 mA and 0.957 vpk - 0.41 at 1 mA, within about 20 mV there), but the corners move the balance by
+about 50 mV either way.
 
 ## Records
 
