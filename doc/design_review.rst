@@ -182,21 +182,25 @@ covers it. Runs are named by bench, corner and EMF peak.
      - The search ran while the coil rang up (envelope time constant about ten periods), and ended far from
        lock.
      - serious
-     - The search starts 16 periods of td after reset, and tracking steps only after three agreeing decisions
-       in a row.
-     - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the same start. In the CI run
-       the code still crept by several steps after the search while the output settled (lock 66 to 92
-       cycles in the full range, dither 2 to 4 steps).
-     - open
+     - Eight periods after reset the code jumps to 48, which is early at every corner, and ramps by four codes
+       a decision until a decision goes against it, then steps back two and tracks. The coil rings up while
+       the switches conduct, and the lock point is reached from the early side, where a turn-off never starts
+       a late run (design notes). A tracking step needs three agreeing decisions in a row.
+     - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the ramp (slowest lock 57
+       periods over 399 cases). In the runs for this change: 22 to 52 cycles in 9 of the 12 judged runs,
+       70 to 82 where the code wanders across the sampler's grey zone.
+     - open (lock and dither)
    * - RV-5
      - The bench's operating point missed the 1 uF balance, and 17 of 22 whole-circuit runs were refused.
      - serious
      - A bench-only start-up aid makes the 1 uF look small while the loop locks and is released before the
        measurement window. The 2% rule stays.
      - Every whole-circuit run prints ``cap_share_pct`` and is refused above 2%. With the code held fixed the
-       capacitors took 0.05 to 0.08% at tt (10 mA, reltol 1e-4). In the CI run 13 of 22 whole-circuit runs
-       were judged. The refused ones skip a period in the window (see RV-15).
-     - done (bench)
+       capacitors took 0.05 to 0.08% at tt (10 mA, reltol 1e-4). In the runs of this change 16 of 22
+       whole-circuit runs were judged. The refused ones (3 V peak at every corner, and three light-range
+       runs) are still settling when the start-up source is released; four other ways of driving it are in
+       the design notes.
+     - open (3 V peak and light range)
    * - RV-6, SP-3, SP-5
      - A code stuck at an end stop passed the lock and dither rows, and a large step at a coarse boundary counted
        as one fine step.
@@ -257,19 +261,21 @@ covers it. Runs are named by bench, corner and EMF peak.
      - serious
      - The strobe still comes at window close when the gate never rose, and the logic counts it as early
        because the gate did not turn on in that window.
-     - ``logic_tb`` empty and gateless windows at every search trial.
+     - ``logic_tb`` empty and gateless windows on the first codes of the ramp and below every target.
      - done
    * - RV-14
      - A change of ``full`` while running re-locked only by tracking.
      - serious
-     - ``full`` is synchronised to td and every change restarts the search.
+     - ``full`` is synchronised to td and every change restarts the ramp.
      - ``logic_tb`` range changes in both directions. The stress bench's range-change case.
      - done (logic), stress not rerun
    * - RV-15
-     - T is now and then set again 3.6 to 8 ns after it fell, so both switches skip about two periods. Seen on
-       this circuit in tran_full at ff_hot, 5 V peak, and at tt, 3 V peak in the CI run.
+     - T was now and then set again 3.6 to 8 ns after it fell, so both switches skipped about two periods. Seen
+       in tran_full at ff_hot, 5 V peak, and at tt, 3 V peak in the CI run.
      - serious
-     - The arms of the T latch now clear from a delayed t, which removed the lost T edges seen at tt, 4 V peak.
-       The remaining case is thought to be a clear pulse that ends while the latch is near its balance point.
-     - tran_full at every corner (``lock_ok`` and the refusal of a run with a skipped period).
-     - open
+     - The solver, not the circuit: in a rerun with the latch's inputs saved, the set and clear inputs stayed at
+       ground while the latch, t and the three buffers behind it changed state between two time points 0.5 ns
+       apart. The whole-circuit decks cap the time step at 0.2 ns.
+     - tran_full at tt, 3 V peak and ff_hot, 4 V peak rerun with the cap kept every T edge. Every judged run of this change has 1.00 strobes a side and 2.00 T edges per
+       period (1.97 in one, where both ends of the window fall just beside an edge).
+     - done
