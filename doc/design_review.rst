@@ -187,7 +187,7 @@ covers it. Runs are named by bench, corner and EMF peak.
        the switches conduct, and the lock point is reached from the early side, where a turn-off never starts
        a late run (design notes). A tracking step needs three agreeing decisions in a row.
      - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the ramp (slowest lock 57
-       periods over 399 cases). In the runs for this change: 22 to 52 cycles in 9 of the 12 judged runs,
+       periods over 399 cases). In the runs for this change: 22 to 52 cycles in 8 of the 12 judged runs,
        70 to 82 where the code wanders across the sampler's grey zone.
      - open (lock and dither)
    * - RV-5

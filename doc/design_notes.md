@@ -199,11 +199,12 @@ tt, 4 V peak locked in 30 cycles with one step of dither, ss_cold, 4 V peak in 4
 slowest lock over 399 cases is 57 periods (a target at code 127).
 
 **A grey zone still makes dither.** With the ramp and a new run of three agreeing decisions for every tracking
-step (the fourth tracking rule tried, after the three above), the code holds one step in 9 of the 12 judged runs
+step (the fourth tracking rule tried, after the three above), the code holds one step in 8 of the 12 judged runs
 of this change. At tt and ff_hot, 5 V peak (tran_full) and at tt, 3 V peak and ff_hot, 5 V peak (tran_light) it
 wanders over three codes, and the lock rule then counts 70 to 82 cycles. There every turn-off lies 0.6 to 1.5 ns
-early, and the sampler reads turn-offs between about 0.6 and 1.1 ns early either way from period to period, so
-runs of three agreeing decisions still come now and then on both sides of the lock point.
+early, and the sampler reads a turn-off about 1 ns early either way from period to period (tran_full at tt,
+5 V peak: late at 0.6 to 0.8 ns early, early at 1.3 to 1.5 ns), so runs of three agreeing decisions still come
+now and then on both sides of the lock point.
 
 **The sampler's reset value is not observable in the logic bench.** A sampler that reset to late passed every
 case, because each window is strobed before the first decision reads it. The reset value (early) rests on the
