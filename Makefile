@@ -32,6 +32,7 @@ build/logic/dll_ctrl_xspice.spice: build/logic/dll_ctrl_gates.json scripts/gates
 
 include logic.mk
 include xschem/draw/draw.mk
+include layout/layout.mk
 include records.mk
 include crossings.mk
 

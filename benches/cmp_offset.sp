@@ -6,6 +6,7 @@ vctl vctl 0 {vrect}
 vcmp vctl vctl_cmp 0
 vdd vdd18 0 {vdd}
 xbias vctl 0 ib ib_spare bias
+cwire ib 0 50f
 xspare ib_spare ib_spare vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 
@@ -18,6 +19,7 @@ rgo go_src go 2k
 * Drain: slow triangle over +-40 mV, then 30 mV/ns ramps down and up
 vdrain drain_src 0 pwl(0 -40m 0.2u -40m 1.2u 40m 2.2u -40m 2.3u 0.3 2.4u 0.3 2.42u -0.3 2.52u -0.3 2.54u 0.3 2.64u 0.3)
 rdrain drain_src drain 10
+cwire_drain drain 0 20f
 
 xdut drain vctl_cmp vdd18 0 ib full go below above strobe comparator
 cbelow below 0 30f

@@ -15,6 +15,12 @@ xcmp1 ac1 vctl vdd18 gnd ib1 full done1 below1 above1 strobe1 comparator
 xcmp2 ac2 vctl vdd18 gnd ib2 full done2 below2 above2 strobe2 comparator
 xbias vctl gnd ib1 ib2 bias
 
+* est. wires between the drawn cells
+cw_ib1 ib1 gnd 50f
+cw_ib2 ib2 gnd 50f
+cw_drain1 ac1 gnd 20f
+cw_drain2 ac2 gnd 20f
+
 * delay-locked turn-off
 xline vdd18 gnd rst_n below1 above1 below2 above2 code6 code5 code4 code3 code2 code1 code0 t td dline
 

@@ -16,14 +16,12 @@ V, G = "vctl", "gnd"
 s.mos("p5", "MP0", 0, 0, "ib", "ib", V, V, WP, LP, note="mirror diode, long L for matching")
 s.mos("p5", "MP0L", 300, 0, "ib", "ib", "vlight", V, WP, LP, note="second diode halves every branch")
 s.mos("p5", "MPR", 300, -200, "vlight", "fullh", V, V, 16, 0.5, note="range switch, low drop")
-s.cap("Cib", 600, 0, "ib", "50f")
 
 # input stage
 s.mos("p5", "MP1", 0, 300, "nref", "ib", V, V, WP, LP, note="matched to MP2")
 s.mos("p5", "MP2", 300, 300, "nout", "ib", V, V, WP, LP, note="matched to MP1")
 s.mos("n5", "M1", 0, 500, "nref", "nref", G, G, WIN, LIN, NFIN, note="offset: large area, weak inversion")
 s.mos("n5", "M2", 300, 500, "nout", "nref", "drain", G, WIN, LIN, NFIN, note="common gate, matched to M1")
-s.cap("Cdrain", 600, 500, "drain", "20f")
 s.mos("p5", "MCH", -300, 500, "nch", "nch", "nout", "nout", 1, 0.5,
       note="two diodes clamp nout near 2 V and leak nothing at the trip point")
 s.mos("n5", "MCH2", -300, 700, "nch", "nch", G, G, 1, 0.5)
