@@ -11,3 +11,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.magic.log 2>&1
 	@test -s $@
+
+# datasheet plots, committed with this rule
+PYTHON_EXE ?= python3
+
+.PHONY: layout-plots
+
+layout-plots: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
