@@ -30,7 +30,7 @@ The rebuild was checked once against signoff itself. The script was run with its
 
 ## Results
 
-All figures below come from one `make crossings`: 498 ngspice runs in 15 minutes, none failed. Every figure that has a row meets its limit. At the corners themselves the same benches give 0, 0 and 0.58 us of start-up, 150.5, 186.5 and 110.5 ns of settling, and a t_on_ns of 9.03, 11.50 and 7.99 ns (tt, ss_cold and ff_hot, from the first `signoff sim` call above).
+All figures below come from one `make crossings`: 498 ngspice runs in 15 minutes, none failed. It was run again on the comparator with its present strobe path and with its two wire estimates moved to the benches (498 runs in 12.5 minutes, none failed), and every figure in the tables came out the same. Every figure that has a row meets its limit. At the corners themselves the same benches give 0, 0 and 0.58 us of start-up, 150.5, 186.5 and 110.5 ns of settling, and a t_on_ns of 9.03, 11.50 and 7.99 ns (tt, ss_cold and ff_hot, from the first `signoff sim` call above).
 
 Comparator (`cmp_offset`, 40 mismatch samples a case). Only the offset sigma has a row, at most 5 mV.
 
@@ -74,8 +74,6 @@ A few readings need care:
   once by hand at four crossings, by rerunning the deck that `signoff sim` wrote at tt with its header swapped, and
   its post step on each result (table below). That cut had the T latch as it was before its arms cleared from a
   delayed t, which does not touch the delay path.
-- The comparator and switch figures above were made before one more slow stage went into the comparator's
-  strobe path. That stage is outside the input path, the offset and the turn-on.
 - The whole-circuit benches `tran_full` and `tran_light` are left out, because a single run takes several CPU minutes and a crossing set at three amplitudes in both benches would take 36 of them. So the efficiency, reverse charge and lock rows have not been seen at any crossing, and the whole circuit at vrect near 1.9 V still rests on `tran_full` at ss_cold (DR-10).
 - Other pairings, such as ss devices hot or ff devices cold, were not run.
 
