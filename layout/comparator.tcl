@@ -1,0 +1,358 @@
+# Comparator cell: rows of devices with packed metal3 tracks between them and metal4 trunks between channels
+
+# sizes from the comparator schematic
+set WP 8;   set LP 2
+set WIN 14; set LIN 1
+set W3 4;   set L3 0.5
+
+set group_gap 3.0
+set track_pitch 0.7
+set channel_margin 0.6
+set channel_min 3.0
+set trunk_pitch 0.8
+
+# Each row is a list of well groups, abutted inside a group. A device is
+# {name type W L nf drain gate source body}, with W the total width as in the schematic.
+# Fingers of the matched pairs are drawn as separate devices so that they can interleave.
+set rows [list \
+    [list \
+        [list \
+            {DP1 p5 4 2 1 vctl vctl vctl vctl} \
+            {MP1a p5 4 2 1 nref ib vctl vctl} \
+            {MP2a p5 4 2 1 nout ib vctl vctl} \
+            {MP2b p5 4 2 1 nout ib vctl vctl} \
+            {MP1b p5 4 2 1 nref ib vctl vctl} \
+            {DP2 p5 4 2 1 vctl vctl vctl vctl}] \
+        [list \
+            [list MP3 p5 $WP $LP 1 n2 ib vctl vctl] \
+            [list MP0 p5 $WP $LP 1 ib ib vctl vctl] \
+            [list MP0L p5 $WP $LP 1 ib ib vlight vctl] \
+            {MPR p5 16 0.5 2 vlight fullh vctl vctl} \
+            {MPL1 p5 1 1 1 fullhb fullh vctl vctl} \
+            {MPL2 p5 1 1 1 fullh fullhb vctl vctl} \
+            [list MP2R p5 $WP $LP 1 nr ib vctl vctl] \
+            [list MPD p5 2 $LP 1 nr ib vctl vctl] \
+            [list MP3R p5 $WP $LP 1 n2r ib vctl vctl]]] \
+    [list \
+        [list \
+            {DN1 n5 7 1 1 gnd gnd gnd gnd} \
+            {M1a n5 7 1 1 nref nref gnd gnd} \
+            {M2a n5 7 1 1 nout nref drain gnd} \
+            {M2b n5 7 1 1 nout nref drain gnd} \
+            {M1b n5 7 1 1 nref nref gnd gnd} \
+            {DN2 n5 7 1 1 gnd gnd gnd gnd}] \
+        [list \
+            [list M3 n5 $W3 $L3 1 n2 nout gnd gnd] \
+            {MNI n5 1 0.5 1 xa n2 gnd gnd} \
+            {MCH2 n5 1 0.5 1 nch nch gnd gnd} \
+            {MNL1 n5 4 0.5 1 fullhb full gnd gnd} \
+            {MNL2 n5 4 0.5 1 fullh fullb gnd gnd} \
+            [list M2R n5 $WIN $LIN 2 nr nref gnd gnd] \
+            [list MDN n5 12 $LIN 2 nsw nref gnd gnd] \
+            {MSW n5 8 0.5 1 nr go nsw gnd} \
+            {MCH2R n5 1 0.5 1 nchr nchr gnd gnd} \
+            [list M3R n5 $W3 $L3 1 n2r nr gnd gnd] \
+            {MNIR n5 1 0.5 1 xr n2r gnd gnd}]] \
+    [list \
+        [list {MCH p5 1 0.5 1 nch nch nout nout}] \
+        [list \
+            {MPI p5 2 0.5 1 xa n2 vdd18 vdd18} \
+            {MPIR p5 2 0.5 1 xr n2r vdd18 vdd18}] \
+        [list \
+            {MPB p18 2 0.15 1 below xa vdd18 vdd18} \
+            {MPA p18 2 0.15 1 above below vdd18 vdd18} \
+            {MPF p18 1 0.15 1 fullb full vdd18 vdd18} \
+            {MPBR p18 2 0.15 1 br xr vdd18 vdd18} \
+            {MPD1 p18 0.42 3 1 sd1 br vdd18 vdd18} \
+            {MPD2 p18 0.42 0.5 1 sd2 sd1 vdd18 vdd18}] \
+        [list {XSTB and2 sd2 go strobe vdd18 gnd}] \
+        [list {MCHR p5 1 0.5 1 nchr nchr nr nr}]] \
+    [list \
+        [list \
+            {MNB n18 1 0.15 1 below xa gnd gnd} \
+            {MNA n18 1 0.15 1 above below gnd gnd} \
+            {MNF n18 0.5 0.15 1 fullb full gnd gnd} \
+            {MNBR n18 1 0.15 1 br xr gnd gnd} \
+            {MND1 n18 0.42 3 1 sd1 br gnd gnd} \
+            {MND2 n18 0.42 0.5 1 sd2 sd1 gnd gnd}]]]
+
+# the 1.8 V NMOS row starts under its PMOS
+set row_start {3 MPB}
+
+set ports {drain vctl vdd18 gnd ib full go below above strobe}
+
+# helpers, all in microns
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via1 on a metal1 strip. The extra metal1 gives the via its 0.085 um end enclosure along the strip.
+proc via1 {x y along} {
+    if {$along eq "v"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    square via1 $x $y 0.26
+}
+
+# Every row is drawn at y = 0 first and moved up once the channel heights are known,
+# so shapes inside a row are kept with row-relative y and painted afterwards.
+proc later {row args} {
+    global deferred
+    lappend deferred [list $row {*}$args]
+}
+
+proc terminal {row direction net x y} {
+    global terminals
+    lappend terminals [list $row $direction $net $x $y]
+}
+
+proc selected_bbox {} {
+    global scale
+    lmap value [box values] { expr {$value / $scale} }
+}
+
+proc placed {name} {
+    global instances
+    select cell $name
+    lassign [selected_bbox] x1 y1 x2 y2
+    dict set instances $name [list $x1 $y1]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# One MOS from the kit generator, bottom gate contact, guard ring tapped on its left side.
+# Strip and ring offsets follow the generator's drawing for a bottom-only gate contact.
+proc mos {row device x} {
+    lassign $device name type width length fingers drain gate source body
+    set model [dict get {n5 nfet_g5v0d10v5 p5 pfet_g5v0d10v5 n18 nfet_01v8 p18 pfet_01v8} $type]
+    set finger_width [expr {$width / double($fingers)}]
+    box [um $x] 0 [um $x] 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $finger_width l $length nf $fingers \
+        topc 0 botc 1 guard 1 viagl 100 full_metal 1
+    select cell $name
+    move to [um $x] 0
+    lassign [placed $name] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+
+    if {[string index $type 0] eq "p"} { set shift 0.18; set gate_drop 0.32 } else { set shift 0.155; set gate_drop 0.275 }
+    if {[string match *18 $type]} { set ring_offset 0.57 } else { set ring_offset 0.67 }
+    set pitch [expr {$length + 0.29}]
+    set via_y [expr {$cy + $finger_width / 2.0 + $shift - 0.16}]
+    set gate_y [expr {$cy - $finger_width / 2.0 + $shift - $gate_drop}]
+    set first [expr {$cx - $fingers * $pitch / 2.0}]
+
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set sx [expr {$first + $i * $pitch}]
+        later $row via1 $sx $via_y v
+        terminal $row up [expr {$i % 2 ? $drain : $source}] $sx $via_y
+    }
+    set rx [expr {$first - $ring_offset}]
+    later $row via1 $rx $via_y v
+    terminal $row up $body $rx $via_y
+
+    for {set i 0} {$i < $fingers} {incr i} {
+        later $row via1 [expr {$first + ($i + 0.5) * $pitch}] $gate_y h
+    }
+    if {$fingers > 1} {
+        later $row metal2 [expr {$first + 0.5 * $pitch - 0.16}] [expr {$gate_y - 0.13}] \
+            [expr {$first + ($fingers - 0.5) * $pitch + 0.16}] [expr {$gate_y + 0.13}]
+    }
+    terminal $row down $gate $cx $gate_y
+    return [list $x2 $y2]
+}
+
+# Kit AND gate with a well tap on its left. Pins are on local interconnect, so each gets a contact stack.
+proc and2 {row device x} {
+    lassign $device name type a b out vpwr vgnd
+    box [um $x] 0 [um $x] 0
+    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [um $x] 0
+    identify ${name}_tap
+    placed ${name}_tap
+    set gate_x [expr {$x + 0.46}]
+    box [um $gate_x] 0 [um $gate_x] 0
+    getcell sky130_fd_sc_hd__and2_1 child 0 0 parent [um $gate_x] 0
+    identify $name
+    lassign [placed $name] x1 y1 x2 y2
+
+    set tap_x [expr {$x + 0.23}]
+    later $row via1 $tap_x 2.72 h
+    terminal $row up $vpwr $tap_x 2.72
+    later $row via1 $tap_x 0 h
+    terminal $row down $vgnd $tap_x 0
+    foreach {offset net} [list 0.23 $a 1.15 $b 2.07 $out] {
+        set px [expr {$gate_x + $offset}]
+        later $row mcon $px 1.19
+        later $row via1 $px 1.19 v
+        terminal $row up $net $px 1.19
+    }
+    return [list $x2 $y2]
+}
+
+load comparator -silent
+box 0 0 1um 1um
+set scale [lindex [box values] 2].0
+set terminals {}
+set deferred {}
+set instances [dict create]
+set nrows [llength $rows]
+
+# devices, each row at y = 0 for now
+set right_edge 0
+for {set k 0} {$k < $nrows} {incr k} {
+    set x 0
+    if {[dict exists $row_start $k]} {
+        set x [lindex [dict get $instances [dict get $row_start $k]] 0]
+    }
+    set height($k) 0
+    foreach group [lindex $rows $k] {
+        foreach device $group {
+            set kind [expr {[lindex $device 1] eq "and2" ? "and2" : "mos"}]
+            lassign [$kind $k $device $x] x top
+            set height($k) [expr {max($height($k), $top)}]
+        }
+        set x [expr {$x + $group_gap}]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+}
+
+# Terminals by channel and half: channel k lies under row k, the row below reaches its lower half
+# and row k reaches the upper half with its gates.
+foreach item $terminals {
+    lassign $item row direction net x y
+    set key [expr {$direction eq "up" ? [list [expr {$row + 1}] lo] : [list $row hi]}]
+    dict lappend reach($net) $key $x
+}
+
+# A trunk joins the tracks of one net. Each goes near the mean of its terminals, clear of the
+# trunks that share any of its channels.
+set trunks {}
+set trunk_x [dict create]
+foreach net [lsort [array names reach]] {
+    set keys [dict keys $reach($net)]
+    if {[llength $keys] < 2 && $net ni $ports} continue
+    set xs [concat {*}[dict values $reach($net)]]
+    set want [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / 0.05) * 0.05}]
+    set channels [lmap key $keys { lindex $key 0 }]
+    set low [tcl::mathfunc::min {*}$channels]
+    set high [tcl::mathfunc::max {*}$channels]
+    for {set step 0} {1} {incr step} {
+        set x [expr {$want + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.05}]
+        set clear 1
+        foreach other $trunks {
+            lassign $other other_x other_low other_high
+            if {$other_low <= $high && $low <= $other_high && abs($other_x - $x) < $trunk_pitch} { set clear 0; break }
+        }
+        if {$clear} break
+    }
+    lappend trunks [list $x $low $high $net]
+    dict set trunk_x $net $x
+}
+
+# Tracks are packed left edge first into slots of each half-channel.
+for {set c 0} {$c <= $nrows} {incr c} {
+    foreach half {lo hi} {
+        set spans {}
+        foreach net [array names reach] {
+            if {![dict exists $reach($net) [list $c $half]]} continue
+            set xs [dict get $reach($net) [list $c $half]]
+            if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.8)}]
+            lappend spans [list $x1 $x2 $net]
+        }
+        set ends {}
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span x1 x2 net
+            set slot 0
+            while {$slot < [llength $ends] && [lindex $ends $slot] + 0.4 > $x1} { incr slot }
+            if {$slot == [llength $ends]} { lappend ends $x2 } else { lset ends $slot $x2 }
+            set track($c,$half,$net) [list $slot $x1 $x2]
+        }
+        set slots($c,$half) [llength $ends]
+    }
+}
+
+# row bases and track heights
+set start 0
+for {set c 0} {$c <= $nrows} {incr c} {
+    set first_lo [expr {$start + $channel_margin}]
+    set first_hi [expr {$first_lo + $slots($c,lo) * $track_pitch}]
+    foreach name [array names track $c,*] {
+        lassign [split $name ,] channel half net
+        lassign $track($name) slot x1 x2
+        set track_y($c,$half,$net) [expr {($half eq "lo" ? $first_lo : $first_hi) + $slot * $track_pitch}]
+    }
+    set used [expr {($slots($c,lo) + $slots($c,hi) - 1) * $track_pitch + 2 * $channel_margin}]
+    if {$c < $nrows} {
+        set base($c) [expr {$start + max($used, $channel_min)}]
+        set start [expr {$base($c) + $height($c)}]
+    }
+}
+
+# rows to their bases
+for {set k 0} {$k < $nrows} {incr k} {
+    foreach group [lindex $rows $k] {
+        foreach device $group {
+            set names [expr {[lindex $device 1] eq "and2" ? [list [lindex $device 0]_tap [lindex $device 0]] : [list [lindex $device 0]]}]
+            foreach name $names {
+                lassign [dict get $instances $name] x1 y1
+                select cell $name
+                move to [um $x1] [um [expr {$y1 + $base($k)}]]
+            }
+        }
+    }
+}
+foreach item $deferred {
+    set args [lassign $item row kind]
+    set dy $base($row)
+    switch $kind {
+        via1 { lassign $args x y along; via1 $x [expr {$y + $dy}] $along }
+        mcon { lassign $args x y; square mcon $x [expr {$y + $dy}] 0.17 }
+        metal2 { lassign $args x1 y1 x2 y2; rect metal2 $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}] }
+    }
+}
+
+# Straps run 0.2 um past both their vias, which gives the vias their end enclosure.
+foreach item $terminals {
+    lassign $item row direction net x y
+    set y [expr {$y + $base($row)}]
+    set ty [expr {$direction eq "up" ? $track_y([expr {$row + 1}],lo,$net) : $track_y($row,hi,$net)}]
+    rect metal2 [expr {$x - 0.14}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.14}] [expr {max($y, $ty) + 0.2}]
+    square via2 $x $ty 0.28
+}
+
+# tracks
+foreach name [array names track] {
+    lassign [split $name ,] channel half net
+    lassign $track($name) slot x1 x2
+    set ty $track_y($name)
+    rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+    if {[dict exists $trunk_x $net]} { square via3 [dict get $trunk_x $net] $ty 0.32 }
+}
+
+# trunks and port labels
+dict for {net x} $trunk_x {
+    set ys [lmap name [array names track_y *,$net] { set track_y($name) }]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $y1 + 1.0)}]
+    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    if {$net in $ports} {
+        label $net c metal4
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+select top cell
+puts "comparator bbox [selected_bbox]"
+gds write comparator
+quit -noprompt
