@@ -24,16 +24,15 @@ set rows [list \
             {MP1b p5 4 2 1 nref ib vctl vctl} \
             {DP2 p5 4 2 1 vctl vctl vctl vctl}] \
         [list \
-            [list MP3 p5 $WP $LP 1 n2 ib vctl vctl] \
+            [list MP2R p5 $WP $LP 1 nr ib vctl vctl] \
+            [list MPD p5 2 $LP 1 nr ib vctl vctl] \
             [list MP0 p5 $WP $LP 1 ib ib vctl vctl] \
             [list MP0L p5 $WP $LP 1 ib ib vlight vctl] \
             {MPR p5 16 0.5 2 vlight fullh vctl vctl} \
             {MPL1 p5 1 1 1 fullhb fullh vctl vctl} \
-            {MPL2 p5 1 1 1 fullh fullhb vctl vctl} \
-            [list MP2R p5 $WP $LP 1 nr ib vctl vctl] \
-            [list MPD p5 2 $LP 1 nr ib vctl vctl] \
-            [list MP3R p5 $WP $LP 1 n2r ib vctl vctl]]] \
+            {MPL2 p5 1 1 1 fullh fullhb vctl vctl}]] \
     [list \
+        [list {MCH p5 1 0.5 1 nch nch nout nout}] \
         [list \
             {DN1 n5 7 1 1 gnd gnd gnd gnd} \
             {M1a n5 7 1 1 nref nref gnd gnd} \
@@ -43,41 +42,50 @@ set rows [list \
             {DN2 n5 7 1 1 gnd gnd gnd gnd}] \
         [list \
             [list M3 n5 $W3 $L3 1 n2 nout gnd gnd] \
-            {MNI n5 1 0.5 1 xa n2 gnd gnd} \
             {MCH2 n5 1 0.5 1 nch nch gnd gnd} \
-            {MNL1 n5 4 0.5 1 fullhb full gnd gnd} \
-            {MNL2 n5 4 0.5 1 fullh fullb gnd gnd} \
             [list M2R n5 $WIN $LIN 2 nr nref gnd gnd] \
             [list MDN n5 12 $LIN 2 nsw nref gnd gnd] \
             {MSW n5 8 0.5 1 nr go nsw gnd} \
-            {MCH2R n5 1 0.5 1 nchr nchr gnd gnd} \
             [list M3R n5 $W3 $L3 1 n2r nr gnd gnd] \
-            {MNIR n5 1 0.5 1 xr n2r gnd gnd}]] \
+            {MCH2R n5 1 0.5 1 nchr nchr gnd gnd} \
+            {MNL1 n5 4 0.5 1 fullhb full gnd gnd} \
+            {MNL2 n5 4 0.5 1 fullh fullb gnd gnd}] \
+        [list {MCHR p5 1 0.5 1 nchr nchr nr nr}]] \
     [list \
-        [list {MCH p5 1 0.5 1 nch nch nout nout}] \
+        [list \
+            [list MP3 p5 $WP $LP 1 n2 ib vctl vctl] \
+            [list MP3R p5 $WP $LP 1 n2r ib vctl vctl]] \
         [list \
             {MPI p5 2 0.5 1 xa n2 vdd18 vdd18} \
             {MPIR p5 2 0.5 1 xr n2r vdd18 vdd18}] \
         [list \
-            {MPB p18 2 0.15 1 below xa vdd18 vdd18} \
-            {MPA p18 2 0.15 1 above below vdd18 vdd18} \
-            {MPF p18 1 0.15 1 fullb full vdd18 vdd18} \
-            {MPBR p18 2 0.15 1 br xr vdd18 vdd18} \
-            {MPD1 p18 0.42 3 1 sd1 br vdd18 vdd18} \
-            {MPD2 p18 0.42 0.5 1 sd2 sd1 vdd18 vdd18}] \
-        [list {XSTB and2 sd2 go strobe vdd18 gnd}] \
-        [list {MCHR p5 1 0.5 1 nchr nchr nr nr}]] \
+            {MNI n5 1 0.5 1 xa n2 gnd gnd} \
+            {MNIR n5 1 0.5 1 xr n2r gnd gnd}] \
+        [list {MPF p18 1 0.15 1 fullb full vdd18 vdd18}] \
+        [list {MNF n18 0.5 0.15 1 fullb full gnd gnd}]] \
     [list \
         [list \
+            {MPB p18 2 0.15 1 below xa vdd18 vdd18} \
+            {MPBR p18 2 0.15 1 br xr vdd18 vdd18}] \
+        [list \
             {MNB n18 1 0.15 1 below xa gnd gnd} \
+            {MNBR n18 1 0.15 1 br xr gnd gnd}]] \
+    [list \
+        [list \
+            {MPA p18 2 0.15 1 above below vdd18 vdd18} \
+            {MPD1 p18 0.42 3 1 sd1 br vdd18 vdd18}] \
+        [list \
             {MNA n18 1 0.15 1 above below gnd gnd} \
-            {MNF n18 0.5 0.15 1 fullb full gnd gnd} \
-            {MNBR n18 1 0.15 1 br xr gnd gnd} \
-            {MND1 n18 0.42 3 1 sd1 br gnd gnd} \
-            {MND2 n18 0.42 0.5 1 sd2 sd1 gnd gnd}]]]
+            {MND1 n18 0.42 3 1 sd1 br gnd gnd}]] \
+    [list \
+        [list {MPD2 p18 0.42 0.5 1 sd2 sd1 vdd18 vdd18}] \
+        [list {MND2 n18 0.42 0.5 1 sd2 sd1 gnd gnd}] \
+        [list {XSTB and2 sd2 go strobe vdd18 gnd}]]]
 
-# the 1.8 V NMOS row starts under its PMOS
-set row_start {3 MPB}
+# Devices normally reach the channel above with their drains and the one below with their gates.
+# Flipped ones do the opposite, so that every node of the signal path stays in one channel.
+set flipped_rows {1}
+set turned {M3 M3R MP3 MP3R MPF MNF}
 
 set ports {drain vctl vdd18 gnd ib full go below above strobe}
 
@@ -104,8 +112,9 @@ proc via1 {x y along} {
     square via1 $x $y 0.26
 }
 
-# Every row is drawn at y = 0 first and moved up once the channel heights are known,
-# so shapes inside a row are kept with row-relative y and painted afterwards.
+# Every row is drawn at a draft height first and moved once the channel heights are known, so shapes
+# inside a row are kept with row-relative y and painted afterwards. Draft rows lie far apart because
+# Magic drops a second copy of a cell placed exactly on the first.
 proc later {row args} {
     global deferred
     lappend deferred [list $row {*}$args]
@@ -122,24 +131,28 @@ proc selected_bbox {} {
 }
 
 proc placed {name} {
-    global instances
+    global instances draft_y
     select cell $name
     lassign [selected_bbox] x1 y1 x2 y2
+    set y1 [expr {$y1 - $draft_y}]
+    set y2 [expr {$y2 - $draft_y}]
     dict set instances $name [list $x1 $y1]
     return [list $x1 $y1 $x2 $y2]
 }
 
-# One MOS from the kit generator, bottom gate contact, guard ring tapped on its left side.
-# Strip and ring offsets follow the generator's drawing for a bottom-only gate contact.
+# One MOS from the kit generator, guard ring tapped on its left side. The gate contact is at the bottom,
+# or at the top in a flipped row. Strip and ring offsets follow the generator's drawing for one gate contact.
 proc mos {row device x} {
+    global flipped_rows turned draft_y
     lassign $device name type width length fingers drain gate source body
+    set flip [expr {($row in $flipped_rows) != ($name in $turned)}]
     set model [dict get {n5 nfet_g5v0d10v5 p5 pfet_g5v0d10v5 n18 nfet_01v8 p18 pfet_01v8} $type]
     set finger_width [expr {$width / double($fingers)}]
-    box [um $x] 0 [um $x] 0
+    box [um $x] [um $draft_y] [um $x] [um $draft_y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $finger_width l $length nf $fingers \
-        topc 0 botc 1 guard 1 viagl 100 full_metal 1
+        topc $flip botc [expr {!$flip}] guard 1 viagl 100 full_metal 1
     select cell $name
-    move to [um $x] 0
+    move to [um $x] [um $draft_y]
     lassign [placed $name] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
@@ -149,16 +162,23 @@ proc mos {row device x} {
     set pitch [expr {$length + 0.29}]
     set via_y [expr {$cy + $finger_width / 2.0 + $shift - 0.16}]
     set gate_y [expr {$cy - $finger_width / 2.0 + $shift - $gate_drop}]
+    set outward up
+    set inward down
+    if {$flip} {
+        set via_y [expr {2 * $cy - $via_y}]
+        set gate_y [expr {2 * $cy - $gate_y}]
+        lassign {down up} outward inward
+    }
     set first [expr {$cx - $fingers * $pitch / 2.0}]
 
     for {set i 0} {$i <= $fingers} {incr i} {
         set sx [expr {$first + $i * $pitch}]
         later $row via1 $sx $via_y v
-        terminal $row up [expr {$i % 2 ? $drain : $source}] $sx $via_y
+        terminal $row $outward [expr {$i % 2 ? $drain : $source}] $sx $via_y
     }
     set rx [expr {$first - $ring_offset}]
     later $row via1 $rx $via_y v
-    terminal $row up $body $rx $via_y
+    terminal $row $outward $body $rx $via_y
 
     for {set i 0} {$i < $fingers} {incr i} {
         later $row via1 [expr {$first + ($i + 0.5) * $pitch}] $gate_y h
@@ -167,20 +187,21 @@ proc mos {row device x} {
         later $row metal2 [expr {$first + 0.5 * $pitch - 0.16}] [expr {$gate_y - 0.13}] \
             [expr {$first + ($fingers - 0.5) * $pitch + 0.16}] [expr {$gate_y + 0.13}]
     }
-    terminal $row down $gate $cx $gate_y
+    terminal $row $inward $gate $cx $gate_y
     return [list $x2 $y2]
 }
 
 # Kit AND gate with a well tap on its left. Pins are on local interconnect, so each gets a contact stack.
 proc and2 {row device x} {
+    global draft_y
     lassign $device name type a b out vpwr vgnd
-    box [um $x] 0 [um $x] 0
-    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [um $x] 0
+    box [um $x] [um $draft_y] [um $x] [um $draft_y]
+    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [um $x] [um $draft_y]
     identify ${name}_tap
     placed ${name}_tap
     set gate_x [expr {$x + 0.46}]
-    box [um $gate_x] 0 [um $gate_x] 0
-    getcell sky130_fd_sc_hd__and2_1 child 0 0 parent [um $gate_x] 0
+    box [um $gate_x] [um $draft_y] [um $gate_x] [um $draft_y]
+    getcell sky130_fd_sc_hd__and2_1 child 0 0 parent [um $gate_x] [um $draft_y]
     identify $name
     lassign [placed $name] x1 y1 x2 y2
 
@@ -206,13 +227,11 @@ set deferred {}
 set instances [dict create]
 set nrows [llength $rows]
 
-# devices, each row at y = 0 for now
+# devices, each row at its draft height
 set right_edge 0
 for {set k 0} {$k < $nrows} {incr k} {
     set x 0
-    if {[dict exists $row_start $k]} {
-        set x [lindex [dict get $instances [dict get $row_start $k]] 0]
-    }
+    set draft_y [expr {($k + 1) * 500.0}]
     set height($k) 0
     foreach group [lindex $rows $k] {
         foreach device $group {
@@ -226,20 +245,23 @@ for {set k 0} {$k < $nrows} {incr k} {
 }
 
 # Terminals by channel and half: channel k lies under row k, the row below reaches its lower half
-# and row k reaches the upper half with its gates.
+# and row k reaches the upper half.
 foreach item $terminals {
     lassign $item row direction net x y
     set key [expr {$direction eq "up" ? [list [expr {$row + 1}] lo] : [list $row hi]}]
     dict lappend reach($net) $key $x
 }
 
-# A trunk joins the tracks of one net. Each goes near the mean of its terminals, clear of the
+proc span {xs} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    return [list $x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.8)}]]
+}
+
+# A trunk joins the tracks of one net. It goes near the mean of the terminals, clear of the
 # trunks that share any of its channels.
-set trunks {}
-set trunk_x [dict create]
-foreach net [lsort [array names reach]] {
+proc place_trunk {net} {
+    global reach trunks trunk_x trunk_pitch
     set keys [dict keys $reach($net)]
-    if {[llength $keys] < 2 && $net ni $ports} continue
     set xs [concat {*}[dict values $reach($net)]]
     set want [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / 0.05) * 0.05}]
     set channels [lmap key $keys { lindex $key 0 }]
@@ -258,24 +280,84 @@ foreach net [lsort [array names reach]] {
     dict set trunk_x $net $x
 }
 
-# Tracks are packed left edge first into slots of each half-channel.
+# A net reached from both sides of a channel can take one track between the halves. Middle tracks
+# share a line where their spans are apart. On separate lines, a strap from below that climbs to the
+# upper line must not meet a strap from above that drops to the lower one.
+proc clash {below above} {
+    foreach x $below { foreach y $above { if {abs($x - $y) < 0.45} { return 1 } } }
+    return 0
+}
+
+proc share_middle {channel} {
+    global reach trunk_x mid_slot
+    set spans {}
+    foreach net [array names reach] {
+        if {![dict exists $reach($net) [list $channel lo]] || ![dict exists $reach($net) [list $channel hi]]} continue
+        set xs [concat [dict get $reach($net) [list $channel lo]] [dict get $reach($net) [list $channel hi]]]
+        if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+        lappend spans [list {*}[span $xs] $net]
+    }
+    set placed {}
+    foreach item [lsort -real -index 0 $spans] {
+        lassign $item x1 x2 net
+        set lower [dict get $reach($net) [list $channel lo]]
+        set upper [dict get $reach($net) [list $channel hi]]
+        for {set slot 0} {$slot < 4} {incr slot} {
+            set fits 1
+            foreach other $placed {
+                lassign $other other_slot other_x1 other_x2 other_lower other_upper
+                if {$other_x1 > $x2 + 0.4 || $x1 > $other_x2 + 0.4} continue
+                if {$other_slot == $slot
+                    || ($other_slot < $slot && [clash $lower $other_upper])
+                    || ($other_slot > $slot && [clash $other_lower $upper])} { set fits 0; break }
+            }
+            if {$fits} break
+        }
+        if {!$fits} continue
+        lappend placed [list $slot $x1 $x2 $lower $upper]
+        set mid_slot($channel,$net) $slot
+        dict set reach($net) [list $channel mid] [concat $lower $upper]
+        dict unset reach($net) [list $channel lo]
+        dict unset reach($net) [list $channel hi]
+    }
+}
+
+proc channels_of {net} {
+    global reach
+    lsort -unique [lmap key [dict keys $reach($net)] { lindex $key 0 }]
+}
+
+set trunks {}
+set trunk_x [dict create]
+foreach net [lsort [array names reach]] {
+    if {[llength [channels_of $net]] > 1 || $net in $ports} { place_trunk $net }
+}
+for {set c 0} {$c <= $nrows} {incr c} { share_middle $c }
+foreach net [lsort [array names reach]] {
+    if {[dict size $reach($net)] > 1 && ![dict exists $trunk_x $net]} { place_trunk $net }
+}
+
+# Tracks are packed left edge first into the slots of each half-channel.
 for {set c 0} {$c <= $nrows} {incr c} {
-    foreach half {lo hi} {
+    foreach half {lo mid hi} {
         set spans {}
         foreach net [array names reach] {
             if {![dict exists $reach($net) [list $c $half]]} continue
             set xs [dict get $reach($net) [list $c $half]]
             if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.8)}]
-            lappend spans [list $x1 $x2 $net]
+            lappend spans [list {*}[span $xs] $net]
         }
         set ends {}
-        foreach span [lsort -real -index 0 $spans] {
-            lassign $span x1 x2 net
-            set slot 0
-            while {$slot < [llength $ends] && [lindex $ends $slot] + 0.4 > $x1} { incr slot }
-            if {$slot == [llength $ends]} { lappend ends $x2 } else { lset ends $slot $x2 }
+        foreach item [lsort -real -index 0 $spans] {
+            lassign $item x1 x2 net
+            if {$half eq "mid"} {
+                set slot $mid_slot($c,$net)
+            } else {
+                set slot 0
+                while {$slot < [llength $ends] && [lindex $ends $slot] + 0.4 > $x1} { incr slot }
+            }
+            while {$slot >= [llength $ends]} { lappend ends -1e9 }
+            lset ends $slot $x2
             set track($c,$half,$net) [list $slot $x1 $x2]
         }
         set slots($c,$half) [llength $ends]
@@ -285,16 +367,17 @@ for {set c 0} {$c <= $nrows} {incr c} {
 # row bases and track heights
 set start 0
 for {set c 0} {$c <= $nrows} {incr c} {
-    set first_lo [expr {$start + $channel_margin}]
-    set first_hi [expr {$first_lo + $slots($c,lo) * $track_pitch}]
+    set y [expr {$start + $channel_margin}]
+    foreach half {lo mid hi} {
+        set first($half) $y
+        set y [expr {$y + $slots($c,$half) * $track_pitch}]
+    }
     foreach name [array names track $c,*] {
         lassign [split $name ,] channel half net
-        lassign $track($name) slot x1 x2
-        set track_y($c,$half,$net) [expr {($half eq "lo" ? $first_lo : $first_hi) + $slot * $track_pitch}]
+        set track_y($name) [expr {$first($half) + [lindex $track($name) 0] * $track_pitch}]
     }
-    set used [expr {($slots($c,lo) + $slots($c,hi) - 1) * $track_pitch + 2 * $channel_margin}]
     if {$c < $nrows} {
-        set base($c) [expr {$start + max($used, $channel_min)}]
+        set base($c) [expr {max($y - $track_pitch + $channel_margin, $start + $channel_min)}]
         set start [expr {$base($c) + $height($c)}]
     }
 }
@@ -326,7 +409,9 @@ foreach item $deferred {
 foreach item $terminals {
     lassign $item row direction net x y
     set y [expr {$y + $base($row)}]
-    set ty [expr {$direction eq "up" ? $track_y([expr {$row + 1}],lo,$net) : $track_y($row,hi,$net)}]
+    set channel [expr {$direction eq "up" ? $row + 1 : $row}]
+    set half [expr {[info exists track_y($channel,mid,$net)] ? "mid" : ($direction eq "up" ? "lo" : "hi")}]
+    set ty $track_y($channel,$half,$net)
     rect metal2 [expr {$x - 0.14}] [expr {min($y, $ty) - 0.2}] [expr {$x + 0.14}] [expr {max($y, $ty) + 0.2}]
     square via2 $x $ty 0.28
 }
