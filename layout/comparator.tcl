@@ -11,7 +11,8 @@ set channel_margin 0.6
 set channel_min 3.0
 set trunk_pitch 0.8
 
-# Each row is a list of well groups, abutted inside a group. A device is
+# Each row is a list of well groups, abutted inside a group. Devices sit against the channel that
+# their drains reach. A device is
 # {name type W L nf drain gate source body}, with W the total width as in the schematic.
 # Fingers of the matched pairs are drawn as separate devices so that they can interleave.
 set rows [list \
@@ -32,16 +33,16 @@ set rows [list \
             {MPL1 p5 1 1 1 fullhb fullh vctl vctl} \
             {MPL2 p5 1 1 1 fullh fullhb vctl vctl}]] \
     [list \
-        [list {MCH p5 1 0.5 1 nch nch nout nout}] \
         [list \
             {DN1 n5 7 1 1 gnd gnd gnd gnd} \
             {M1a n5 7 1 1 nref nref gnd gnd} \
             {M2a n5 7 1 1 nout nref drain gnd} \
             {M2b n5 7 1 1 nout nref drain gnd} \
             {M1b n5 7 1 1 nref nref gnd gnd} \
-            {DN2 n5 7 1 1 gnd gnd gnd gnd}] \
+            {DN2 n5 7 1 1 gnd gnd gnd gnd} \
+            [list M3 n5 $W3 $L3 1 n2 nout gnd gnd]] \
+        [list {MCH p5 1 0.5 1 nch nch nout nout}] \
         [list \
-            [list M3 n5 $W3 $L3 1 n2 nout gnd gnd] \
             {MCH2 n5 1 0.5 1 nch nch gnd gnd} \
             [list M2R n5 $WIN $LIN 2 nr nref gnd gnd] \
             [list MDN n5 12 $LIN 2 nsw nref gnd gnd] \
@@ -52,17 +53,17 @@ set rows [list \
             {MNL2 n5 4 0.5 1 fullh fullb gnd gnd}] \
         [list {MCHR p5 1 0.5 1 nchr nchr nr nr}]] \
     [list \
-        [list \
-            [list MP3 p5 $WP $LP 1 n2 ib vctl vctl] \
-            [list MP3R p5 $WP $LP 1 n2r ib vctl vctl]] \
+        [list {MPF p18 1 0.15 1 fullb full vdd18 vdd18}] \
+        [list {MNF n18 0.5 0.15 1 fullb full gnd gnd}] \
         [list \
             {MPI p5 2 0.5 1 xa n2 vdd18 vdd18} \
             {MPIR p5 2 0.5 1 xr n2r vdd18 vdd18}] \
         [list \
             {MNI n5 1 0.5 1 xa n2 gnd gnd} \
             {MNIR n5 1 0.5 1 xr n2r gnd gnd}] \
-        [list {MPF p18 1 0.15 1 fullb full vdd18 vdd18}] \
-        [list {MNF n18 0.5 0.15 1 fullb full gnd gnd}]] \
+        [list \
+            [list MP3 p5 $WP $LP 2 n2 ib vctl vctl] \
+            [list MP3R p5 $WP $LP 2 n2r ib vctl vctl]]] \
     [list \
         [list \
             {MPB p18 2 0.15 1 below xa vdd18 vdd18} \
@@ -86,6 +87,9 @@ set rows [list \
 # Flipped ones do the opposite, so that every node of the signal path stays in one channel.
 set flipped_rows {1}
 set turned {M3 M3R MP3 MP3R MPF MNF}
+
+# the 1.8 V stages start above the level shifter
+set row_start {3 MPI 4 MPI 5 MPI}
 
 set ports {drain vctl vdd18 gnd ib full go below above strobe}
 
@@ -116,13 +120,13 @@ proc via1 {x y along} {
 # inside a row are kept with row-relative y and painted afterwards. Draft rows lie far apart because
 # Magic drops a second copy of a cell placed exactly on the first.
 proc later {row args} {
-    global deferred
-    lappend deferred [list $row {*}$args]
+    global deferred device
+    lappend deferred [list $row $device {*}$args]
 }
 
 proc terminal {row direction net x y} {
-    global terminals
-    lappend terminals [list $row $direction $net $x $y]
+    global terminals device
+    lappend terminals [list $row $device $direction $net $x $y]
 }
 
 proc selected_bbox {} {
@@ -143,9 +147,11 @@ proc placed {name} {
 # One MOS from the kit generator, guard ring tapped on its left side. The gate contact is at the bottom,
 # or at the top in a flipped row. Strip and ring offsets follow the generator's drawing for one gate contact.
 proc mos {row device x} {
-    global flipped_rows turned draft_y
+    global flipped_rows turned draft_y top_aligned
     lassign $device name type width length fingers drain gate source body
     set flip [expr {($row in $flipped_rows) != ($name in $turned)}]
+    set top_aligned($name) [expr {!$flip}]
+    set ::device $name
     set model [dict get {n5 nfet_g5v0d10v5 p5 pfet_g5v0d10v5 n18 nfet_01v8 p18 pfet_01v8} $type]
     set finger_width [expr {$width / double($fingers)}]
     box [um $x] [um $draft_y] [um $x] [um $draft_y]
@@ -193,8 +199,10 @@ proc mos {row device x} {
 
 # Kit AND gate with a well tap on its left. Pins are on local interconnect, so each gets a contact stack.
 proc and2 {row device x} {
-    global draft_y
+    global draft_y top_aligned
     lassign $device name type a b out vpwr vgnd
+    set top_aligned($name) 0
+    set ::device $name
     box [um $x] [um $draft_y] [um $x] [um $draft_y]
     getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent [um $x] [um $draft_y]
     identify ${name}_tap
@@ -231,15 +239,25 @@ set nrows [llength $rows]
 set right_edge 0
 for {set k 0} {$k < $nrows} {incr k} {
     set x 0
+    if {[dict exists $row_start $k]} {
+        set x [lindex [dict get $instances [dict get $row_start $k]] 0]
+    }
     set draft_y [expr {($k + 1) * 500.0}]
     set height($k) 0
     foreach group [lindex $rows $k] {
         foreach device $group {
+            set name [lindex $device 0]
             set kind [expr {[lindex $device 1] eq "and2" ? "and2" : "mos"}]
-            lassign [$kind $k $device $x] x top
-            set height($k) [expr {max($height($k), $top)}]
+            lassign [$kind $k $device $x] x top($name)
+            set height($k) [expr {max($height($k), $top($name))}]
         }
         set x [expr {$x + $group_gap}]
+    }
+    foreach group [lindex $rows $k] {
+        foreach device $group {
+            set name [lindex $device 0]
+            set lift($name) [expr {$top_aligned($name) ? $height($k) - $top($name) : 0}]
+        }
     }
     set right_edge [expr {max($right_edge, $x)}]
 }
@@ -247,7 +265,7 @@ for {set k 0} {$k < $nrows} {incr k} {
 # Terminals by channel and half: channel k lies under row k, the row below reaches its lower half
 # and row k reaches the upper half.
 foreach item $terminals {
-    lassign $item row direction net x y
+    lassign $item row device direction net x y
     set key [expr {$direction eq "up" ? [list [expr {$row + 1}] lo] : [list $row hi]}]
     dict lappend reach($net) $key $x
 }
@@ -386,18 +404,19 @@ for {set c 0} {$c <= $nrows} {incr c} {
 for {set k 0} {$k < $nrows} {incr k} {
     foreach group [lindex $rows $k] {
         foreach device $group {
-            set names [expr {[lindex $device 1] eq "and2" ? [list [lindex $device 0]_tap [lindex $device 0]] : [list [lindex $device 0]]}]
-            foreach name $names {
-                lassign [dict get $instances $name] x1 y1
-                select cell $name
-                move to [um $x1] [um [expr {$y1 + $base($k)}]]
+            set name [lindex $device 0]
+            set cells [expr {[lindex $device 1] eq "and2" ? [list ${name}_tap $name] : [list $name]}]
+            foreach cell $cells {
+                lassign [dict get $instances $cell] x1 y1
+                select cell $cell
+                move to [um $x1] [um [expr {$y1 + $base($k) + $lift($name)}]]
             }
         }
     }
 }
 foreach item $deferred {
-    set args [lassign $item row kind]
-    set dy $base($row)
+    set args [lassign $item row device kind]
+    set dy [expr {$base($row) + $lift($device)}]
     switch $kind {
         via1 { lassign $args x y along; via1 $x [expr {$y + $dy}] $along }
         mcon { lassign $args x y; square mcon $x [expr {$y + $dy}] 0.17 }
@@ -407,8 +426,8 @@ foreach item $deferred {
 
 # Straps run 0.2 um past both their vias, which gives the vias their end enclosure.
 foreach item $terminals {
-    lassign $item row direction net x y
-    set y [expr {$y + $base($row)}]
+    lassign $item row device direction net x y
+    set y [expr {$y + $base($row) + $lift($device)}]
     set channel [expr {$direction eq "up" ? $row + 1 : $row}]
     set half [expr {[info exists track_y($channel,mid,$net)] ? "mid" : ($direction eq "up" ? "lo" : "hi")}]
     set ty $track_y($channel,$half,$net)
