@@ -11,10 +11,9 @@ set channel_margin 0.6
 set channel_min 3.0
 set trunk_pitch 0.8
 
-# Each row is a list of well groups, abutted inside a group. Devices sit against the channel that
-# their drains reach. A device is
+# Rows from the bottom up, each a list of well groups that are abutted inside. A device is
 # {name type W L nf drain gate source body}, with W the total width as in the schematic.
-# Fingers of the matched pairs are drawn as separate devices so that they can interleave.
+# The matched pairs are drawn finger by finger so that they can interleave.
 set rows [list \
     [list \
         [list \
@@ -236,7 +235,6 @@ set instances [dict create]
 set nrows [llength $rows]
 
 # devices, each row at its draft height
-set right_edge 0
 for {set k 0} {$k < $nrows} {incr k} {
     set x 0
     if {[dict exists $row_start $k]} {
@@ -259,7 +257,6 @@ for {set k 0} {$k < $nrows} {incr k} {
             set lift($name) [expr {$top_aligned($name) ? $height($k) - $top($name) : 0}]
         }
     }
-    set right_edge [expr {max($right_edge, $x)}]
 }
 
 # Terminals by channel and half: channel k lies under row k, the row below reaches its lower half
@@ -315,14 +312,14 @@ proc share_middle {channel} {
         if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
         lappend spans [list {*}[span $xs] $net]
     }
-    set placed {}
+    set taken {}
     foreach item [lsort -real -index 0 $spans] {
         lassign $item x1 x2 net
         set lower [dict get $reach($net) [list $channel lo]]
         set upper [dict get $reach($net) [list $channel hi]]
         for {set slot 0} {$slot < 4} {incr slot} {
             set fits 1
-            foreach other $placed {
+            foreach other $taken {
                 lassign $other other_slot other_x1 other_x2 other_lower other_upper
                 if {$other_x1 > $x2 + 0.4 || $x1 > $other_x2 + 0.4} continue
                 if {$other_slot == $slot
@@ -332,7 +329,7 @@ proc share_middle {channel} {
             if {$fits} break
         }
         if {!$fits} continue
-        lappend placed [list $slot $x1 $x2 $lower $upper]
+        lappend taken [list $slot $x1 $x2 $lower $upper]
         set mid_slot($channel,$net) $slot
         dict set reach($net) [list $channel mid] [concat $lower $upper]
         dict unset reach($net) [list $channel lo]
@@ -382,7 +379,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
 }
 
-# row bases and track heights
+# Row bases and track heights. A device sits against the channel that its drains reach.
 set start 0
 for {set c 0} {$c <= $nrows} {incr c} {
     set y [expr {$start + $channel_margin}]
