@@ -14,73 +14,119 @@ set trunk_pitch 0.8
 # Rows from the bottom up, each a list of well groups that are abutted inside. A device is
 # {name type W L nf drain gate source body}, with W the total width as in the schematic.
 # The matched pairs are drawn finger by finger so that they can interleave.
-set rows [list \
-    [list \
-        [list \
-            {DP1 p5 4 2 1 vctl vctl vctl vctl} \
-            {MP1a p5 4 2 1 nref ib vctl vctl} \
-            {MP2a p5 4 2 1 nout ib vctl vctl} \
-            {MP2b p5 4 2 1 nout ib vctl vctl} \
-            {MP1b p5 4 2 1 nref ib vctl vctl} \
-            {DP2 p5 4 2 1 vctl vctl vctl vctl}] \
-        [list \
-            [list MP2R p5 $WP $LP 1 nr ib vctl vctl] \
-            [list MPD p5 2 $LP 1 nr ib vctl vctl] \
-            [list MP0 p5 $WP $LP 1 ib ib vctl vctl] \
-            [list MP0L p5 $WP $LP 1 ib ib vlight vctl] \
-            {MPR p5 16 0.5 2 vlight fullh vctl vctl} \
-            {MPL1 p5 1 1 1 fullhb fullh vctl vctl} \
-            {MPL2 p5 1 1 1 fullh fullhb vctl vctl}]] \
-    [list \
-        [list \
-            {DN1 n5 7 1 1 gnd gnd gnd gnd} \
-            {M1a n5 7 1 1 nref nref gnd gnd} \
-            {M2a n5 7 1 1 nout nref drain gnd} \
-            {M2b n5 7 1 1 nout nref drain gnd} \
-            {M1b n5 7 1 1 nref nref gnd gnd} \
-            {DN2 n5 7 1 1 gnd gnd gnd gnd} \
-            [list M3 n5 $W3 $L3 1 n2 nout gnd gnd]] \
-        [list {MCH p5 1 0.5 1 nch nch nout nout}] \
-        [list \
-            {MCH2 n5 1 0.5 1 nch nch gnd gnd} \
-            [list M2R n5 $WIN $LIN 2 nr nref gnd gnd] \
-            [list MDN n5 12 $LIN 2 nsw nref gnd gnd] \
-            {MSW n5 8 0.5 1 nr go nsw gnd} \
-            [list M3R n5 $W3 $L3 1 n2r nr gnd gnd] \
-            {MCH2R n5 1 0.5 1 nchr nchr gnd gnd} \
-            {MNL1 n5 4 0.5 1 fullhb full gnd gnd} \
-            {MNL2 n5 4 0.5 1 fullh fullb gnd gnd}] \
-        [list {MCHR p5 1 0.5 1 nchr nchr nr nr}]] \
-    [list \
-        [list {MPF p18 1 0.15 1 fullb full vdd18 vdd18}] \
-        [list {MNF n18 0.5 0.15 1 fullb full gnd gnd}] \
-        [list \
-            {MPI p5 2 0.5 1 xa n2 vdd18 vdd18} \
-            {MPIR p5 2 0.5 1 xr n2r vdd18 vdd18}] \
-        [list \
-            {MNI n5 1 0.5 1 xa n2 gnd gnd} \
-            {MNIR n5 1 0.5 1 xr n2r gnd gnd}] \
-        [list \
-            [list MP3 p5 $WP $LP 2 n2 ib vctl vctl] \
-            [list MP3R p5 $WP $LP 2 n2r ib vctl vctl]]] \
-    [list \
-        [list \
-            {MPB p18 2 0.15 1 below xa vdd18 vdd18} \
-            {MPBR p18 2 0.15 1 br xr vdd18 vdd18}] \
-        [list \
-            {MNB n18 1 0.15 1 below xa gnd gnd} \
-            {MNBR n18 1 0.15 1 br xr gnd gnd}]] \
-    [list \
-        [list \
-            {MPA p18 2 0.15 1 above below vdd18 vdd18} \
-            {MPD1 p18 0.42 3 1 sd1 br vdd18 vdd18}] \
-        [list \
-            {MNA n18 1 0.15 1 above below gnd gnd} \
-            {MND1 n18 0.42 3 1 sd1 br gnd gnd}]] \
-    [list \
-        [list {MPD2 p18 0.42 0.5 1 sd2 sd1 vdd18 vdd18}] \
-        [list {MND2 n18 0.42 0.5 1 sd2 sd1 gnd gnd}] \
-        [list {XSTB and2 sd2 go strobe vdd18 gnd}]]]
+set rows {}
+set row {}
+proc group {devices} { lappend ::row [uplevel #0 [list subst $devices]] }
+proc end_row {} { lappend ::rows $::row; set ::row {} }
+
+# mirror pair
+group {
+    {DP1 p5 4 2 1 vctl vctl vctl vctl}
+    {MP1a p5 4 2 1 nref ib vctl vctl}
+    {MP2a p5 4 2 1 nout ib vctl vctl}
+    {MP2b p5 4 2 1 nout ib vctl vctl}
+    {MP1b p5 4 2 1 nref ib vctl vctl}
+    {DP2 p5 4 2 1 vctl vctl vctl vctl}
+}
+# replica load, bias diodes, range switch
+group {
+    {MP2R p5 $WP $LP 1 nr ib vctl vctl}
+    {MPD p5 2 $LP 1 nr ib vctl vctl}
+    {MP0 p5 $WP $LP 1 ib ib vctl vctl}
+    {MP0L p5 $WP $LP 1 ib ib vlight vctl}
+    {MPR p5 16 0.5 2 vlight fullh vctl vctl}
+    {MPL1 p5 1 1 1 fullhb fullh vctl vctl}
+    {MPL2 p5 1 1 1 fullh fullhb vctl vctl}
+}
+end_row
+
+# input pair and gain stage
+group {
+    {DN1 n5 7 1 1 gnd gnd gnd gnd}
+    {M1a n5 7 1 1 nref nref gnd gnd}
+    {M2a n5 7 1 1 nout nref drain gnd}
+    {M2b n5 7 1 1 nout nref drain gnd}
+    {M1b n5 7 1 1 nref nref gnd gnd}
+    {DN2 n5 7 1 1 gnd gnd gnd gnd}
+    {M3 n5 $W3 $L3 1 n2 nout gnd gnd}
+}
+# output clamp
+group {
+    {MCH p5 1 0.5 1 nch nch nout nout}
+}
+# replica, clamps, level shifter pull-downs
+group {
+    {MCH2 n5 1 0.5 1 nch nch gnd gnd}
+    {M2R n5 $WIN $LIN 2 nr nref gnd gnd}
+    {MDN n5 12 $LIN 2 nsw nref gnd gnd}
+    {MSW n5 8 0.5 1 nr go nsw gnd}
+    {M3R n5 $W3 $L3 1 n2r nr gnd gnd}
+    {MCH2R n5 1 0.5 1 nchr nchr gnd gnd}
+    {MNL1 n5 4 0.5 1 fullhb full gnd gnd}
+    {MNL2 n5 4 0.5 1 fullh fullb gnd gnd}
+}
+# replica clamp
+group {
+    {MCHR p5 1 0.5 1 nchr nchr nr nr}
+}
+end_row
+
+# range input inverter
+group {
+    {MPF p18 1 0.15 1 fullb full vdd18 vdd18}
+}
+group {
+    {MNF n18 0.5 0.15 1 fullb full gnd gnd}
+}
+# thick-gate inverters
+group {
+    {MPI p5 2 0.5 1 xa n2 vdd18 vdd18}
+    {MPIR p5 2 0.5 1 xr n2r vdd18 vdd18}
+}
+group {
+    {MNI n5 1 0.5 1 xa n2 gnd gnd}
+    {MNIR n5 1 0.5 1 xr n2r gnd gnd}
+}
+# gain stage loads
+group {
+    {MP3 p5 $WP $LP 2 n2 ib vctl vctl}
+    {MP3R p5 $WP $LP 2 n2r ib vctl vctl}
+}
+end_row
+
+# below and replica buffers
+group {
+    {MPB p18 2 0.15 1 below xa vdd18 vdd18}
+    {MPBR p18 2 0.15 1 br xr vdd18 vdd18}
+}
+group {
+    {MNB n18 1 0.15 1 below xa gnd gnd}
+    {MNBR n18 1 0.15 1 br xr gnd gnd}
+}
+end_row
+
+# above and first strobe delay
+group {
+    {MPA p18 2 0.15 1 above below vdd18 vdd18}
+    {MPD1 p18 0.42 3 1 sd1 br vdd18 vdd18}
+}
+group {
+    {MNA n18 1 0.15 1 above below gnd gnd}
+    {MND1 n18 0.42 3 1 sd1 br gnd gnd}
+}
+end_row
+
+# second strobe delay and gate
+group {
+    {MPD2 p18 0.42 0.5 1 sd2 sd1 vdd18 vdd18}
+}
+group {
+    {MND2 n18 0.42 0.5 1 sd2 sd1 gnd gnd}
+}
+group {
+    {XSTB and2 sd2 go strobe vdd18 gnd}
+}
+end_row
 
 # Devices normally reach the channel above with their drains and the one below with their gates.
 # Flipped ones do the opposite, so that every node of the signal path stays in one channel.
