@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist gates test pytest check-schematics signoff clean
 
-all: netlist gates logic
+all: netlist gates logic layout
 
 netlist: $(NETLISTS)
 
@@ -45,12 +45,15 @@ check-schematics:
 	git diff --exit-code --stat -- xschem
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/rectifier.toml
 
 # the bench times are printed even when the sign-off fails, then its status is returned
 test: check-schematics all pytest test-logic
-	status=0; signoff run signoff/rectifier.toml || status=$$?; \
-	echo "simulation time of each bench run:"; $(PYTHON) scripts/run_times.py build/signoff/rectifier || true; \
+	status=0; signoff run signoff/core.toml || status=$$?; \
+	signoff run signoff/rectifier.toml || status=$$?; \
+	echo "simulation time of each bench run:"; $(PYTHON) scripts/run_times.py build/signoff/core || true; \
+	$(PYTHON) scripts/run_times.py build/signoff/rectifier || true; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

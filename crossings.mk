@@ -1,7 +1,7 @@
 # Block benches at the crossings of the corners, run by hand and kept in doc/crossings.md (not part of CI)
 
 CROSSINGS_OUT := build/crossings
-CROSSING_BENCHES := bias_startup bias_step ls_turnon
+CROSSING_BENCHES := bias_startup bias_step ls_turnon dline
 
 .PHONY: crossings
 

@@ -44,8 +44,13 @@ FIGURES = {
     "bias_startup": {"t_start_us": ["value"]},
     "bias_step": {"t_settle_ns": ["value"]},
     "ls_turnon": {"dip_gate_v": ["value"], "t_on_ns": ["value"]},
+    "dline": {name: ["value"] for name in ("fine_step_ns", "step_min_ns", "step_max_ns", "reach_lo_ns", "reach_hi_ns",
+                                           "dskew_ns", "tedges", "td_runts")},
 }
 RANGES = {"cmp_offset": ["1.0", "0.0"]}
+
+# benches whose figures come from a script that reads the run's record, as signoff's post step does
+POST = {"dline": [sys.executable, "-m", "gelpatch.dline"]}
 
 ERROR = re.compile(r"^[ \t]*(error|fatal)\b|error:|failed|timestep too small|aborted|no such vector|undefined parameter|"
                    r"unable to open|warning from checkvalid|(upper|lower) limit|ic on non-existent node", re.I | re.M)
@@ -101,7 +106,7 @@ def base_deck(decks, bench, corner, full):
     return folder
 
 
-def simulate(folder, deck, cells, init, figures):
+def simulate(folder, deck, cells, init, figures, post=None):
     """Run one deck with one thread and return its figures. A crash, an error line or a missing figure raises."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
@@ -117,6 +122,12 @@ def simulate(folder, deck, cells, init, figures):
         raise RunFailed(f"{folder}: ngspice did not read {init}/.spiceinit")
     if errors := [line.strip() for line in text.splitlines() if ERROR.search(line)]:
         raise RunFailed(f"{folder}: {errors[0]}")
+    if post:
+        done = subprocess.run(post, env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+        (folder / "post.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise RunFailed(f"{folder}: {' '.join(post[1:])} exit code {done.returncode}")
+        text = done.stdout
     values = {name.lower(): value for name, value in VALUE.findall(text)}
     result = {}
     for name in figures:
@@ -170,13 +181,15 @@ def main():
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--benches", nargs="*", default=list(FIGURES), choices=list(FIGURES))
     arguments = parser.parse_args()
     if arguments.samples < 2:
         parser.error("a sigma needs at least 2 samples")
 
     # one job a run, every deck checked before anything runs
     jobs = []
-    for bench, figures in FIGURES.items():
+    for bench in arguments.benches:
+        figures = FIGURES[bench]
         decks = arguments.mismatch_decks if bench in RANGES else arguments.decks
         for name in arguments.only:
             crossing = CROSSINGS[name]
@@ -186,7 +199,8 @@ def main():
                 for seed in range(1, arguments.samples + 1) if full else [None]:
                     deck = retarget((base / "run.sp").read_text(), crossing, name, seed)
                     folder = arguments.out / bench / (f"{name}_full_{full}" if full else name) / (f"sample_{seed}" if seed else "")
-                    jobs.append((case, folder, deck, base / "cells.spice", decks.parent / "spice", figures))
+                    jobs.append((case, folder, deck, base / "cells.spice", decks.parent / "spice", figures,
+                                 POST.get(bench)))
 
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
