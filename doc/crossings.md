@@ -68,22 +68,29 @@ A few readings need care:
 - The slowest turn-on is 11.88 ns at ss_cold_vrect_1v9, against 11.50 ns at ss_cold. The design review budgets the turn-on path at 12 ns at ss_cold (DR-7), so only 0.12 ns is left there. Note that t_on_ns starts at the comparator output, so the comparator's own delay (up to 5.24 ns in the full range at this crossing) comes on top of it, and `ls_turnon` runs in the full range alone.
 - The comparator's worst delay, 8.42 ns, is also at ss_cold_vrect_1v9, in the light range.
 
+Delay line (`dline`). Reach needs code 8 at most 36 ns and code 119 at least 74 ns, and every code step must be
+positive and at most one fine step (the project's own rows). The line runs from vdd18 alone, so the two vrect
+crossings repeat the tt and ss_cold corners. These came from the same two steps run for `dline` alone (`signoff
+sim signoff/rectifier.toml dline --corner tt,ss_cold,ff_hot` into `build/crossings/signoff_dline`, then
+`scripts/crossings.py --benches dline`), 6 runs in 19 minutes, none failed.
+
+| Crossing | fine_step_ns | step_min_ns | step_max_ns | reach_lo_ns | reach_hi_ns | dskew_ns | T edges, td runts | Status |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_high_rails | 0.440 | 0.035 | 0.504 | 28.03 | 75.57 | 0.54 | 2, 0 | step_max missed |
+| ff_hot_low_rails | 0.522 | -0.062 | 0.572 | 32.46 | 86.84 | 0.49 | 2, 0 | both steps missed |
+| ff_passives_high | 0.504 | 0.062 | 0.563 | 30.16 | 83.03 | 0.34 | 2, 0 | step_max missed |
+| ss_passives_low | 0.473 | -0.053 | 0.528 | 30.44 | 80.03 | 0.86 | 2, 0 | both steps missed |
+| tt_vrect_1v9 | 0.491 | -0.111 | 0.530 | 30.53 | 81.73 | 0.57 | 2, 0 | both steps missed |
+| ss_cold_vrect_1v9 | 0.486 | 0.176 | 0.632 | 33.91 | 86.52 | 1.15 | 2, 0 | step_max missed |
+
+Reach, T edges and runts hold at every crossing. The coarse-boundary steps miss here as they do at the corners,
+where they stand in the pending list, and the worst figures are those of the corners themselves (-0.11 ns at tt,
+0.63 ns at ss_cold). The fine step spans 0.44 ns (ss_cold_high_rails, where vdd18 is high) to 0.52 ns
+(ff_hot_low_rails).
+
 ## What was not run
 
-- The delay line bench `dline` is not part of `make crossings`. Its first cut of the current-starved line was run
-  once by hand at four crossings, by rerunning the deck that `signoff sim` wrote at tt with its header swapped, and
-  its post step on each result (table below). That cut had the T latch as it was before its arms cleared from a
-  delayed t, which does not touch the delay path.
+- The comparator and the bias ran as schematics with estimated wire loads. Since then the whole-circuit and block
+  benches simulate their extracted layouts, and the crossings were not repeated on those.
 - The whole-circuit benches `tran_full` and `tran_light` are left out, because a single run takes several CPU minutes and a crossing set at three amplitudes in both benches would take 36 of them. So the efficiency, reverse charge and lock rows have not been seen at any crossing, and the whole circuit at vrect near 1.9 V still rests on `tran_full` at ss_cold (DR-10).
 - Other pairings, such as ss devices hot or ff devices cold, were not run.
-
-Delay line (`dline`, first cut of the current-starved line, run by hand). Reach needs code 8 at most 36 ns and
-code 119 at least 74 ns. Every code step must be positive and at most one fine step.
-
-| Crossing | d0_ns | fine_step_ns | reach_lo_ns | reach_hi_ns | step into 96, 112 (ns) | dskew_ns | idd_ua | Status |
-|---|---|---|---|---|---|---|---|---|
-| ss, res/cap high, 0 C, vdd 1.98 V | 26.79 | 0.465 | 30.53 | 80.27 | -0.0004, -0.016 | 0.72 | 33.6 | reach met, steps missed |
-| ff, res/cap low, 85 C, vdd 1.62 V | 25.60 | 0.494 | 29.51 | 81.02 | 0.14, 0.05 | 0.29 | 38.2 | reach met, steps missed |
-| ff, res/cap high, 85 C, vdd 1.98 V | 26.20 | 0.503 | 30.17 | 83.03 | 0.19, 0.10 | 0.30 | 38.3 | reach met, steps missed |
-| ss, res/cap low, 0 C, vdd 1.62 V | 26.69 | 0.470 | 30.44 | 79.99 | 0.04, -0.017 | 0.77 | 33.9 | reach met, steps missed |
-
