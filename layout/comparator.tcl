@@ -467,6 +467,63 @@ foreach item $deferred {
     }
 }
 
+# Substrate ring around the 1.8 V group. It runs through the channels and the gaps between well groups,
+# where only metal2 and above is drawn, so every crossing wire passes over it.
+proc ring_strip {x1 y1 x2 y2} {
+    foreach {layer half} {psubdiff 0.3 psc 0.085 locali 0.165 mcon 0.085 metal1 0.145} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+proc bbox_of {names} {
+    set boxes [lmap name $names { select cell $name; selected_bbox }]
+    list [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 0 }]] [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 1 }]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 2 }]] [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 3 }]]
+}
+
+lassign [bbox_of {MPF MNF MPI MPIR MNI MNIR}] low_x1 low_y1 low_x2 low_y2
+lassign [bbox_of {MPB MPBR MNB MNBR MPA MPD1 MNA MND1 MPD2 MND2 XSTB_tap XSTB}] high_x1 high_y1 high_x2 high_y2
+lassign [bbox_of {MP3}] neighbour_x1
+set ring_left [expr {min($low_x1, $high_x1) - 1.3}]
+set ring_bottom [expr {($base(1) + $height(1) + $base(2)) / 2.0}]
+set ring_step_x [expr {($low_x2 + $neighbour_x1) / 2.0}]
+set ring_step_y [expr {($low_y2 + $high_y1) / 2.0}]
+set ring_right [expr {max($high_x2 + 1.3, $ring_step_x)}]
+set ring_top [expr {$high_y2 + 1.3}]
+ring_strip $ring_left $ring_bottom $ring_step_x $ring_bottom
+ring_strip $ring_step_x $ring_bottom $ring_step_x $ring_step_y
+ring_strip $ring_step_x $ring_step_y $ring_right $ring_step_y
+ring_strip $ring_right $ring_step_y $ring_right $ring_top
+ring_strip $ring_left $ring_top $ring_right $ring_top
+ring_strip $ring_left $ring_bottom $ring_left $ring_top
+
+# The ring meets the gnd tracks of the channels that it crosses, on a strap clear of the others there.
+proc ring_tie {channel ring_y} {
+    global terminals track track_y
+    set straps {}
+    foreach item $terminals {
+        lassign $item row device direction net x
+        if {($direction eq "up" && $row + 1 == $channel) || ($direction eq "down" && $row == $channel)} { lappend straps $x }
+    }
+    foreach half {lo mid hi} {
+        if {![info exists track($channel,$half,gnd)]} continue
+        lassign $track($channel,$half,gnd) slot x1 x2
+        set ty $track_y($channel,$half,gnd)
+        for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.05}]} {
+            set clear 1
+            foreach other $straps { if {abs($other - $x) < 0.7} { set clear 0; break } }
+            if {!$clear} continue
+            via1 $x $ring_y h
+            rect metal2 [expr {$x - 0.14}] [expr {min($ring_y, $ty) - 0.2}] [expr {$x + 0.14}] [expr {max($ring_y, $ty) + 0.2}]
+            square via2 $x $ty 0.28
+            return
+        }
+    }
+    error "no room to tie the ring in channel $channel"
+}
+ring_tie 2 $ring_bottom
+ring_tie [expr {$nrows}] $ring_top
+
 # Straps run 0.2 um past both their vias, which gives the vias their end enclosure.
 foreach item $terminals {
     lassign $item row device direction net x y
