@@ -349,8 +349,11 @@ proc clash {below above} {
     return 0
 }
 
+# The high-impedance nodes keep an empty line on either side, which halves their coupling to other tracks.
+set quiet_nets {nout n2}
+
 proc share_middle {channel} {
-    global reach trunk_x mid_slot
+    global reach trunk_x mid_slot quiet_nets
     set spans {}
     foreach net [array names reach] {
         if {![dict exists $reach($net) [list $channel lo]] || ![dict exists $reach($net) [list $channel hi]]} continue
@@ -359,23 +362,30 @@ proc share_middle {channel} {
         lappend spans [list {*}[span $xs] $net]
     }
     set taken {}
+    set first {}
+    set rest {}
     foreach item [lsort -real -index 0 $spans] {
+        if {[lindex $item 2] in $quiet_nets} { lappend first $item } else { lappend rest $item }
+    }
+    foreach item [concat $first $rest] {
         lassign $item x1 x2 net
+        set quiet [expr {$net in $quiet_nets}]
         set lower [dict get $reach($net) [list $channel lo]]
         set upper [dict get $reach($net) [list $channel hi]]
-        for {set slot 0} {$slot < 4} {incr slot} {
+        for {set slot $quiet} {$slot < 8} {incr slot} {
             set fits 1
             foreach other $taken {
-                lassign $other other_slot other_x1 other_x2 other_lower other_upper
+                lassign $other other_slot other_x1 other_x2 other_lower other_upper other_quiet
                 if {$other_x1 > $x2 + 0.4 || $x1 > $other_x2 + 0.4} continue
                 if {$other_slot == $slot
+                    || (($quiet || $other_quiet) && abs($other_slot - $slot) < 2)
                     || ($other_slot < $slot && [clash $lower $other_upper])
                     || ($other_slot > $slot && [clash $other_lower $upper])} { set fits 0; break }
             }
             if {$fits} break
         }
         if {!$fits} continue
-        lappend taken [list $slot $x1 $x2 $lower $upper]
+        lappend taken [list $slot $x1 $x2 $lower $upper $quiet]
         set mid_slot($channel,$net) $slot
         dict set reach($net) [list $channel mid] [concat $lower $upper]
         dict unset reach($net) [list $channel lo]
@@ -422,6 +432,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
             set track($c,$half,$net) [list $slot $x1 $x2]
         }
         set slots($c,$half) [llength $ends]
+        foreach net $quiet_nets {
+            if {[info exists track($c,$half,$net)]} {
+                set slots($c,$half) [expr {max($slots($c,$half), [lindex $track($c,$half,$net) 0] + 2)}]
+            }
+        }
     }
 }
 
@@ -485,11 +500,16 @@ lassign [bbox_of {MPF MNF MPI MPIR MNI MNIR}] low_x1 low_y1 low_x2 low_y2
 lassign [bbox_of {MPB MPBR MNB MNBR MPA MPD1 MNA MND1 MPD2 MND2 XSTB_tap XSTB}] high_x1 high_y1 high_x2 high_y2
 lassign [bbox_of {MP3}] neighbour_x1
 set ring_left [expr {min($low_x1, $high_x1) - 1.3}]
+# Horizontal ring edges lie under a gnd track where there is one, so that no signal track runs along them.
 set ring_bottom [expr {($base(1) + $height(1) + $base(2)) / 2.0}]
+if {[info exists track_y(2,lo,gnd)]} { set ring_bottom $track_y(2,lo,gnd) }
 set ring_step_x [expr {($low_x2 + $neighbour_x1) / 2.0}]
 set ring_step_y [expr {($low_y2 + $high_y1) / 2.0}]
 set ring_right [expr {max($high_x2 + 1.3, $ring_step_x)}]
 set ring_top [expr {$high_y2 + 1.3}]
+foreach half {lo mid hi} {
+    if {[info exists track_y($nrows,$half,gnd)]} { set ring_top [expr {max($ring_top, $track_y($nrows,$half,gnd))}] }
+}
 ring_strip $ring_left $ring_bottom $ring_step_x $ring_bottom
 ring_strip $ring_step_x $ring_bottom $ring_step_x $ring_step_y
 ring_strip $ring_step_x $ring_step_y $ring_right $ring_step_y
