@@ -199,9 +199,17 @@ proc mos {row device x} {
     set ::device $name
     set model [dict get {n5 nfet_g5v0d10v5 p5 pfet_g5v0d10v5 n18 nfet_01v8 p18 pfet_01v8} $type]
     set finger_width [expr {$width / double($fingers)}]
+
+    # Strips of 1 um or more carry metal1 only over their last 0.6 um, at the via end. Full-length
+    # metal1 strips were a large part of the signal nodes' capacitance.
+    set cover 100
+    if {$finger_width >= 1} {
+        set cover [expr {int(ceil(60.0 / $finger_width))}]
+        set cover [expr {$flip ? "+" : "-"}]$cover
+    }
     box [um $x] [um $draft_y] [um $x] [um $draft_y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $finger_width l $length nf $fingers \
-        topc $flip botc [expr {!$flip}] guard 1 viagl 100 full_metal 1
+        topc $flip botc [expr {!$flip}] guard 1 viagl 100 full_metal 1 viasrc $cover viadrn $cover
     select cell $name
     move to [um $x] [um $draft_y]
     lassign [placed $name] x1 y1 x2 y2
