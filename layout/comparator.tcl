@@ -358,7 +358,7 @@ proc clash {below above} {
 }
 
 # The high-impedance nodes keep an empty line on either side, which halves their coupling to other tracks.
-set quiet_nets {nout n2}
+set quiet_nets {nout n2 xa}
 
 proc share_middle {channel} {
     global reach trunk_x mid_slot quiet_nets
