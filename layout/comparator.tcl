@@ -357,7 +357,7 @@ proc clash {below above} {
     return 0
 }
 
-# The high-impedance nodes keep an empty line on either side, which halves their coupling to other tracks.
+# The slow signal nodes keep an empty line on either side of their tracks, to cut their coupling to other nets.
 set quiet_nets {nout n2 xa}
 
 proc share_middle {channel} {
@@ -550,7 +550,7 @@ proc ring_tie {channel ring_y} {
     error "no room to tie the ring in channel $channel"
 }
 ring_tie 2 $ring_bottom
-ring_tie [expr {$nrows}] $ring_top
+ring_tie $nrows $ring_top
 
 # Straps run 0.2 um past both their vias, which gives the vias their end enclosure.
 foreach item $terminals {
