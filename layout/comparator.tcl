@@ -199,9 +199,17 @@ proc mos {row device x} {
     set ::device $name
     set model [dict get {n5 nfet_g5v0d10v5 p5 pfet_g5v0d10v5 n18 nfet_01v8 p18 pfet_01v8} $type]
     set finger_width [expr {$width / double($fingers)}]
+
+    # Strips of 1 um or more carry metal1 only over their last 0.6 um, at the via end. Full-length
+    # metal1 strips were a large part of the signal nodes' capacitance.
+    set cover 100
+    if {$finger_width >= 1} {
+        set cover [expr {int(ceil(60.0 / $finger_width))}]
+        set cover [expr {$flip ? "+" : "-"}]$cover
+    }
     box [um $x] [um $draft_y] [um $x] [um $draft_y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $finger_width l $length nf $fingers \
-        topc $flip botc [expr {!$flip}] guard 1 viagl 100 full_metal 1
+        topc $flip botc [expr {!$flip}] guard 1 viagl 100 full_metal 1 viasrc $cover viadrn $cover
     select cell $name
     move to [um $x] [um $draft_y]
     lassign [placed $name] x1 y1 x2 y2
@@ -349,8 +357,11 @@ proc clash {below above} {
     return 0
 }
 
+# The slow signal nodes keep an empty line on either side of their tracks, to cut their coupling to other nets.
+set quiet_nets {nout n2 xa}
+
 proc share_middle {channel} {
-    global reach trunk_x mid_slot
+    global reach trunk_x mid_slot quiet_nets
     set spans {}
     foreach net [array names reach] {
         if {![dict exists $reach($net) [list $channel lo]] || ![dict exists $reach($net) [list $channel hi]]} continue
@@ -359,23 +370,30 @@ proc share_middle {channel} {
         lappend spans [list {*}[span $xs] $net]
     }
     set taken {}
+    set first {}
+    set rest {}
     foreach item [lsort -real -index 0 $spans] {
+        if {[lindex $item 2] in $quiet_nets} { lappend first $item } else { lappend rest $item }
+    }
+    foreach item [concat $first $rest] {
         lassign $item x1 x2 net
+        set quiet [expr {$net in $quiet_nets}]
         set lower [dict get $reach($net) [list $channel lo]]
         set upper [dict get $reach($net) [list $channel hi]]
-        for {set slot 0} {$slot < 4} {incr slot} {
+        for {set slot $quiet} {$slot < 8} {incr slot} {
             set fits 1
             foreach other $taken {
-                lassign $other other_slot other_x1 other_x2 other_lower other_upper
+                lassign $other other_slot other_x1 other_x2 other_lower other_upper other_quiet
                 if {$other_x1 > $x2 + 0.4 || $x1 > $other_x2 + 0.4} continue
                 if {$other_slot == $slot
+                    || (($quiet || $other_quiet) && abs($other_slot - $slot) < 2)
                     || ($other_slot < $slot && [clash $lower $other_upper])
                     || ($other_slot > $slot && [clash $other_lower $upper])} { set fits 0; break }
             }
             if {$fits} break
         }
         if {!$fits} continue
-        lappend taken [list $slot $x1 $x2 $lower $upper]
+        lappend taken [list $slot $x1 $x2 $lower $upper $quiet]
         set mid_slot($channel,$net) $slot
         dict set reach($net) [list $channel mid] [concat $lower $upper]
         dict unset reach($net) [list $channel lo]
@@ -422,6 +440,11 @@ for {set c 0} {$c <= $nrows} {incr c} {
             set track($c,$half,$net) [list $slot $x1 $x2]
         }
         set slots($c,$half) [llength $ends]
+        foreach net $quiet_nets {
+            if {[info exists track($c,$half,$net)]} {
+                set slots($c,$half) [expr {max($slots($c,$half), [lindex $track($c,$half,$net) 0] + 2)}]
+            }
+        }
     }
 }
 
@@ -466,6 +489,68 @@ foreach item $deferred {
         metal2 { lassign $args x1 y1 x2 y2; rect metal2 $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}] }
     }
 }
+
+# Substrate ring around the 1.8 V group. It runs through the channels and the gaps between well groups,
+# where only metal2 and above is drawn, so every crossing wire passes over it.
+proc ring_strip {x1 y1 x2 y2} {
+    foreach {layer half} {psubdiff 0.3 psc 0.085 locali 0.165 mcon 0.085 metal1 0.145} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+proc bbox_of {names} {
+    set boxes [lmap name $names { select cell $name; selected_bbox }]
+    list [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 0 }]] [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 1 }]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 2 }]] [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 3 }]]
+}
+
+lassign [bbox_of {MPF MNF MPI MPIR MNI MNIR}] low_x1 low_y1 low_x2 low_y2
+lassign [bbox_of {MPB MPBR MNB MNBR MPA MPD1 MNA MND1 MPD2 MND2 XSTB_tap XSTB}] high_x1 high_y1 high_x2 high_y2
+lassign [bbox_of {MP3}] neighbour_x1
+set ring_left [expr {min($low_x1, $high_x1) - 1.3}]
+# Horizontal ring edges lie under a gnd track where there is one, so that no signal track runs along them.
+set ring_bottom [expr {($base(1) + $height(1) + $base(2)) / 2.0}]
+if {[info exists track_y(2,lo,gnd)]} { set ring_bottom $track_y(2,lo,gnd) }
+set ring_step_x [expr {($low_x2 + $neighbour_x1) / 2.0}]
+set ring_step_y [expr {($low_y2 + $high_y1) / 2.0}]
+set ring_right [expr {max($high_x2 + 1.3, $ring_step_x)}]
+set ring_top [expr {$high_y2 + 1.3}]
+foreach half {lo mid hi} {
+    if {[info exists track_y($nrows,$half,gnd)]} { set ring_top [expr {max($ring_top, $track_y($nrows,$half,gnd))}] }
+}
+ring_strip $ring_left $ring_bottom $ring_step_x $ring_bottom
+ring_strip $ring_step_x $ring_bottom $ring_step_x $ring_step_y
+ring_strip $ring_step_x $ring_step_y $ring_right $ring_step_y
+ring_strip $ring_right $ring_step_y $ring_right $ring_top
+ring_strip $ring_left $ring_top $ring_right $ring_top
+ring_strip $ring_left $ring_bottom $ring_left $ring_top
+
+# The ring meets the gnd tracks of the channels that it crosses, on a strap clear of the others there.
+proc ring_tie {channel ring_y} {
+    global terminals track track_y
+    set straps {}
+    foreach item $terminals {
+        lassign $item row device direction net x
+        if {($direction eq "up" && $row + 1 == $channel) || ($direction eq "down" && $row == $channel)} { lappend straps $x }
+    }
+    foreach half {lo mid hi} {
+        if {![info exists track($channel,$half,gnd)]} continue
+        lassign $track($channel,$half,gnd) slot x1 x2
+        set ty $track_y($channel,$half,gnd)
+        for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.05}]} {
+            set clear 1
+            foreach other $straps { if {abs($other - $x) < 0.7} { set clear 0; break } }
+            if {!$clear} continue
+            via1 $x $ring_y h
+            rect metal2 [expr {$x - 0.14}] [expr {min($ring_y, $ty) - 0.2}] [expr {$x + 0.14}] [expr {max($ring_y, $ty) + 0.2}]
+            square via2 $x $ty 0.28
+            return
+        }
+    }
+    error "no room to tie the ring in channel $channel"
+}
+ring_tie 2 $ring_bottom
+ring_tie $nrows $ring_top
 
 # Straps run 0.2 um past both their vias, which gives the vias their end enclosure.
 foreach item $terminals {
