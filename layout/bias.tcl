@@ -144,24 +144,22 @@ proc pmos_dummy {name x} {
     return $bbox
 }
 
+# One device after the last, tied to its rail, with its terminals strapped to their tracks
+proc device {kind name params source gate drain} {
+    global bbox gap
+    set bbox [$kind $name [expr {[lindex $bbox 2] + $gap}] $params]
+    ${kind}_tie $bbox
+    connect $source {*}[${kind}_source $bbox]
+    connect $gate {*}[${kind}_gate $bbox]
+    connect $drain {*}[${kind}_drain $bbox]
+}
+
 # Output mirror group
 set gap 1.0
 set bbox [nmos_dummy dn1 0 $WO]
-set bbox [nmos mn3 [expr {[lindex $bbox 2] + $gap}] [list w $WO l $LN]]
-nmos_tie $bbox
-connect gnd {*}[nmos_source $bbox]
-connect nb {*}[nmos_gate $bbox]
-connect ib1 {*}[nmos_drain $bbox]
-set bbox [nmos mn1 [expr {[lindex $bbox 2] + $gap}] [list w $WN l $LN]]
-nmos_tie $bbox
-connect gnd {*}[nmos_source $bbox]
-connect nb {*}[nmos_gate $bbox]
-connect nb {*}[nmos_drain $bbox]
-set bbox [nmos mn4 [expr {[lindex $bbox 2] + $gap}] [list w $WO l $LN]]
-nmos_tie $bbox
-connect gnd {*}[nmos_source $bbox]
-connect nb {*}[nmos_gate $bbox]
-connect ib2 {*}[nmos_drain $bbox]
+device nmos mn3 [list w $WO l $LN] gnd nb ib1
+device nmos mn1 [list w $WN l $LN] gnd nb nb
+device nmos mn4 [list w $WO l $LN] gnd nb ib2
 set bbox [nmos_dummy dn2 [expr {[lindex $bbox 2] + $gap}] $WO]
 
 # Degenerated device, four fingers
@@ -177,16 +175,8 @@ connect nb [expr {$x0 + 0.995 + $pitch / 2}] [expr {$y1 - 1.02}]
 connect gnd [expr {$x0 + 0.325}] [expr {$y1 - 1.6}]
 
 # Start-up pull-down pair
-set bbox [nmos ms2 [expr {$x1 + $gap}] [list w $WN l $LN]]
-nmos_tie $bbox
-connect gnd {*}[nmos_source $bbox]
-connect nb {*}[nmos_gate $bbox]
-connect su {*}[nmos_drain $bbox]
-set bbox [nmos ms3 [expr {[lindex $bbox 2] + $gap}] {w 1 l 1}]
-nmos_tie $bbox
-connect gnd {*}[nmos_source $bbox]
-connect su {*}[nmos_gate $bbox]
-connect pb {*}[nmos_drain $bbox]
+device nmos ms2 [list w $WN l $LN] gnd nb su
+device nmos ms3 {w 1 l 1} gnd su pb
 
 # Resistor, bottom end on its ring
 set x [expr {[lindex $bbox 2] + 2.0}]
@@ -199,24 +189,12 @@ set cell_right $x1
 # Mirror load pair
 set gap 2.5
 set bbox [pmos_dummy dp1 0]
-set bbox [pmos mp1 [expr {[lindex $bbox 2] + $gap}] [list w $WP l $LP]]
-pmos_tie $bbox
-connect vctl {*}[pmos_source $bbox]
-connect pb {*}[pmos_gate $bbox]
-connect nb {*}[pmos_drain $bbox]
-set bbox [pmos mp2 [expr {[lindex $bbox 2] + $gap}] [list w $WP l $LP]]
-pmos_tie $bbox
-connect vctl {*}[pmos_source $bbox]
-connect pb {*}[pmos_gate $bbox]
-connect pb {*}[pmos_drain $bbox]
+device pmos mp1 [list w $WP l $LP] vctl pb nb
+device pmos mp2 [list w $WP l $LP] vctl pb pb
 set bbox [pmos_dummy dp2 [expr {[lindex $bbox 2] + $gap}]]
 
 # Start-up pull-up
-set bbox [pmos ms1 [expr {[lindex $bbox 2] + $gap}] {w 0.5 l 20}]
-pmos_tie $bbox
-connect vctl {*}[pmos_source $bbox]
-connect gnd {*}[pmos_gate $bbox]
-connect su {*}[pmos_drain $bbox]
+device pmos ms1 {w 0.5 l 20} vctl gnd su
 
 # Tracks, ports across the whole cell
 dict for {net y} $track_y {
