@@ -136,16 +136,20 @@ def current_zero(record, rise, fall):
     """The coil current's zero that ends the conduction pulse between rise and fall.
 
     We take the first zero after the pulse's peak, because the floating AC nodes ring after every
-    pulse and the nearest zero to a late turn-off can be a ring zero.
+    pulse and the nearest zero to a late turn-off can be a ring zero. The pulse's direction is that of
+    its net charge: a turn-off forced far past the zero lets the reverse current grow beyond the
+    forward peak, but it flows for a shorter time.
     """
     time = record["time"]
     inside = (time >= rise) & (time <= fall)
-    if not np.any(inside):
+    if np.count_nonzero(inside) < 2:
         return None
     current = record["coil"]
-    peak_index = np.nonzero(inside)[0][np.argmax(np.abs(current[inside]))]
+    sign = np.sign(integral(time[inside], current[inside]))
+    if sign == 0:
+        return None
+    peak_index = np.nonzero(inside)[0][np.argmax(sign * current[inside])]
     after = slice(peak_index, None)
-    sign = np.sign(current[peak_index])
     zeros = crossings(time[after], sign * current[after], 0.0, rising=False)
     zeros = zeros[zeros < fall + HALF_PERIOD / 2]
     return float(zeros[0]) if zeros.size else None
@@ -160,6 +164,9 @@ def turn_offs(record, switch, start, end):
     result = []
     for rise, fall in high_intervals(time, record[f"gate{switch}"], gate_level):
         if not start <= fall < end or rise <= time[0]:
+            continue
+        # the run can end before the strobe of its last turn-off
+        if fall + HALF_PERIOD / 2 > time[-1]:
             continue
         zero = current_zero(record, rise, fall)
         later = strobes[(strobes > fall) & (strobes < fall + HALF_PERIOD / 2)]

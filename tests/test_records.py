@@ -75,6 +75,25 @@ def test_sweep_known_answer():
     assert records.flip_points(rows, 1) == (pytest.approx(-6.0, abs=0.05), pytest.approx(2.0, abs=0.05))
 
 
+def test_current_zero_of_a_turn_off_far_past_the_zero():
+    # a 15 mA forward half sine, then a reverse current that reaches 20 mA in the 8 ns before the turn-off
+    time = np.linspace(0, 80e-9, 8001)
+    zero, fall = 60e-9, 68e-9
+    current = np.where(time < zero, 15e-3 * np.sin(np.pi * time / zero), -20e-3 * (time - zero) / (fall - zero))
+    record = {"time": time, "coil": np.where(time <= fall, current, 0.0)}
+    assert records.current_zero(record, 1e-9, fall) == pytest.approx(zero, abs=0.02e-9)
+    record["coil"] = -record["coil"]
+    assert records.current_zero(record, 1e-9, fall) == pytest.approx(zero, abs=0.02e-9)
+
+
+def test_turn_off_at_the_end_of_the_run_is_not_judged():
+    record = sweep_record()
+    last_fall = records.high_intervals(record["time"], record["gate1"], 1.5)[-1][1]
+    keep = record["time"] < last_fall + 1e-9
+    rows = records.sweep_rows({name: values[keep] for name, values in record.items()})
+    assert [row["code"] for row in rows] == [70, 90]
+
+
 def test_late_turn_off_read_early_breaks_the_rule():
     wrong_early, wrong_late = records.flip_check(records.sweep_rows(sweep_record(threshold=6e-9)))
     assert len(wrong_early) == 2 * records.JUDGED_PERIODS and not wrong_late
