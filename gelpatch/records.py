@@ -71,16 +71,23 @@ STRESS_RULES = {
 
 
 def run_case(folder):
-    """Corner and parameters from a run folder named like tt_full_1.0_vpk_5.0."""
+    """Corner and parameters from a run folder named like ss_cold_full_1.0_vpk_5.0.
+
+    Corner names hold underscores too, so the name and value pairs are read from the end.
+    """
     name = os.path.basename(os.path.normpath(folder))
     parts = name.split("_")
-    if len(parts) < 3 or len(parts) % 2 == 0:
+    params = {}
+    while len(parts) >= 3:
+        try:
+            value = float(parts[-1])
+        except ValueError:
+            break
+        params[parts[-2]] = value
+        parts = parts[:-2]
+    if not params or not parts or not all(parts):
         raise RecordError(f"{folder}: the folder name gives no corner and parameters")
-    try:
-        params = {parts[index]: float(parts[index + 1]) for index in range(1, len(parts), 2)}
-    except ValueError as error:
-        raise RecordError(f"{folder}: the folder name gives no corner and parameters") from error
-    return parts[0], params
+    return "_".join(parts), dict(reversed(params.items()))
 
 
 def restrict(record, start, end):
@@ -479,7 +486,7 @@ SWEEP_HEAD = """# Forced-code sweep
 
 The delay-locked loop relies on one property of the sign sampler. A turn-off after the current zero must never be sampled as early, because the code would then move the wrong way and the lock point would drift late. This sweep checks that property at transistor level. The testbench `code_sweep` drives `rectifier_core`, which is the rectifier without its code logic, and forces the delay code through a staircase from 1 kOhm sources with edges of about 2 ns. It first finds its operating point for 30 periods on 22 nF at the middle code, then restarts from reset with the 1 uF precharged. Each code is held for six periods, and we judge the last four, because a code that changes while an edge is in the line spoils the turn-off after it.
 
-For every turn-off we take the time at which the switch gate falls through half of vdrv, minus the zero of the coil current that ends that conduction pulse. The sign is what the sampler reads, which is below_k at the rising edge of strobe_k (early means the drain is still below the threshold). D is the measured delay from an edge of T to the same edge of td. Pulse peak is the largest coil current while the gate is high, which tells full conduction pulses from the short ones that follow a disturbed half period. Reverse charge is the negative charge through the vrect pin over the positive charge. Efficiency is the net energy into the output over the energy into the AC terminals and the 1.8 V rail. Both are taken over the four judged periods with an output that has not settled to each code, so they compare codes with each other and do not stand in for the specification's rows. Where the switches hardly conduct, the control and drive currents outweigh the output and the efficiency goes negative.
+For every turn-off we take the time at which the switch gate falls through half of vdrv, minus the zero of the coil current that ends that conduction pulse. The sign is what the sampler reads, which is below_k at the rising edge of strobe_k (early means the drain is still below the threshold). D is the measured delay from an edge of T to the same edge of td. Pulse peak is the largest coil current while the gate is high, which tells full conduction pulses from the short ones that follow a disturbed half period. Reverse charge is the negative charge through the vrect pin over the positive charge. Efficiency is the net energy into the output over the energy into the AC terminals and the 1.8 V rail. Both are taken over the four judged periods with an output that has not settled to each code, so they compare codes with each other and do not stand in for the specification's rows. Where the switches hardly conduct, the control and drive currents outweigh the output and the efficiency goes negative. Every block is simulated from its schematic here (records/records.toml), not from the extracted comparator and bias that the sign-off benches use.
 
 The rule is that the sampled sign flips from early to late between 3 ns and 0 ns before the current zero. A turn-off after the zero must read late, and one more than 3 ns before it must read early. Every turn-off is judged on its own, and the table gives the range over the four periods of each code.
 
@@ -488,23 +495,38 @@ The rule is that the sampled sign flips from early to late between 3 ns and 0 ns
 
 SWEEP_TAIL = """## Not run
 
-Only the typical corner was run. The ss_cold and ff_hot corners, the 3 V light-range case and comparator offsets at plus and minus three sigma were not run in this sweep.
+{corners} The 3 V light-range case and comparator offsets at plus and minus three sigma were not run in this sweep.
 
 This page is written by `make code-sweep` (gelpatch/records.py) from the runs named in its tables.
 """
 
+CORNER_ORDER = ["tt", "ss_cold", "ff_hot"]
+
+
+def corner_key(corner):
+    return (CORNER_ORDER.index(corner), "") if corner in CORNER_ORDER else (len(CORNER_ORDER), corner)
+
+
+def corners_run(corners):
+    corners = sorted(set(corners), key=corner_key)
+    missing = [corner for corner in CORNER_ORDER if corner not in corners]
+    text = f"The runs are at {', '.join(corners[:-1]) + ' and ' if len(corners) > 1 else ''}{corners[-1]}."
+    if missing:
+        text += f" The {' and '.join(missing)} corner{'s were' if len(missing) > 1 else ' was'} not run."
+    return text
+
 
 def sweep_document(results):
     lines = [SWEEP_HEAD]
-    for label, rows in results:
+    for label, rows, _ in results:
         lines += sweep_section(label, rows)
-    lines.append(SWEEP_TAIL)
+    lines.append(SWEEP_TAIL.format(corners=corners_run([corner for *_, corner in results])))
     return "\n".join(lines)
 
 
 STRESS_HEAD = """# Stress bench
 
-The testbench `stress` runs the whole `rectifier` with its own logic at the typical corner and disturbs it in ways that the steady benches never do. The EMF is a sine whose amplitude follows a piecewise-linear source, and the range pin follows another. The output starts on the 1 uF precharged to its estimated value and the coil starts at rest, so every run begins with the real start-up, in which the tank rings up over about ten periods. There is no operating-point phase, because none of these figures needs a settled output.
+The testbench `stress` runs the whole `rectifier` with its own logic and disturbs it in ways that the steady benches never do. The EMF is a sine whose amplitude follows a piecewise-linear source, and the range pin follows another. The output starts on the 1 uF precharged to its estimated value and the coil starts at rest, so every run begins with the real start-up, in which the tank rings up over about ten periods. There is no operating-point phase, because none of these figures needs a settled output. Every block is simulated from its schematic here (records/records.toml), not from the extracted comparator and bias that the sign-off benches use.
 
 Scenarios 1 to 5 run the full range with a 10 mA load and a 5 V peak EMF, and are chosen for the failure in which switch 1 is left on with nobody to turn it off. Each event starts at an upward zero of the EMF, which ends a half period of side 1, and the table shows which side really conducted last. From the 180 degree start side 1 skips the half period before period 49, so the step is placed half a period earlier, after its last pulse.
 
@@ -534,7 +556,7 @@ The comparator offsets are made in the testbench alone. Before the run, the thre
 
 STRESS_TAIL = """## Not run
 
-Only the typical corner was run. The ss_cold and ff_hot corners were not run for any case, and the range changes were not run at 3 or 5 V peak.
+{corners} The range changes were not run at 3 or 5 V peak.
 
 This page is written by `make stress` (gelpatch/records.py) from the runs named in its tables.
 """
@@ -571,9 +593,10 @@ def stress_document(results):
     rules = ["| Case | Rule | Result |", "|---|---|---|"]
     dips = []
     verdicts = []
-    for label, scenario, values in results:
-        name = STRESS_CASES.get(scenario, f"scenario {scenario}")
-        lines.append(f"| {name} | {label} | {values['gate_high_max_ns']:.1f} | {values['coil_peak_ma']:.0f} | "
+    for label, scenario, values, corner in results:
+        case = STRESS_CASES.get(scenario, f"scenario {scenario}")
+        name = f"{case}, {corner}"
+        lines.append(f"| {case} | {label} | {values['gate_high_max_ns']:.1f} | {values['coil_peak_ma']:.0f} | "
                      f"{lock_text(values['lock_start_cycles'], values['start_periods'])} | {span(values['code_start'])} | "
                      f"{100 * values['turn_on_share']:.0f} |")
         reverse = f"{values['reverse_pct']:.2f} | {values['reverse_gate_pct']:.2f}" if "reverse_pct" in values else "n/a | n/a"
@@ -586,9 +609,9 @@ def stress_document(results):
         for rule, passed in stress_verdicts(scenario, values):
             rules.append(f"| {name} | {rule} | {'met' if passed else 'not met'} |")
         if values["dip_periods"]:
-            dips.append(f"With a {name}, the ring-dip turn-ons come in period{'s' if len(values['dip_periods']) > 1 else ''} "
+            dips.append(f"At {corner}, with a {case}, the ring-dip turn-ons come in period{'s' if len(values['dip_periods']) > 1 else ''} "
                         f"{', '.join(map(str, values['dip_periods']))} after the release of reset.")
-        sentence = f"With a {name}, "
+        sentence = f"At {corner}, with a {case}, "
         longest = values["gate_high_max_ns"]
         if longest >= 1e9 * HALF_PERIOD:
             sentence += f"a gate stays high for {longest:.1f} ns, which fails the half-period limit, "
@@ -628,7 +651,7 @@ def stress_document(results):
     lines += ["What each case must show:", "", *rules, ""]
     for verdict in verdicts:
         lines += [verdict, ""]
-    lines.append(STRESS_TAIL)
+    lines.append(STRESS_TAIL.format(corners=corners_run([corner for *_, corner in results])))
     return "\n".join(lines)
 
 
@@ -675,16 +698,17 @@ def main(argv):
             corner, params = run_case(folder)
             if arguments.kind == "sweep":
                 rows = sweep_rows(read_columns(os.path.join(folder, "record.txt"), SWEEP_COLUMNS))
-                results.append((run_label("code_sweep", corner, params), rows))
+                results.append((run_label("code_sweep", corner, params), rows, corner))
             else:
                 scenario = int(params.get("scenario", 0))
                 values = stress_figures(read_columns(os.path.join(folder, "record.txt"), STRESS_COLUMNS))
                 deck = STRESS_DECK.get(scenario, {})
-                results.append((run_label("stress", corner, {**deck, **params}), scenario, values))
+                results.append((run_label("stress", corner, {**deck, **params}), scenario, values, corner))
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    results.sort(key=lambda result: corner_key(result[-1]))
     text = sweep_document(results) if arguments.kind == "sweep" else stress_document(results)
     with open(arguments.output, "w") as handle:
         handle.write(text)

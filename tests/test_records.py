@@ -226,6 +226,8 @@ def test_repeated_time_point_keeps_the_later_sample(tmp_path):
 
 def test_run_folder_name():
     assert records.run_case("build/x/tt_full_1.0_vpk_5.0/") == ("tt", {"full": 1.0, "vpk": 5.0})
+    assert records.run_case("build/x/ss_cold_full_0.0_vpk_3.0") == ("ss_cold", {"full": 0.0, "vpk": 3.0})
+    assert records.run_case("build/x/ff_hot_scenario_8.0") == ("ff_hot", {"scenario": 8.0})
     with pytest.raises(RecordError):
         records.run_case("build/x/tt_full")
     with pytest.raises(RecordError):
