@@ -55,7 +55,10 @@ row found both sides early, so the loop settles where neither side is late.
 | rectifier | `spice/rectifier.spice` | | top level: the blocks above |
 
 The schematics are drawn by the scripts in `xschem/draw/` (`make schematics`), and netlisted by xschem into
-`build/netlist/`.
+`build/netlist/`. The comparator and the bias are also laid out, each by a Magic script in `layout/` (`make
+layout`), and every bench simulates their extracted netlists. The wires between the blocks keep estimated loads
+in the top level. The drawn cells, their checks and their figures against the schematics are described in
+`doc/layout.md`.
 
 | Top port | Direction | Level | Function |
 |---|---|---|---|
@@ -120,15 +123,16 @@ rerun on this one.
 
 ## Running it
 
-The project needs the sign-off command `signoff` on the PATH, together with ngspice, xschem, Icarus Verilog, Yosys
-and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+The project needs the sign-off command `signoff` on the PATH, together with ngspice, xschem, Magic, netgen,
+KLayout, Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
 Build the netlists and run the main job, the full-range transient at typical and 4 V peak:
 
     make all && signoff sim signoff/rectifier.toml tran_full --corner tt --at vpk=4 --samples 0
 
-Run the tests (pytest, the logic testbench and the whole sign-off, then the pending list):
+Run the tests (pytest, the logic testbench and the whole sign-off of both configurations, then the pending
+list):
 
     make test
 
@@ -137,7 +141,10 @@ Run the tests (pytest, the logic testbench and the whole sign-off, then the pend
 ## Verification
 
 Every row of the specification is in `signoff/rectifier.limits.toml`, an unchanged copy of the locked limits,
-which `signoff/rectifier.toml` includes. The benches are plain ngspice decks in `benches/`.
+which `signoff/rectifier.toml` includes. The drawn cells have a configuration of their own, `signoff/core.toml`
+(DRC, LVS, extraction, the offset and start-up rows on the extracted cells, and a planted layout fault), which
+includes `signoff/core.limits.toml`, an unchanged copy of the core's limits. The benches are plain ngspice decks
+in `benches/`.
 
 | Bench | What it runs | Figures |
 |---|---|---|

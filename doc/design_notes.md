@@ -52,6 +52,39 @@ added 1.4 ns at ss_cold, but in the whole circuit it added 6 ns there and the lo
 ff_hot in the block run (go to strobe against a 0.5 V drain step). A kit delay cell (dlygate4sd3_1) was tried
 too, but its 0.42/0.5 high-threshold PMOS stops ngspice at the ss corner with negative model parameters.
 
+## Layout
+
+**Every net ran to the far side.** The first drawing of the comparator brought every net to a row of metal4
+trunks at the right edge, which gave 776 fF of wiring and a 14.1 ns delay at tt against 3.95 ns on the
+schematic (cmp_offset, one nominal run). Trunks now sit beside each net's own terminals, tracks are packed in
+the channels between rows, the NMOS row is turned upside down so that each stage's drains reach the same
+channel, and the stages line up in x. That gave 5.68 ns.
+
+**The slow nodes carry the layout's delay.** nout and n2 are fed by about 10 uA, so each femtofarad on them
+costs about 0.05 ns. Removing one net's wiring at a time from the extraction saved 0.71 ns on nout, 0.33 ns on
+n2, 0.23 ns on nref and 0.16 ns on xa, while the devices alone gave back the schematic's 3.93 ns. Their tracks
+now keep an empty line on either side, and wide source and drain strips carry metal1 only over their via end,
+which brought the delay to 5.35 ns at tt (full range) and 8.05 ns (light range), still 35 and 40% over the
+schematic. Most of what is left on nout is inside the devices (the clamp's n-well and the drain-gate overlap).
+The strobe's replica path slowed with it, so the loop's lock point moved earlier (see Whole-circuit benches).
+
+**Magic drops a cell placed on another.** Drawing every row at y = 0 before moving it put two identical
+generator cells on the same spot, and Magic silently kept one, so LVS lost a device. Rows are now drawn at
+well-separated heights first.
+
+**Straps that ended at their vias.** About a thousand metal2 and via2 enclosure errors (KLayout m2.5 and
+via2.5, Magic met2.5) came from straps cut flush with their vias, and 1,600 via2.4a errors from 0.26 um straps
+under a 0.28 um via2. Straps now run 0.2 um past both vias and are 0.28 um wide. Nets with a single terminal
+got minimum-area errors on metal3 and metal4, so tracks are at least 0.8 um long and trunks 1.0 um.
+
+**A generator width is per finger.** Magic's sky130 generator takes `w` as the width of one finger, so the
+schematic's W=14 nf=2 is drawn as `w 7 nf 2`, and its parameter list keeps the last of a repeated key, so the
+defaults go first. The bias's four-finger device was nearly drawn with one finger that way.
+
+**Two straps met in the bias channel.** A pull-up's drain strap came down onto its track right where a
+pull-down's source strap rose to the gnd track above it, which shorted su to gnd in the first extraction. The
+su track now lies above gnd.
+
 ## Delay line
 
 **T latch race at ff_hot.** The arm latches were first cleared from the internal T node, so the set pulse ended
@@ -349,6 +382,12 @@ estimates that precharge the output now follow the balances seen at tt in the cl
 about 50 mV either way.
 
 ## Records
+
+**A far-late turn-off hid its own current zero.** The forced-code sweep stopped at tt with "no current zero or
+no strobe" at its latest codes. There the switch stays on 8 ns past the zero, and the reverse current grows
+beyond the forward peak (16 against 15 mA at 3 V peak), so taking the pulse's direction from its largest
+current looked for a zero that never came. The direction now comes from the pulse's net charge. The same run
+also ended 0.3 ns after a turn-off, before its strobe, and such a turn-off is no longer judged.
 
 **The recorded sweeps predate two loop fixes.** The forced-code sweep and the stress runs recorded in
 `doc/code_sweep.md` and `doc/stress.md` were made before the switched delay loads were parked and before the
