@@ -175,9 +175,12 @@ covers it. Runs are named by bench, corner and EMF peak.
      - One more slow inverter in the strobe path, so the sample reads the drain after gate-off. The strobe is
        gated by its own request, so it rises once per closed window. Lengthening the existing stage instead
        was tried and moved the lock point 6 to 7.7 ns early at ss_cold (design notes).
-     - The whole-circuit benches print each side's turn-off offset at every corner (tran_full, tt, 4 V peak:
-       every turn-off 0.5 to 2.0 ns early on both sides). The forced-code sweep was not rerun.
-     - open (records)
+     - The whole-circuit benches print each side's turn-off offset at every corner. On the schematics every
+       judged full-range turn-off was 0.6 to 2.8 ns early. With the extracted comparator the strobe comes
+       11.1 to 11.7 ns after the gate falls (tran_full, tt, 4 V peak), and the judged turn-offs are 3.9 to
+       9.4 ns early in the clean-clone CI run. The strobe delay is not yet matched to the extracted path. The
+       forced-code sweep was rerun at three corners on the schematics (doc/code_sweep.md).
+     - open (lock point on the extracted core)
    * - RV-4
      - The search ran while the coil rang up (envelope time constant about ten periods), and ended far from
        lock.
@@ -187,19 +190,21 @@ covers it. Runs are named by bench, corner and EMF peak.
        the switches conduct, and the lock point is reached from the early side, where a turn-off never starts
        a late run (design notes). A tracking step needs three agreeing decisions in a row.
      - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the ramp (slowest lock 57
-       periods over 399 cases). In the runs for this change: 22 to 52 cycles in 8 of the 12 judged runs,
-       70 to 82 where the code wanders across the sampler's grey zone.
-     - open (lock and dither)
+       periods over 399 cases). On the schematics, 22 to 52 cycles in 8 of the 12 judged runs and 70 to 82
+       where the code wandered across the sampler's grey zone. With the extracted comparator and bias, 20 to
+       36 cycles and one step of dither in every judged run (22 to 62 in the mismatch samples), but the
+       refused runs give no figure.
+     - open (refused runs)
    * - RV-5
      - The bench's operating point missed the 1 uF balance, and 17 of 22 whole-circuit runs were refused.
      - serious
      - A bench-only start-up aid makes the 1 uF look small while the loop locks and is released before the
        measurement window. The 2% rule stays.
      - Every whole-circuit run prints ``cap_share_pct`` and is refused above 2%. With the code held fixed the
-       capacitors took 0.05 to 0.08% at tt (10 mA, reltol 1e-4). In the runs of this change 16 of 22
-       whole-circuit runs were judged. The refused ones (3 V peak at every corner, and three light-range
-       runs) are still settling when the start-up source is released; four other ways of driving it are in
-       the design notes.
+       capacitors took 0.05 to 0.08% at tt (10 mA, reltol 1e-4). On the schematics 16 of 22 whole-circuit
+       runs were judged, and with the extracted comparator and bias 12 of 22 (the 3 V peak runs at every
+       corner and seven light-range runs are refused). The refused runs are still settling when the start-up
+       source is released; four other ways of driving it are in the design notes.
      - open (3 V peak and light range)
    * - RV-6, SP-3, SP-5
      - A code stuck at an end stop passed the lock and dither rows, and a large step at a coarse boundary counted

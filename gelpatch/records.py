@@ -466,7 +466,9 @@ def sweep_section(label, rows):
     if idle:
         lines.append(f"No switch turned on at code{'s' if len(idle) > 1 else ''} {', '.join(idle)}.")
     wrong_early, wrong_late = flip_check(rows)
-    if not wrong_early and not wrong_late:
+    if len(idle) == len(rows):
+        lines.append("No turn-off was judged, so this run does not test the rule.")
+    elif not wrong_early and not wrong_late:
         lines.append("The rule holds. No late turn-off reads early, and every turn-off more than 3 ns early reads early.")
     if wrong_early:
         lines.append(f"The rule fails, because {len(wrong_early)} late turn-off{'s' if len(wrong_early) > 1 else ''} "

@@ -340,3 +340,12 @@ def test_late_first_turn_on():
     values = records.stress_figures(record)
     assert values["code_at_first_turn_on"] == 127
     assert not dict(records.stress_verdicts(7, values))["the code is off its end stops when conduction resumes"]
+
+
+def test_sweep_without_turn_offs_does_not_pass_the_rule():
+    rows = records.sweep_rows(sweep_record())
+    for row in rows:
+        for name in ("toff1", "toff2", "early1", "early2", "below1", "below2"):
+            row[name] = []
+    text = "\n".join(records.sweep_section("idle", rows))
+    assert "does not test the rule" in text and "The rule holds" not in text

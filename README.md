@@ -74,52 +74,53 @@ in the top level. The drawn cells, their checks and their figures against the sc
 
 ## Results
 
-The whole-circuit figures below are from the runs made for this change with `signoff sim` at every corner, one
-run a bench, corner and EMF amplitude (the same decks, netlists and settings that `.ci/run` runs), and the block
-figures from the clean-clone run of `.ci/run` on the circuit before it, whose blocks this change does not touch.
-All are on schematics with estimated wire loads. No layout exists yet. A run that the bench refused gives no
-figure, because its output capacitors still took more than 2% of the load charge over the measurement window.
+The figures below are from the clean-clone run of `.ci/run` for this change (`signoff run` on both
+configurations, SIGNOFF PASS on the core and SIGNOFF OPEN on the rectifier, with every failed item in
+`signoff/pending`). Every bench simulates the extracted comparators and bias, and the other blocks (switches,
+high side, delay line) as schematics with estimated wire loads. The logic runs as XSPICE gates. A run that the
+bench refused gives no figure, because its output capacitors still took more than 2% of the load charge over the
+measurement window.
 
 | Figure | Limit | Run | Value |
 |---|---|---|---|
-| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.9% and 93.1% |
-| | | tran_full, ss_cold, 4 and 5 V peak | 92.0% and 93.3% |
-| | | tran_full, ff_hot, 4 and 5 V peak | 91.0% and 92.1% |
-| | | tran_full at 3 V peak, every corner | refused (7.5, 26 and 13% of the load charge in the capacitors at tt, ss_cold and ff_hot) |
-| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.8 to 91.9% (met) |
-| Efficiency, 1 mA, light range | at least 60% | tran_light, tt, 3, 4 and 5 V peak | 82.1%, 81.9% and 79.8% |
-| | | tran_light, ss_cold, 4 and 5 V peak | 82.4% and 81.0% |
-| | | tran_light, ff_hot, 5 V peak | 76.6% |
-| | | tran_light, ss_cold, 3 V peak, and ff_hot, 3 and 4 V peak | refused (3.3, 4.5 and 2.2%) |
-| Reverse charge, full range | at most 2% | tran_full, where judged | 0.49 to 0.70%, at most 0.01% of it while a gate is high |
-| Turn-off before the current zero, full range | 0.5 to 2.5 ns planned | tran_full, where judged | 0.6 to 2.8 ns early on both sides (1.0 to 3.6 ns in the mismatch samples) |
-| Lock, full range | at most 64 cycles | tran_full, where judged | 22 to 40 cycles, 70 and 74 at tt and ff_hot, 5 V peak (26 to 76 with mismatch) |
-| Dither, full range | at most 1 step | tran_full, where judged | 1 step, 2 at tt and ff_hot, 5 V peak (1 to 2 with mismatch) |
-| Lock and dither, light range | 64 cycles, 1 step | tran_light, where judged | 28 to 52 cycles and 1 step, 80 and 82 cycles and 2 steps at ff_hot, 5 V peak and tt, 3 V peak |
-| Strobes and T edges | one strobe a side and two T edges a period | every judged run | 1.00, 1.00 and 2.00 (1.97 T edges at ss_cold, 5 V peak, where both ends of the window fall just beside an edge, with every half period there 73.4 to 74.1 ns long) |
-| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 174 and 187 uA (logic current not included) |
-| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 2.30 mV (ss_cold, light range) |
-| Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.58 us (ff_hot) |
-| Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 186.5 ns (ss_cold) |
+| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 90.7% and 92.1% |
+| | | tran_full, ss_cold, 4 and 5 V peak | 89.4% and 91.4% |
+| | | tran_full, ff_hot, 4 and 5 V peak | 90.4% and 91.6% |
+| | | tran_full at 3 V peak, every corner | refused (26.7, 30.2 and 7.6% of the load charge in the capacitors at tt, ss_cold and ff_hot) |
+| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 90.1 to 90.6% (met) |
+| Efficiency, 1 mA, light range | at least 60% | tran_light, tt and ff_hot, 3 V peak | 80.6% and 77.3% |
+| | | tran_light, the other seven runs | refused (3.1 to 26.2%) |
+| Reverse charge, full range | at most 2% | tran_full, where judged | 0.49 to 0.77%, at most 0.013% of it while a gate is high |
+| Turn-off before the current zero, full range | 0.5 to 2.5 ns planned | tran_full, where judged | 5.5 to 6.5 ns (tt), 7.7 to 9.4 ns (ss_cold), 3.9 to 5.2 ns (ff_hot), 5.9 to 8.0 ns with mismatch |
+| Lock, full range | at most 64 cycles | tran_full, where judged | 20 to 36 cycles (22 to 62 with mismatch) |
+| Dither, full range | at most 1 step | tran_full, where judged | 1 step in every judged run and sample |
+| Lock and dither, light range | 64 cycles, 1 step | tran_light, where judged | 22 and 26 cycles, 1 step |
+| Strobes and T edges | one strobe a side and two T edges a period | every judged run | 1.00, 1.00 and 2.00 |
+| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 177 and 193 uA (logic current not included) |
+| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 2.45 mV (ss_cold, light range, extracted) |
+| Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.41 us (ff_hot, extracted) |
+| Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 224.5 ns (ss_cold, extracted) |
 | Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (399 cases) |
 | Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
 | Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.9 ns (ss_cold), 78.95 ns (ff_hot) |
 | Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.491, 0.486 and 0.476 ns |
 | Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.11 ns (tt), 0.63 ns (ss_cold) |
-| Rise-fall skew of the line | none | dline, worst corner | 1.15 ns (ss_cold) |
 | Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 7.1% (tt) |
+| DRC errors, LVS, planted layout fault | 0, match, caught | core configuration | 0 in both decks, match, caught by lvs |
 
 Every judged run is locked by the bench's rule (locked flag, code off the end stops, a turn-on in every half
-period, no turn-off late), and every turn-off in them is early. The ramp brings most runs to lock in 22 to 52
-cycles. Where lock and dither still miss, the code wanders by one step either way across the sampler's grey zone,
-with every turn-off 0.6 to 1.5 ns early. The 3 V peak runs and three light-range runs are refused because the
-output is still settling on the 1 uF when the bench's start-up source is released. These rows, the delay line's
-coarse steps and their causes stand in `signoff/pending`.
+period, no turn-off late). With the extracted comparator the loop locks much earlier before the current zero
+than planned. The strobe now comes 11.1 to 11.7 ns after the gate falls (tran_full, tt, 4 V peak), because the
+strobe path's slow nodes carry wiring too, so the sampler reads early until the turn-off is that much earlier.
+Lock and dither are met in every judged run, but the full-range efficiency is about one point below the
+schematic runs, and more light-range runs are refused. The 3 V peak runs and seven light-range runs are refused
+because the output is still settling on the 1 uF when the bench's start-up source is released. These rows, the
+lock point, the delay line's coarse steps and their causes stand in `signoff/pending`.
 
-A whole-circuit run took 760 to 1020 s of ngspice analysis time with seven or eight running at once, against the
-planned 6 CPU minutes, because the time step is now capped at 0.2 ns (design notes). The forced-code sweep
-(`doc/code_sweep.md`) and the stress bench (`doc/stress.md`) were recorded on the first circuit and have not been
-rerun on this one.
+A whole-circuit run took 1168 to 1453 s of ngspice analysis time in that CI run, with eight running at once
+beside four record runs, against the planned 6 CPU minutes, because the time step is capped at 0.2 ns (design
+notes). The CI run took 72 minutes. The stress bench (`doc/stress.md`) and the forced-code sweep
+(`doc/code_sweep.md`) were rerun at tt, ss_cold and ff_hot on the schematics of every block.
 
 ## Running it
 

@@ -389,10 +389,11 @@ beyond the forward peak (16 against 15 mA at 3 V peak), so taking the pulse's di
 current looked for a zero that never came. The direction now comes from the pulse's net charge. The same run
 also ended 0.3 ns after a turn-off, before its strobe, and such a turn-off is no longer judged.
 
-**The recorded sweeps predate two loop fixes.** The forced-code sweep and the stress runs recorded in
-`doc/code_sweep.md` and `doc/stress.md` were made before the switched delay loads were parked and before the
-logic's input bridges were given a single threshold (both above). Their figures describe that earlier state and
-are to be made again with `make code-sweep` and `make stress`.
+**Record pages that hid what was not run.** With three corners in the records, the page generator at first
+read corner names with underscores as parameters and stopped, and it called the sampler's rule held in a sweep
+where no switch had turned on (ss_cold, 5 V peak, light range). Corner names are now read from the end of the run
+folder's name, every table names its corner, and a sweep with no judged turn-off says that it does not test the
+rule.
 
 **The start-up search is sensitive to small differences.** Two runs of stress scenario 3 (tt, 5 V peak, full
 range, 10 mA, comparator offset +6.6 mV) that differed only in length, 60 against 80 periods, put their first
