@@ -381,6 +381,17 @@ estimates that precharge the output now follow the balances seen at tt in the cl
 0.545 at 10 mA and 0.957 vpk - 0.41 at 1 mA, within about 20 mV there), but the corners move the balance by
 about 50 mV either way.
 
+**The extracted comparator moved the lock point.** With the extracted comparator and bias, every judged
+full-range turn-off came 3.9 to 9.4 ns before the current zero in the clean-clone CI run, against 0.6 to 2.8 ns
+on the schematics, and the efficiency fell by about one point. At tt, 4 V peak the strobe comes 11.1 to 11.7 ns
+after the gate falls through half of vdrv on the extracted cell and 5.4 to 6.0 ns on the schematic (one run
+each, the schematic one with `signoff sim ... --schematic --samples 0`: 91.9% against 90.7%, turn-offs 1.3 to
+2.0 ns against 5.7 to 6.5 ns early). The comparator's own release slowed by only about 1.5 ns, so the sampler
+now reads early until the turn-off is about 4 ns earlier than before. The strobe path runs through the replica's
+slow nodes and a starved 0.42/3 um inverter, whose wiring the schematic did not carry. Lock and dither are met in
+every judged run, but more light-range runs are refused. The strobe delay is still to be matched to the
+extracted path, and the lock point stands in the pending list.
+
 ## Records
 
 **A far-late turn-off hid its own current zero.** The forced-code sweep stopped at tt with "no current zero or
