@@ -110,8 +110,9 @@ measurement window.
 
 Every judged run is locked by the bench's rule (locked flag, code off the end stops, a turn-on in every half
 period, no turn-off late). With the extracted comparator the loop locks much earlier before the current zero
-than planned. The strobe now comes 11.1 to 11.7 ns after the gate falls (tran_full, tt, 4 V peak), because the
-strobe path's slow nodes carry wiring too, so the sampler reads early until the turn-off is that much earlier.
+than planned. The strobe now comes 11.1 to 11.7 ns after the gate falls (tran_full, tt, 4 V peak), against 5.4
+to 6.0 ns on the schematic, because the strobe path's slow nodes carry wiring too, so the sampler reads early
+until the turn-off is that much earlier.
 Lock and dither are met in every judged run, but the full-range efficiency is about one point below the
 schematic runs, and more light-range runs are refused. The 3 V peak runs and seven light-range runs are refused
 because the output is still settling on the 1 uF when the bench's start-up source is released. These rows, the
