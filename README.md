@@ -118,9 +118,12 @@ schematic runs, and more light-range runs are refused. The 3 V peak runs and sev
 because the output is still settling on the 1 uF when the bench's start-up source is released. These rows, the
 lock point, the delay line's coarse steps and their causes stand in `signoff/pending`.
 
-The clean-clone run was made twice with the same figures. In the second, with nothing else on the machine, a
-whole-circuit run took 978 to 1167 s of ngspice analysis time with eight running at once, against the planned
-6 CPU minutes, because the time step is capped at 0.2 ns (design notes), and the CI run took 59 minutes. The stress bench (`doc/stress.md`) and the forced-code sweep
+The clean-clone run was made twice with the same figures. In the second, which shared the machine with one
+other whole-circuit run for about 20 minutes, a whole-circuit run took 978 to 1167 s of ngspice analysis time
+with eight running at once, against the planned 6 CPU minutes, because the time step is capped at 0.2 ns (design
+notes), and the CI run took 59 minutes.
+
+The stress bench (`doc/stress.md`) and the forced-code sweep
 (`doc/code_sweep.md`) were rerun at tt, ss_cold and ff_hot on the schematics of every block.
 
 ## Running it
