@@ -326,6 +326,13 @@ proc span {xs} {
     return [list $x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.8)}]]
 }
 
+# A net's track reaches its terminals at xs and its trunk, if it has one
+proc track_span {net xs} {
+    global trunk_x
+    if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+    return [list {*}[span $xs] $net]
+}
+
 # A trunk joins the tracks of one net. It goes near the mean of the terminals, clear of the
 # trunks that share any of its channels.
 proc place_trunk {net} {
@@ -361,13 +368,11 @@ proc clash {below above} {
 set quiet_nets {nout n2 xa}
 
 proc share_middle {channel} {
-    global reach trunk_x mid_slot quiet_nets
+    global reach mid_slot quiet_nets
     set spans {}
     foreach net [array names reach] {
         if {![dict exists $reach($net) [list $channel lo]] || ![dict exists $reach($net) [list $channel hi]]} continue
-        set xs [concat [dict get $reach($net) [list $channel lo]] [dict get $reach($net) [list $channel hi]]]
-        if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
-        lappend spans [list {*}[span $xs] $net]
+        lappend spans [track_span $net [concat [dict get $reach($net) [list $channel lo]] [dict get $reach($net) [list $channel hi]]]]
     }
     set taken {}
     set first {}
@@ -422,9 +427,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set spans {}
         foreach net [array names reach] {
             if {![dict exists $reach($net) [list $c $half]]} continue
-            set xs [dict get $reach($net) [list $c $half]]
-            if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
-            lappend spans [list {*}[span $xs] $net]
+            lappend spans [track_span $net [dict get $reach($net) [list $c $half]]]
         }
         set ends {}
         foreach item [lsort -real -index 0 $spans] {
