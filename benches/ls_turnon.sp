@@ -15,6 +15,8 @@ voo oosrc 0 {vdd}
 roo oosrc other_off 1k
 vf fullsrc 0 {vdd}
 rf fullsrc full 1k
+vrst rstsrc 0 {vdd}
+rrst rstsrc rst_n 1k
 
 * comparator output: a ring dip at 30 ns, then a conduction pulse at 100 ns
 vb bsrc 0 pwl(0 0 30n 0 30.3n {vdd} {30.3n+tdip} {vdd} {30.6n+tdip} 0 100n 0 100.3n {vdd} 160n {vdd} 160.3n 0)
@@ -27,7 +29,7 @@ rd dsrc drain 100
 cof off 0 10f
 cdn done 0 10f
 
-xdut drain vr vr vdd18 0 full wa wb below other_off off done ls_switch
+xdut drain vr vr vdd18 0 full wa wb below other_off rst_n off done ls_switch
 
 .control
 set num_threads=1

@@ -7,8 +7,8 @@
 
 * power stage
 xhs ac1 ac2 vrect gnd hs_pair
-xsw1 ac1 vdrv vctl vdd18 gnd full td t below1 off2 off1 done1 ls_switch
-xsw2 ac2 vdrv vctl vdd18 gnd full t td below2 off1 off2 done2 ls_switch
+xsw1 ac1 vdrv vctl vdd18 gnd full td t below1 off2 rst_n off1 done1 ls_switch
+xsw2 ac2 vdrv vctl vdd18 gnd full t td below2 off1 rst_n off2 done2 ls_switch
 
 * sensing
 xcmp1 ac1 vctl vdd18 gnd ib1 full done1 below1 above1 strobe1 comparator

@@ -7,10 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 220 -80 220 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 240 -80 240 -80 -20 {}
 T {ls_switch} -60 -40 0 0 0.3 0.3 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
-T {drawn by xschem/draw/draw_ls_switch.py} -60 230 0 0 0.1 0.1 {}
+T {drawn by xschem/draw/draw_ls_switch.py} -60 250 0 0 0.1 0.1 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=drain dir=inout}
 L 4 -100 0 -80 0 {}
 T {drain} -75 -6 0 0 0.15 0.15 {}
@@ -41,6 +41,9 @@ T {below} -75 154 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=other_off dir=in}
 L 4 -100 180 -80 180 {}
 T {other_off} -75 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=rst_n dir=in}
+L 4 -100 200 -80 200 {}
+T {rst_n} -75 194 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=off dir=out}
 L 4 80 0 100 0 {}
 T {off} 75 -6 0 1 0.15 0.15 {}

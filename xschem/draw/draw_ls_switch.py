@@ -3,7 +3,7 @@ from sheet import Sheet
 
 PORTS = [("drain", "inout"), ("vdrv", "inout"), ("vctl", "inout"), ("vdd18", "inout"), ("gnd", "inout"),
          ("full", "in"), ("wa", "in"), ("wb", "in"), ("below", "in"), ("other_off", "in"),
-         ("off", "out"), ("done", "out")]
+         ("rst_n", "in"), ("off", "out"), ("done", "out")]
 QUAL_L = 180
 TAPER = [(1.5, 3, 1), (5, 11, 1), (15, 35, 4), (48, 110, 8)]
 
@@ -31,6 +31,14 @@ s.cell("and2_1", "XSEGB", 0, 750, {"A": "q", "B": "full", "X": "qsegb"}, "second
 s.cell("inv_1", "XQN", 0, 900, {"A": "q", "Y": "qn"})
 s.cell("inv_1", "XQBN", 0, 1050, {"A": "qsegb", "Y": "qsegbn"})
 
+# off while rst_n is low or vdd18 is absent
+# The pull-up and the capacitor keep hold near vctl from the moment vctl rises, so both level shifters are held
+# low (gate off) until rst_n and vdd18 are both up, whatever the 1.8 V latch holds.
+s.mos("p5", "MHP", 3400, 700, "hold", "gnd", "vctl", "vctl", 0.42, 10, 1, "weak pull-up, a few uA")
+s.mim("CHU", 3700, 700, "vctl", "hold", 6, 6, "hold follows a fast vctl ramp")
+s.mos("n5", "MHN1", 3400, 900, "hold", "rst_n", "hmid", "gnd", 1, 0.5, 1, "released by rst_n")
+s.mos("n5", "MHN2", 3400, 1100, "hmid", "vdd18", "gnd", "gnd", 1, 0.5, 1, "and by vdd18")
+
 # level shifters to vctl and tapered drivers on vdrv
 for col, (half, on, on_n) in enumerate([("a", "q", "qn"), ("b", "qsegb", "qsegbn")]):
     x = 400 + 1400 * col
@@ -40,6 +48,8 @@ for col, (half, on, on_n) in enumerate([("a", "q", "qn"), ("b", "qsegb", "qsegbn
     s.mos("p5", f"MLP{half}1", x + 250, 0, f"ls{half}n", f"ls{half}", "vctl", "vctl", 1, 1, 1,
           "weak cross pair, long to lose the fight")
     s.mos("p5", f"MLP{half}2", x + 250, 150, f"ls{half}", f"ls{half}n", "vctl", "vctl", 1, 1, 1)
+    s.mos("n5", f"MLR{half}", x + 500, 150, f"ls{half}", "hold", "gnd", "gnd", 2, 0.5, 1,
+          "reset, beats the weak cross pair" if half == "a" else None)
 
     net = f"ls{half}"
     for k, (wn, wp, nf) in enumerate(TAPER):

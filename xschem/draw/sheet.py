@@ -75,6 +75,11 @@ class Sheet:
     def cap(self, name, x, y, p, value, note="est. wire", m="gnd"):
         self.place("capa.sym", x, y, f"name={name} m=1 value={value}", {"p": p, "m": m}, note)
 
+    def mim(self, name, x, y, top, bottom, w, l, note=None):
+        self.place("sky130_fd_pr/cap_mim_m3_1.sym", x, y,
+                   f"name={name} model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X",
+                   {"c0": top, "c1": bottom}, note)
+
     def cell(self, kind, name, x, y, nets, note=None):
         self.place(f"sky130_stdcells/{kind}.sym", x, y,
                    f"name={name} VGND=gnd VNB=gnd VPB=vdd18 VPWR=vdd18 prefix=sky130_fd_sc_hd__",

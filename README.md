@@ -69,7 +69,7 @@ in the top level. The drawn cells, their checks and their figures against the sc
 | vdd18 | in | 1.8 V +-10% | delay line, gate latches and logic |
 | gnd | | 0 V | ground and substrate |
 | full | in | 1.8 V logic | 1 selects full switch width and comparator bias, 0 half of each |
-| rst_n | in | 1.8 V logic | reset, active low: clears T, both gate latches and the code |
+| rst_n | in | 1.8 V logic | reset, active low: holds both switches off from the vctl side (as does a missing vdd18), and clears T and the logic's code and search; the gate latches are not cleared but cannot reach the gates |
 | code6..code0, locked | out | 1.8 V logic | delay code and ramp-done flag, for observation |
 
 ## Results

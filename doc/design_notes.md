@@ -19,6 +19,15 @@ every corner. The cost is a later turn-on: from the start of conduction to the g
 and 13 ns in the light range at ss_cold, 3 V peak, against the 12 ns planned, while the body diode carries the
 rising current.
 
+**Reset did not reach the switches.** The switch had no reset, and its level shifter took both inputs from the
+1.8 V side, so with vdd18 absent or during reset nothing defined the gate. In the first 30 ns of the whole-circuit
+runs both gates rose to 0.8 to 1.7 V and the vrect pin sank 26 to 209 mA. Each switch now has a hold node in
+the vctl domain, pulled up weakly and coupled to vctl by a 72 fF MIM capacitor, which turns on a pull-down on
+both level-shifter outputs. Only rst_n and vdd18 together release it. With the pull-up alone, a switch gate
+still reached 0.76 V while vctl ramped up (power_seq, tt, 5 V peak), because the cross pair of the level
+shifter pulled its output up faster than the 0.42/10 um pull-up could raise hold. The capacitor makes hold
+follow the ramp.
+
 ## Comparator and bias
 
 **Clamp leakage gave offset.** A single PMOS diode clamping the first-stage output leaked at ff_hot and gave
