@@ -108,11 +108,11 @@ end_row
 # above and first strobe delay
 group {
     {MPA p18 2 0.15 1 above below vdd18 vdd18}
-    {MPD1 p18 0.42 3 1 sd1 br vdd18 vdd18}
+    {MPD1 p18 0.42 1 1 sd1 br vdd18 vdd18}
 }
 group {
     {MNA n18 1 0.15 1 above below gnd gnd}
-    {MND1 n18 0.42 3 1 sd1 br gnd gnd}
+    {MND1 n18 0.42 1 1 sd1 br gnd gnd}
 }
 end_row
 

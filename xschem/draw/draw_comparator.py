@@ -54,10 +54,11 @@ s.mos("p18", "MPBR", 1200, 900, "br", "xr", "vdd18", "vdd18", 2, 0.15)
 s.mos("n18", "MNBR", 1200, 1100, "br", "xr", G, G, 1, 0.15)
 
 # strobe delay
-s.mos("p18", "MPD1", 1500, 900, "sd1", "br", "vdd18", "vdd18", 0.42, 3, note="starved by long L")
-s.mos("n18", "MND1", 1500, 1100, "sd1", "br", G, G, 0.42, 3)
+s.mos("p18", "MPD1", 1500, 900, "sd1", "br", "vdd18", "vdd18", 0.42, 1,
+      note="L sets the lock point: 1 to 1.7 ns before the current zero, extracted")
+s.mos("n18", "MND1", 1500, 1100, "sd1", "br", G, G, 0.42, 1)
 s.mos("p18", "MPD2", 1800, 900, "sd2", "sd1", "vdd18", "vdd18", 0.42, 0.5,
-      note="one more stage: the loop then locks about 1 to 4 ns before the current zero")
+      note="restores the slow edge")
 s.mos("n18", "MND2", 1800, 1100, "sd2", "sd1", G, G, 0.42, 0.5)
 
 # The replica rests at its trip point while go is low, where a kick of nref from the ringing drain can

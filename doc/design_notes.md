@@ -398,8 +398,18 @@ each, the schematic one with `signoff sim ... --schematic --samples 0`: 91.9% ag
 2.0 ns against 5.7 to 6.5 ns early). The comparator's own release slowed by only about 1.5 ns, so the sampler
 now reads early until the turn-off is about 4 ns earlier than before. The strobe path runs through the replica's
 slow nodes and a starved 0.42/3 um inverter, whose wiring the schematic did not carry. Lock and dither are met in
-every judged run, but more light-range runs are refused. The strobe delay is still to be matched to the
-extracted path, and the lock point stands in the pending list.
+every judged run, but more light-range runs are refused.
+
+**The strobe's first delay stage is now 0.42/1 um.** In a block run of the extracted comparator alone (go
+stepped through 2 kOhm, tt, full range) the two delay stages added only 1.7 ns, but in the whole circuit at tt,
+4 V peak they added 8.2 ns: the strobe came 11.7 ns after done rose with the stages and 3.5 ns without them.
+The starved stage is slow on the slow edge of the replica buffer that it follows in the circuit. Without the
+stages the loop locked with every turn-off 0.4 to 1.6 ns after the current zero (91.7%). With the first stage
+at L = 1 um instead of 3 um the turn-offs came 1.0 to 1.7 ns before the zero at tt, 1.0 to 1.6 ns at ss_cold
+and 0.8 to 1.5 ns at ff_hot (4 V peak, full range, 91.8, 91.9 and 91.0%, lock in 28, 40 and 58 cycles with one
+step of dither, judged at the gate's half swing). These five runs were the CI deck of that time rerun by hand with the comparator's extracted netlist edited to each
+variant (0.2 ns step cap, the ramp logic); the drawn cell was then changed to match and passes DRC and LVS in
+the core configuration.
 
 ## Records
 
