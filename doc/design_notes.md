@@ -28,6 +28,15 @@ still reached 0.76 V while vctl ramped up (power_seq, tt, 5 V peak), because the
 shifter pulled its output up faster than the 0.42/10 um pull-up could raise hold. The capacitor makes hold
 follow the ramp.
 
+**The PMOS pair sees more than 5.5 V in a far-late period at the top of the range (open).** device_stress
+charges the output to 4.8 V and runs at 5 V peak in the light range with 0.1 mA, and saves every node over the
+last 8 of 40 periods. At ff_hot the largest gate-source and gate-drain voltages were 5.42 and 5.45 V, both on
+the high-side pair. At ss_cold they were 6.17 and 6.60 V: the saved periods held the ramp's far-late codes, in
+which a switch stayed on for up to 100 ns and the coil current reached 110 mA, so the AC node fell to -1.38 V
+under the other side's PMOS gate. In the settled periods after it the pair conducts little at 4.8 V, and the AC
+nodes stay above about -0.7 V. The mend (a search that never tries a far-late code at a high output, or a clamp
+on the pair's gates) is not made yet.
+
 ## Comparator and bias
 
 **Clamp leakage gave offset.** A single PMOS diode clamping the first-stage output leaked at ff_hot and gave
