@@ -1,14 +1,13 @@
-// Delay-code search and tracking for the delay-locked turn-off. Each side's
-// sample is late only when its switch really turned on in the window and the
-// drain no longer conducts at the strobe, so an empty window counts as early.
-// A few periods after reset the code jumps to a value early at every corner,
-// so that the coil rings up on conducting switches, and then ramps by four
-// codes a decision towards the lock point, which it approaches from one side
-// and never passes by more than one ramp step. At the first decision against
-// the ramp it steps back half a ramp step and tracks: one code down once AGREE
-// decisions in a row had a late sample on either side, one up once AGREE in a
-// row found both sides early. Every change of the range pin starts the ramp
-// again.
+// Delay-code search and tracking for the delay-locked turn-off. A side's
+// sample is late only when its switch turned on in the window and its drain no
+// longer conducts at the strobe, and a decision is late when either side's is.
+// After reset, and after every change of the range pin, the code holds a value
+// early at every corner while the coil rings up, and then a successive-
+// approximation search tries each bit for two periods, after one period at a
+// code well under the best early one so that a late trial cannot carry into
+// the next. Tracking then steps one code a decision until a decision goes
+// against it, and after that only on runs of agreeing decisions, with a longer
+// run for a second step the same way.
 
 module dll_ctrl (
     input  logic       rst_n,
@@ -25,21 +24,26 @@ module dll_ctrl (
 );
 
     localparam int START_PERIODS = 8;
-    localparam logic [6:0] RAMP_FROM = 7'd48;
-    localparam logic [6:0] RAMP_STEP = 7'd4;
+    localparam int SEARCH_AT = 17;
+    localparam logic [6:0] HOLD_CODE = 7'd48;
+    localparam logic [6:0] REST_BACK = 7'd16;
     localparam int AGREE = 3;
+    localparam int REPEAT = 6;
 
     logic       clear1, mark1, clear2, mark2;
     logic       gated1, gated2;
     logic       late1, late2, held1;
-    logic       late;
+    logic       late, trial_late;
     logic       full_meta, full_sync, full_seen;
     logic       restart;
-    logic [$clog2(START_PERIODS)-1:0] wait_count;
-    logic       started, decide, run_late;
-    logic       ramping, heading_known, heading_up, against, at_stop;
-    logic [1:0] run, run_next;
-    logic [6:0] ramped;
+    logic [$clog2(SEARCH_AT + 1)-1:0] wait_count;
+    logic       searching, catching, changed;
+    logic [1:0] slot;
+    logic [6:0] trial_bit, result, kept, rest;
+    logic       heading_known, heading_up, last_up;
+    logic [2:0] run, run_next, needed;
+    logic       run_late;
+    logic       against, step_down, step_up;
 
     // Gate seen in the window
     // The clear flop copies the mark and the mark flop copies the inverted
@@ -74,24 +78,28 @@ module dll_ctrl (
         if (!rst_n) late2 <= 1'b0;
         else        late2 <= gated2 & ~below2;
 
-    // Sampler 1 is rewritten every period, so its sample from the falling edge
-    // of td is held at the next rising edge. Sampler 2 is read at the decision
-    // edge itself, normally 3 ns or more before its next strobe. A late window
-    // closes at the T edge and can strobe just before the decision edge, but
-    // that turn-off ran under the same code, so either sample is a fair one.
-    assign late = held1 | late2;
+    // At a rising edge of td, late1 holds switch 1's turn-off of the half
+    // period before and late2 switch 2's turn-off at the edge before, or at
+    // this edge when a late window closed at the T edge and strobed ahead of
+    // it. Both came from the code in place since the edge before, so a
+    // decision is clean at every edge but the first after a code change.
+    assign late = late1 | late2;
+
+    // A trial runs two periods and is judged on its three turn-offs, the
+    // first of which is switch 1's, held since the edge before.
+    assign trial_late = held1 | late;
+    assign kept       = trial_late ? result : result | trial_bit;
+    assign rest       = kept > REST_BACK ? kept - REST_BACK : 7'd0;
 
     // Range change
     assign restart = full_sync ^ full_seen;
 
     // Decisions in a row that agree, this one included
-    assign run_next = (run == 2'd0 || late != run_late) ? 2'd1 : run + 2'd1;
-
-    // The ramp's next code, held at the end stops
-    assign ramped  = late ? (code > RAMP_STEP ? code - RAMP_STEP : 7'd0)
-                          : (code < 7'd127 - RAMP_STEP ? code + RAMP_STEP : 7'd127);
-    assign against = heading_known && (late == heading_up);
-    assign at_stop = late ? code == 7'd0 : code == 7'd127;
+    assign run_next  = (run == 3'd0 || late != run_late) ? 3'd1 : run + 3'd1;
+    assign needed    = (late != last_up) ? 3'(REPEAT) : 3'(AGREE);
+    assign against   = heading_known && (late == heading_up);
+    assign step_down = late && code != 7'd0;
+    assign step_up   = !late && code != 7'd127;
 
     // Search and tracking
     always_ff @(posedge td or negedge rst_n)
@@ -101,12 +109,16 @@ module dll_ctrl (
             full_sync     <= 1'b0;
             full_seen     <= 1'b0;
             wait_count    <= '0;
-            started       <= 1'b0;
-            decide        <= 1'b0;
-            ramping       <= 1'b0;
+            searching     <= 1'b0;
+            catching      <= 1'b0;
+            changed       <= 1'b0;
+            slot          <= 2'd0;
+            trial_bit     <= 7'd0;
+            result        <= 7'd0;
             heading_known <= 1'b0;
             heading_up    <= 1'b0;
-            run           <= 2'd0;
+            last_up       <= 1'b0;
+            run           <= 3'd0;
             run_late      <= 1'b0;
             locked        <= 1'b0;
             code          <= 7'd0;
@@ -115,50 +127,79 @@ module dll_ctrl (
             full_meta <= full;
             full_sync <= full_meta;
             full_seen <= full_sync;
+            changed   <= 1'b0;
 
-            if (!started) begin
+            if (restart && wait_count >= START_PERIODS) begin
+                wait_count <= $bits(wait_count)'(START_PERIODS);
+                searching  <= 1'b0;
+                catching   <= 1'b0;
+                locked     <= 1'b0;
+                code       <= HOLD_CODE;
+            end else if (wait_count != SEARCH_AT) begin
                 wait_count <= wait_count + 1'b1;
-                if (wait_count == $bits(wait_count)'(START_PERIODS - 1)) begin
-                    started <= 1'b1;
-                    ramping <= 1'b1;
-                    code    <= RAMP_FROM;
+                if (wait_count == START_PERIODS - 1) code <= HOLD_CODE;
+                if (wait_count == SEARCH_AT - 1) begin
+                    searching <= 1'b1;
+                    slot      <= 2'd0;
+                    trial_bit <= 7'b1000000;
+                    result    <= 7'd0;
                 end
-            end else if (restart) begin
-                decide        <= 1'b0;
-                ramping       <= 1'b1;
-                heading_known <= 1'b0;
-                run           <= 2'd0;
-                locked        <= 1'b0;
-                code          <= RAMP_FROM;
-            end else begin
-                decide <= ~decide;
-
-                if (decide && ramping) begin
-                    // The ramp goes the way of its first decision. A decision
-                    // against it, or one that would pass an end stop, ends it.
-                    heading_known <= 1'b1;
-                    if (!heading_known) heading_up <= ~late;
-                    if (against) begin
-                        code    <= heading_up ? code - RAMP_STEP / 2 : code + RAMP_STEP / 2;
-                        ramping <= 1'b0;
-                        locked  <= 1'b1;
-                    end else if (at_stop) begin
-                        ramping <= 1'b0;
-                        locked  <= 1'b1;
+            end else if (searching) begin
+                // Rest, trial, trial: the hold code (or the rest code) has
+                // been in place for a period when the trial code is set.
+                slot <= slot == 2'd2 ? 2'd0 : slot + 2'd1;
+                if (slot == 2'd0) code <= result | trial_bit;
+                if (slot == 2'd2) begin
+                    result    <= kept;
+                    trial_bit <= trial_bit >> 1;
+                    if (trial_bit[0]) begin
+                        code          <= kept;
+                        changed       <= 1'b1;
+                        searching     <= 1'b0;
+                        catching      <= 1'b1;
+                        heading_known <= 1'b0;
+                        run           <= 3'd0;
+                        locked        <= 1'b1;
                     end else begin
-                        code <= ramped;
+                        code <= rest;
                     end
-                end else if (decide) begin
-                    // A step waits for AGREE decisions in a row and then starts
-                    // a new run, because the sample near the lock point is
-                    // partly the drain's small current and the turn-off's
-                    // jitter from period to period.
+                end
+            end else if (!changed) begin
+                if (catching) begin
+                    // One code a decision until a decision goes against the
+                    // steps. A late one after steps up steps back down, an
+                    // early one after steps down stays, so that the catch-up
+                    // ends on the early side, and the last step was down.
+                    heading_known <= 1'b1;
+                    heading_up    <= ~late;
+                    if (against) begin
+                        catching <= 1'b0;
+                        last_up  <= 1'b0;
+                        run      <= 3'd0;
+                        if (step_down) begin
+                            code    <= code - 7'd1;
+                            changed <= 1'b1;
+                        end
+                    end else if (step_down) begin
+                        code    <= code - 7'd1;
+                        changed <= 1'b1;
+                    end else if (step_up) begin
+                        code    <= code + 7'd1;
+                        changed <= 1'b1;
+                    end
+                end else begin
+                    // Near the lock point a sample is partly the drain's small
+                    // current and the turn-off's jitter, so a step waits for
+                    // AGREE decisions in a row, and a second step the same way
+                    // for REPEAT, which keeps a grey zone of two codes from
+                    // widening the dither.
                     run_late <= late;
-                    run      <= run_next == 2'(AGREE) ? 2'd0 : run_next;
-                    if (run_next == 2'(AGREE) && late && code != 7'd0)
-                        code <= code - 7'd1;
-                    if (run_next == 2'(AGREE) && !late && code != 7'd127)
-                        code <= code + 7'd1;
+                    run      <= run_next == needed ? 3'd0 : run_next;
+                    if (run_next == needed && (step_down || step_up)) begin
+                        code    <= step_down ? code - 7'd1 : code + 7'd1;
+                        changed <= 1'b1;
+                        last_up <= ~late;
+                    end
                 end
             end
         end
