@@ -28,7 +28,7 @@ module dll_ctrl (
     localparam logic [6:0] HOLD_CODE = 7'd48;
     localparam logic [6:0] REST_BACK = 7'd16;
     localparam int AGREE = 3;
-    localparam int REPEAT = 6;
+    localparam int REPEAT = 8;
 
     logic       clear1, mark1, clear2, mark2;
     logic       gated1, gated2;
@@ -41,7 +41,7 @@ module dll_ctrl (
     logic [1:0] slot;
     logic [6:0] trial_bit, result, kept, rest;
     logic       heading_known, heading_up, last_up;
-    logic [2:0] run, run_next, needed;
+    logic [3:0] run, run_next, needed;
     logic       run_late;
     logic       against, step_down, step_up;
 
@@ -95,8 +95,8 @@ module dll_ctrl (
     assign restart = full_sync ^ full_seen;
 
     // Decisions in a row that agree, this one included
-    assign run_next  = (run == 3'd0 || late != run_late) ? 3'd1 : run + 3'd1;
-    assign needed    = (late != last_up) ? 3'(REPEAT) : 3'(AGREE);
+    assign run_next  = (run == 4'd0 || late != run_late) ? 4'd1 : run + 4'd1;
+    assign needed    = (late != last_up) ? 4'(REPEAT) : 4'(AGREE);
     assign against   = heading_known && (late == heading_up);
     assign step_down = late && code != 7'd0;
     assign step_up   = !late && code != 7'd127;
@@ -118,7 +118,7 @@ module dll_ctrl (
             heading_known <= 1'b0;
             heading_up    <= 1'b0;
             last_up       <= 1'b0;
-            run           <= 3'd0;
+            run           <= 4'd0;
             run_late      <= 1'b0;
             locked        <= 1'b0;
             code          <= 7'd0;
@@ -158,7 +158,7 @@ module dll_ctrl (
                         searching     <= 1'b0;
                         catching      <= 1'b1;
                         heading_known <= 1'b0;
-                        run           <= 3'd0;
+                        run           <= 4'd0;
                         locked        <= 1'b1;
                     end else begin
                         code <= rest;
@@ -175,7 +175,7 @@ module dll_ctrl (
                     if (against) begin
                         catching <= 1'b0;
                         last_up  <= 1'b0;
-                        run      <= 3'd0;
+                        run      <= 4'd0;
                         if (step_down) begin
                             code    <= code - 7'd1;
                             changed <= 1'b1;
@@ -194,7 +194,7 @@ module dll_ctrl (
                     // for REPEAT, which keeps a grey zone of two codes from
                     // widening the dither.
                     run_late <= late;
-                    run      <= run_next == needed ? 3'd0 : run_next;
+                    run      <= run_next == needed ? 4'd0 : run_next;
                     if (run_next == needed && (step_down || step_up)) begin
                         code    <= step_down ? code - 7'd1 : code + 7'd1;
                         changed <= 1'b1;
