@@ -27,7 +27,7 @@ module dll_ctrl (
     localparam int SEARCH_AT = 17;
     localparam logic [6:0] HOLD_CODE = 7'd48;
     localparam logic [6:0] REST_BACK = 7'd16;
-    localparam int AGREE = 3;
+    localparam int AGREE = 4;
     localparam int REPEAT = 8;
 
     logic       clear1, mark1, clear2, mark2;

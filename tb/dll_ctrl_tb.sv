@@ -13,7 +13,7 @@ module dll_ctrl_tb;
     localparam int  SEARCH_AT        = 17;
     localparam int  HOLD_CODE        = 48;
     localparam int  REST_BACK        = 16;
-    localparam int  AGREE            = 3;
+    localparam int  AGREE            = 4;
     localparam int  REPEAT           = 8;
     localparam int  LOCK_PERIODS     = 64;
     localparam int  TRACK_PERIODS    = 32;
