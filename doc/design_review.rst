@@ -185,12 +185,12 @@ covers it. Runs are named by bench, corner and EMF peak.
      - The search ran while the coil rang up (envelope time constant about ten periods), and ended far from
        lock.
      - serious
-     - Eight periods after reset the code jumps to 48, which is early at every corner, and ramps by four codes
-       a decision until a decision goes against it, then steps back two and tracks. The coil rings up while
-       the switches conduct, and the lock point is reached from the early side, where a turn-off never starts
-       a late run (design notes). A tracking step needs three agreeing decisions in a row.
-     - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the ramp (slowest lock 57
-       periods over 399 cases). On the schematics, 22 to 52 cycles in 8 of the 12 judged runs and 70 to 82
+     - Eight periods after reset the code jumps to 48, which is early at every corner, and the coil rings up
+       while the switches conduct. The search starts only after that (since RV-19 a successive-approximation
+       search, before it a ramp of four codes a decision).
+     - ``lock_full`` and ``lock_light`` at every corner. ``logic_tb`` follows the search of RV-19 (slowest
+       lock 39 periods over 449 cases; the ramp took 57 periods over 399 cases). With the ramp, on the
+       schematics, 22 to 52 cycles in 8 of the 12 judged runs and 70 to 82
        where the code wandered across the sampler's grey zone. With the extracted comparator and bias, 20 to
        36 cycles and one step of dither in every judged run (22 to 62 in the mismatch samples), but the
        refused runs give no figure.
@@ -266,12 +266,13 @@ covers it. Runs are named by bench, corner and EMF peak.
      - serious
      - The strobe still comes at window close when the gate never rose, and the logic counts it as early
        because the gate did not turn on in that window.
-     - ``logic_tb`` empty and gateless windows on the first codes of the ramp and below every target.
+     - ``logic_tb`` empty and gateless windows at the hold code, on the search's first trials and below every
+       target.
      - done
    * - RV-14
      - A change of ``full`` while running re-locked only by tracking.
      - serious
-     - ``full`` is synchronised to td and every change restarts the ramp.
+     - ``full`` is synchronised to td and every change starts over from code 48 and searches again.
      - ``logic_tb`` range changes in both directions. The stress bench's range-change case.
      - done (logic), stress not rerun
    * - RV-15
@@ -284,3 +285,19 @@ covers it. Runs are named by bench, corner and EMF peak.
      - tran_full at tt, 3 V peak and ff_hot, 4 V peak rerun with the cap kept every T edge. Every judged run of this change has 1.00 strobes a side and 2.00 T edges per
        period (1.97 in one, where both ends of the window fall just beside an edge).
      - done
+   * - RV-19
+     - The ramp overshot and tracking was slow. Every ramp stopped 3 to 9 codes past its final code, because its
+       decisions were read while the coil still rang up (periods 9 to 28), and tracking then moved one code per
+       6 periods (tran_light, ss_cold, 3 V peak: 48 to 60, then down to 50 to 52 by period 96). The mismatch
+       samples locked at up to 62 of 64 periods.
+     - serious
+     - The specification's successive-approximation search, from the 18th edge of td, once the coil has rung up
+       at code 48. Each trial holds its code for two periods after one period at a rest code 16 under the best
+       early code, so a late trial cannot carry into the next, and is late if any of its three turn-offs read
+       late. Tracking then steps one code a decision until a decision goes against it, and after that needs
+       four agreeing decisions for a step, eight for a second step the same way (design notes).
+     - ``logic_tb``: every target, late chains in the plant, noise under and at the target, and a lock point that
+       drifts three codes after the search (slowest lock 39 periods, dither 1 over 449 cases). Whole circuit,
+       lock and dither read from the record: tran_full tt 4 V 42 cycles, ss_cold 3 V 49, ff_hot 3 V 36, ff_hot
+       5 V 36; tran_light tt 4 V 49, ss_cold 3 V 48; one step of dither or none in each.
+     - open (every corner not yet run; the bench's aid starts during the search)

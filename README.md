@@ -17,10 +17,13 @@ drain comes after the switch's gate has really fallen, delayed by a replica of t
 one more slow stage, so the sample shows whether the body diode still conducts about a nanosecond after
 turn-off. A sample counts as late only if the gate turned on in that window, so a window that closed before
 conduction reads as early. Eight periods after reset the code jumps to 48, which is early at every corner, so
-the coil rings up on conducting switches. It then ramps by four codes a decision (one decision every two periods)
-until a decision goes against the ramp, steps back two codes and tracks. Every change of `full` starts the ramp
-again. Tracking steps down once three decisions in a row had a late sample on either side and up once three in a
-row found both sides early, so the loop settles where neither side is late.
+the coil rings up on conducting switches. From the 18th rising edge of td a successive-approximation search tries
+one bit of the code at a time, from the top. Each trial holds its code for two periods after one period at a rest
+code 16 under the best early code so far, so that a late trial cannot carry into the next one, and it counts as
+late if any of its three turn-offs read late on either side. The search ends at the 38th edge. Tracking then
+steps one code a decision until a decision goes against it, which catches up with a search decision that the
+grey zone near the lock point got wrong, and after that steps once four decisions in a row agree, or eight for a
+second step the same way. Every change of `full` starts over from code 48.
 
 ## Block diagram
 
@@ -40,7 +43,7 @@ row found both sides early, so the loop settles where neither side is late.
    |  bias: beta multiplier with start-up -----+                |
    |                                                            |
    |  dline: qualified T latch, 7-bit delay line  --> T, td     |
-   |  dll_ctrl (logic): sign samplers, ramp, tracking   --> code|
+   |  dll_ctrl (logic): sign samplers, search, tracking --> code|
    +------------------------------------------------------------+
 ```
 
@@ -51,7 +54,7 @@ row found both sides early, so the loop settles where neither side is late.
 | comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe, gated by the strobe request |
 | bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
 | dline | `xschem/dline.sch` | vdd18 | qualified T latch, 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |
-| dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, start-up ramp, up/down tracking |
+| dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, successive-approximation search, up/down tracking |
 | rectifier | `spice/rectifier.spice` | | top level: the blocks above |
 
 The schematics are drawn by the scripts in `xschem/draw/` (`make schematics`), and netlisted by xschem into
@@ -70,7 +73,7 @@ in the top level. The drawn cells, their checks and their figures against the sc
 | gnd | | 0 V | ground and substrate |
 | full | in | 1.8 V logic | 1 selects full switch width and comparator bias, 0 half of each |
 | rst_n | in | 1.8 V logic | reset, active low: clears T, both gate latches and the code |
-| code6..code0, locked | out | 1.8 V logic | delay code and ramp-done flag, for observation |
+| code6..code0, locked | out | 1.8 V logic | delay code and search-done flag, for observation |
 
 ## Results
 

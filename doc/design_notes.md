@@ -239,6 +239,66 @@ early, and the sampler reads a turn-off about 1 ns early either way from period 
 5 V peak: late at 0.6 to 0.8 ns early, early at 1.3 to 1.5 ns), so runs of three agreeing decisions still come
 now and then on both sides of the lock point.
 
+**The ramp overshot the lock point and then tracked slowly.** At the review every ramp stopped 3 to 9 codes past
+its final code, because its decisions were read while the coil still rang up (periods 9 to 28), and tracking then
+moved one code per 6 periods (tran_light, ss_cold, 3 V peak: 48 to 60, then down to 50 to 52 by period 96, lock
+missed). The specification names a successive-approximation search, and the logic now runs one. The code holds
+48 from period 8 while the coil rings up (at tran_full, tt, 4 V peak the turn-offs at 48 settle from -22 ns at
+period 10 to -16.1 ns at period 14), and from the 18th rising edge of td each bit is tried for two periods after
+one period at a rest code 16 under the best early code so far. A trial is late if any of its three turn-offs
+read late. The search ends at the 38th edge, and tracking then steps one code a decision (a decision at every
+edge but the first after a code change) until a decision goes against it, so that a search decision taken while
+the lock point still moved is caught up within a few periods. After that a step needs four agreeing decisions in
+a row, and a second step the same way eight. The runs of this change (every block's schematic but the extracted
+comparator and bias, the logic as XSPICE gates, 96 periods each, lock and dither read from the record where the
+output was still settling):
+
+| Run | Search path | Search result | Lock (cycles) | Last 32 periods | Turn-off, last 32 periods (ns) |
+|---|---|---|---|---|---|
+| tran_full, tt, 4 V | 64, 96, 80, 72, 76, 74, 73 | 72 | 42 | 71 to 72 | -6.5 to -5.7 |
+| tran_full, ss_cold, 3 V | 64, 32, 48, 56, 52, 54, 53 | 52 | 49 | 51 to 52 | -9.1 to -8.1 |
+| tran_full, ff_hot, 3 V | 64, 96, 80, 88, 84, 86, 85 | 84 | 36 | 84 to 85 | -4.8 to -3.7 |
+| tran_full, ff_hot, 5 V | 64, 96, 80, 88, 84, 86, 85 | 85 | 36 | 85 to 86 | -5.0 to -3.9 |
+| tran_light, tt, 4 V | 64, 96, 80, 72, 68, 66, 67 | 67 | 49 | 69 to 70 | -4.2 to -3.5 |
+| tran_light, ss_cold, 3 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 48 | 51 | -4.9 to -4.5 |
+
+The tt runs above used the first constants of this change (three agreeing decisions for a step, six for a
+second one the same way). At tran_light, ss_cold, 3 V peak trial 56 read early at period 28 (-5.5 ns, output
+2.458 V), and the lock point then moved down five codes as the bench's start-up aid lifted the output to 2.59 V,
+so tracking stepped from 56 to 50 in 12 periods and settled on 51. At tran_full, ss_cold, 3 V peak the output
+swung 2.045 to 2.161 V while the aid acted, and tracking went from 52 to 50 and back to 51 and 52.
+
+**A late trial carries into the next period.** A turn-off after the current zero delays the next T edge, so
+the turn-offs of a far-late trial get later one after the other (tran_full, tt, 4 V peak, trial 96: +2.5, +5.6,
++8.7 and +10.5 ns; ss_cold, 3 V peak, trial 64: -4.2, -3.0 and -1.6 ns, which the sampler reads as late there).
+A trial straight after such a one would start late whatever its code, which is how the first search of this
+loop ended several codes early. The rest period ends such a run (-9.1 and -21.5 ns at the rest code 48 after
+trial 96, -30 ns at 0 after trial 64). The rest disturbs the next trial the other way, its first turn-off coming
+0.6 ns (tt, 4 V peak, trial 73 after 56) to 3.5 ns (ss_cold, 3 V peak, trial 48 after 16) earlier than the
+trial's later ones. Because a trial is late when any of its samples is, an early-biased sample can only drop a
+vote and never makes an early code read late. The testbench's plant model makes the other side's next turn-off
+late after a turn-off 4 or more codes late, unless its code is more than 8 under the target, and the search
+still finds every target.
+
+**A far-late trial stops T in the light range.** At tran_light, tt, 4 V peak the switches do not conduct at
+code 48, and trial 96 drove reverse current with coil current peaks up to 50 mA. T then missed edges in
+periods 24 to 35, and because the logic is clocked by td the trials simply took longer: the search ended at
+period 43 instead of 38, and the run locked in 49 cycles.
+
+**The bench's start-up aid acts during the search (open, bench).** The aid starts at period 30, written for the
+ramp, while the search runs to the 38th edge of td. At tran_light, tt, 4 V peak the aid's current swung from
+-198 to +524 mA during trials 72 and 68, and the output moved between 3.35 and 3.43 V. The search and tracking
+still locked, but the aid should start after the search (period 40 or later). The bench is outside the logic's
+change.
+
+**Three agreeing decisions still made a third code in the testbench.** The testbench's noisy cases have one
+code that reads late on about half or three quarters of its decisions. With a step after three agreeing
+decisions and a second step the same way after six, 5 cases at the fixed seed spanned three codes over the last
+32 periods. Eight for the second step brought that to none at the fixed seed but 9 over six other seeds, and
+four for a step inside the band (eight for the second) to 2 over eight seeds, none at the fixed one. A Monte
+Carlo of the tracking rule alone, outside the project, agreed: with a code that reads late on half its
+decisions, 2.8% of runs spanned three codes with three and eight, and 1.0% with four and eight.
+
 **The sampler's reset value is not observable in the logic bench.** A sampler that reset to late passed every
 case, because each window is strobed before the first decision reads it. The reset value (early) rests on the
 RTL alone.
