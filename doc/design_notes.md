@@ -259,11 +259,12 @@ output was still settling):
 | tran_full, ss_cold, 3 V | 64, 32, 48, 56, 52, 54, 53 | 52 | 49 | 51 to 52 | -9.1 to -8.1 |
 | tran_full, ff_hot, 3 V | 64, 96, 80, 88, 84, 86, 85 | 84 | 36 | 84 to 85 | -4.8 to -3.7 |
 | tran_full, ff_hot, 5 V | 64, 96, 80, 88, 84, 86, 85 | 85 | 36 | 85 to 86 | -5.0 to -3.9 |
-| tran_light, tt, 4 V | 64, 96, 80, 72, 68, 66, 67 | 67 | 49 | 69 to 70 | -4.2 to -3.5 |
+| tran_light, tt, 4 V | 64, 96, 80, 72, 68, 66, 67 | 67 | 49 | 69 to 70 | -4.1 to -3.5 |
 | tran_light, ss_cold, 3 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 48 | 51 | -4.9 to -4.5 |
 
-The tt runs above used the first constants of this change (three agreeing decisions for a step, six for a
-second one the same way). At tran_light, ss_cold, 3 V peak trial 56 read early at period 28 (-5.5 ns, output
+The first runs at tt, 4 V peak, with three agreeing decisions for a step and six for a second one the same way,
+took the same search path and locked in the same number of cycles. tran_light at tt, 4 V peak is the only one of
+these runs that the bench judged in full (80.3% efficiency, 1.86% of the load charge in the capacitors). At tran_light, ss_cold, 3 V peak trial 56 read early at period 28 (-5.5 ns, output
 2.458 V), and the lock point then moved down five codes as the bench's start-up aid lifted the output to 2.59 V,
 so tracking stepped from 56 to 50 in 12 periods and settled on 51. At tran_full, ss_cold, 3 V peak the output
 swung 2.045 to 2.161 V while the aid acted, and tracking went from 52 to 50 and back to 51 and 52.
