@@ -284,9 +284,11 @@ late after a turn-off 4 or more codes late, unless its code is more than 8 under
 still finds every target.
 
 **A far-late trial stops T in the light range.** At tran_light, tt, 4 V peak the switches do not conduct at
-code 48, and trial 96 drove reverse current with coil current peaks up to 50 mA. T then missed edges in
-periods 24 to 35, and because the logic is clocked by td the trials simply took longer: the search ended at
-period 43 instead of 38, and the run locked in 49 cycles.
+code 48, and the far-late trials 96 and 80 drove reverse current (coil current peaks up to 50 mA and up to
+93 mA back through the vrect pin, against 4.8 mA and 1.4 mA once locked). T then stalled for about one period
+five times between periods 22 and 33, and because the logic is clocked by td the trials simply took longer: the
+search ended at period 43 instead of 38, and the run locked in 49 cycles. Both far-late trials still read
+late. The reverse current flows only during the search, and no limit of the specification covers it.
 
 **The bench's start-up aid acts during the search (open, bench).** The aid starts at period 30, written for the
 ramp, while the search runs to the 38th edge of td. At tran_light, tt, 4 V peak the aid's current swung from
