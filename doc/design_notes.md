@@ -285,8 +285,8 @@ still finds every target.
 
 **A far-late trial stops T in the light range.** At tran_light, tt, 4 V peak the switches do not conduct at
 code 48, and the far-late trials 96 and 80 drove reverse current (coil current peaks up to 50 mA and up to
-93 mA back through the vrect pin, against 4.8 mA and 1.4 mA once locked). T then stalled for about one period
-five times between periods 22 and 33, and because the logic is clocked by td the trials simply took longer: the
+93 mA back through the vrect pin, against 4.8 mA and 1.4 mA once locked). T then missed an edge four times
+between periods 22 and 33 (1.4 to 1.6 periods between two T edges), and because the logic is clocked by td the trials simply took longer: the
 search ended at period 43 instead of 38, and the run locked in 49 cycles. Both far-late trials still read
 late. The reverse current flows only during the search, and no limit of the specification covers it.
 
