@@ -299,5 +299,6 @@ covers it. Runs are named by bench, corner and EMF peak.
      - ``logic_tb``: every target, late chains in the plant, noise under and at the target, and a lock point that
        drifts three codes after the search (slowest lock 39 periods, dither 1 over 449 cases). Whole circuit,
        lock and dither read from the record: tran_full tt 4 V 42 cycles, ss_cold 3 V 49, ff_hot 3 V 36, ff_hot
-       5 V 36; tran_light tt 4 V 49, ss_cold 3 V 48; one step of dither or none in each.
+       5 V 36; tran_light tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40, ff_hot 5 V 36; one step of dither or
+       none in each.
      - open (every corner not yet run; the bench's aid starts during the search)
