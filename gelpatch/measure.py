@@ -12,6 +12,14 @@ CAP_SHARE_LIMIT_PCT = 2.0
 FINE_STEP = 0.5e-9
 CODE_TOP = 127
 
+# The switch's channel stops at its threshold, not at half the drive. 0.65 V is the gate-source voltage at which
+# one 600 um half of nfet_g5v0d10v5 carries 0.1 uA per square (120 uA at 0.1 V drain) at ff_hot, the lowest of
+# the three corners (0.78 V at tt, 0.87 V at ss_cold), so a turn-off is never read before the channel stops.
+SWITCH_THRESHOLD = 0.65
+
+# figures that an output still settling on its capacitors would spoil
+SETTLED_FIGURES = ("eff_pct", "reverse_pct", "reverse_cycle_pct", "reverse_gate_pct", "reverse_swing_pct", "ictrl_ua")
+
 # sign of the coil current (minus i(vemf)) while each side's switch conducts
 SIDE_POLARITY = {1: -1.0, 2: 1.0}
 
@@ -75,13 +83,26 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def window(record, periods=WINDOW_PERIODS):
-    end = record["time"][-1]
-    start = end - periods * PERIOD
+def window_start(record, periods=WINDOW_PERIODS):
+    start = record["time"][-1] - periods * PERIOD
     if start < record["time"][0]:
         raise RecordError(f"the record is shorter than {periods} periods")
-    keep = record["time"] >= start
+    return start
+
+
+def window(record, periods=WINDOW_PERIODS):
+    keep = record["time"] >= window_start(record, periods)
     return {name: values[keep] for name, values in record.items()}
+
+
+def edges_in_window(record, name, level, rising):
+    """Crossings found on the whole record and kept inside the window.
+
+    An edge just after the window's start can fall between its last sample before the start and its first
+    one inside, and a search of the window alone would lose it.
+    """
+    found = crossings(record["time"], record[name], level, rising)
+    return found[found >= window_start(record)]
 
 
 def reset_release(record, logic_high):
@@ -178,6 +199,24 @@ def on_time(part, gate, level):
     return float(np.mean(widths)) if widths else 0.0
 
 
+def reverse_per_cycle(part):
+    """Reverse over forward charge of the output pin in each whole carrier period of the window.
+
+    A cycle runs from the middle of one of switch 1's half periods to the middle of the next, so that each
+    holds both commutations whole.
+    """
+    time = part["time"]
+    halves = half_periods(time, -part["emf_current"], SIDE_POLARITY[1])
+    middles = [(start + end) / 2 for start, end in halves]
+    shares = []
+    for first, last in zip(middles[:-1], middles[1:]):
+        inside = (time >= first) & (time <= last)
+        forward = integral(time[inside], np.maximum(part["pin"][inside], 0))
+        if forward > 0:
+            shares.append(integral(time[inside], np.maximum(-part["pin"][inside], 0)) / forward)
+    return np.array(shares)
+
+
 def lock_faults(late_codes, locked, logic_high, missed, offsets):
     """Reasons why the last periods do not show a working lock, empty if they do."""
     faults = []
@@ -185,6 +224,8 @@ def lock_faults(late_codes, locked, logic_high, missed, offsets):
         faults.append("the locked flag falls in the last periods")
     if late_codes.min() <= 0 or late_codes.max() >= CODE_TOP:
         faults.append(f"the code reaches an end stop ({late_codes.min()} to {late_codes.max()})")
+    if late_codes.max() - late_codes.min() > 1:
+        faults.append(f"the code spans {late_codes.max() - late_codes.min()} steps ({late_codes.min()} to {late_codes.max()})")
     for side in (1, 2):
         if missed[side]:
             faults.append(f"switch {side} misses {missed[side]} of its turn-ons")
@@ -195,8 +236,13 @@ def lock_faults(late_codes, locked, logic_high, missed, offsets):
     return faults
 
 
-def figures(record, faults=None):
-    """The bench's figures. Reasons why the run does not count as locked are added to faults."""
+def figures(record, faults=None, refusals=None):
+    """The bench's figures.
+
+    Reasons why the run does not count as locked are added to faults. When the output is still settling on its
+    capacitors, the figures that this spoils (SETTLED_FIGURES) are left out and the reason is added to refusals;
+    the lock, the turn-offs and the edge counts are still given.
+    """
     part = window(record)
     time = part["time"]
     span = time[-1] - time[0]
@@ -204,8 +250,6 @@ def figures(record, faults=None):
     coil_current = -part["emf_current"]
     supply_current = -part["sup"]
 
-    if np.max(np.abs(part["aid"])) > 1e-9:
-        raise RecordError("the bench's start-up aid still drives the output in the measured window")
     energy_ac = integral(time, (part["ac1"] - part["ac2"]) * coil_current)
     energy_vdd18 = integral(time, part["vdd18"] * supply_current)
     net = part["pin"] - part["ctl"] - part["drv"]
@@ -216,37 +260,34 @@ def figures(record, faults=None):
     if charge_load <= 0 or energy_ac + energy_vdd18 <= 0:
         raise RecordError("no power reaches the load")
 
-    # lock, judged before the settling so that a refusal still names a broken lock
-    gate_level = float(np.mean(part["out"])) / 2
+    # lock
+    drive_level = float(np.mean(part["out"])) / 2
     codes = codes_per_period(record, rail, reset_release(record, rail))
     late = codes[-WINDOW_PERIODS:]
-    offsets = {side: turn_off_offsets(part, side, gate_level) for side in (1, 2)}
-    missed = {side: missed_turn_ons(part, side, gate_level) for side in (1, 2)}
+    offsets = {side: turn_off_offsets(part, side, SWITCH_THRESHOLD) for side in (1, 2)}
+    missed = {side: missed_turn_ons(part, side, drive_level) for side in (1, 2)}
     reasons = lock_faults(late, part["locked"], rail, missed, offsets)
     if faults is not None:
         faults.extend(reasons)
 
-    cap_share = 100 * abs(charge_caps) / charge_load
-    if cap_share > CAP_SHARE_LIMIT_PCT:
-        also = f" (and not locked: {'; '.join(reasons)})" if reasons else ""
-        raise RecordError(f"the output is still settling: the capacitors take {cap_share:.2f}% of the load charge{also}")
-
-    # reverse charge, split by whether a switch is on
-    gate_on = (part["gate1"] > gate_level) | (part["gate2"] > gate_level)
+    # reverse charge, split by whether a switch's channel is on
+    gate_on = (part["gate1"] > SWITCH_THRESHOLD) | (part["gate2"] > SWITCH_THRESHOLD)
     backward = np.maximum(-part["pin"], 0)
     forward = integral(time, np.maximum(part["pin"], 0))
     reverse = integral(time, backward)
     reverse_gate = integral(time, np.where(gate_on, backward, 0.0))
+    cycles = reverse_per_cycle(part)
 
     both = np.concatenate([offsets[1], offsets[2]])
     periods = span / PERIOD
 
-    def worst(values, pick):
-        return 1e9 * float(pick(values)) if values.size else float("nan")
+    def worst(values, pick, scale=1e9):
+        return scale * float(pick(values)) if values.size else float("nan")
 
-    return {
+    values = {
         "eff_pct": 100 * (energy_load + energy_caps) / (energy_ac + energy_vdd18),
         "reverse_pct": 100 * reverse / forward,
+        "reverse_cycle_pct": worst(cycles, np.max, 100),
         "reverse_gate_pct": 100 * reverse_gate / forward,
         "reverse_swing_pct": 100 * (reverse - reverse_gate) / forward,
         "lock_cycles": len(codes) + 1 if reasons else lock_cycle(codes),
@@ -255,7 +296,7 @@ def figures(record, faults=None):
         "ictrl_ua": 1e6 * integral(time, part["ctl"] + supply_current) / span,
         "iload_ma": 1e3 * charge_load / span,
         "vrect_v": float(np.mean(part["out"])),
-        "cap_share_pct": cap_share,
+        "cap_share_pct": 100 * abs(charge_caps) / charge_load,
         "code_final": int(codes[-1]),
         "toff_late_ns": worst(both, np.max),
         "toff_early_ns": worst(both, np.min),
@@ -263,33 +304,57 @@ def figures(record, faults=None):
         "toff1_early_ns": worst(offsets[1], np.min),
         "toff2_late_ns": worst(offsets[2], np.max),
         "toff2_early_ns": worst(offsets[2], np.min),
-        "t_edges_per_period": (len(crossings(time, part["t"], rail / 2, True)) + len(crossings(time, part["t"], rail / 2, False))) / periods,
-        "strobes1_per_period": len(crossings(time, part["strobe1"], rail / 2, True)) / periods,
-        "strobes2_per_period": len(crossings(time, part["strobe2"], rail / 2, True)) / periods,
-        "ton1_ns": 1e9 * on_time(part, "gate1", gate_level),
-        "ton2_ns": 1e9 * on_time(part, "gate2", gate_level),
+        "t_edges_per_period": (len(edges_in_window(record, "t", rail / 2, True))
+                               + len(edges_in_window(record, "t", rail / 2, False))) / periods,
+        "strobes1_per_period": len(edges_in_window(record, "strobe1", rail / 2, True)) / periods,
+        "strobes2_per_period": len(edges_in_window(record, "strobe2", rail / 2, True)) / periods,
+        "ton1_ns": 1e9 * on_time(part, "gate1", SWITCH_THRESHOLD),
+        "ton2_ns": 1e9 * on_time(part, "gate2", SWITCH_THRESHOLD),
     }
+
+    # settling
+    refused = []
+    if np.max(np.abs(part["aid"])) > 1e-9:
+        refused.append("the bench's start-up aid still drives the output in the measured window")
+    if values["cap_share_pct"] > CAP_SHARE_LIMIT_PCT:
+        refused.append(f"the output is still settling: the capacitors take {values['cap_share_pct']:.2f}% of the load charge")
+    if refused:
+        for name in SETTLED_FIGURES:
+            del values[name]
+        if refusals is not None:
+            refusals.extend(refused)
+    return values
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     faults = []
+    refusals = []
     try:
-        values = figures(read_record(os.path.join(folder, "record.txt")), faults)
+        values = figures(read_record(os.path.join(folder, "record.txt")), faults, refusals)
     except (OSError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if faults:
         print("not locked: " + "; ".join(faults), file=sys.stderr)
+    if refusals:
+        print("refused (" + ", ".join(SETTLED_FIGURES) + " withheld): " + "; ".join(refusals), file=sys.stderr)
     return print_figures(values)
 
 
 def print_figures(values):
-    """Print each figure as "name = value" for the sign-off, or fail when one is not finite."""
-    if any(not np.isfinite(value) for value in values.values()):
-        print("error: a figure is not finite: " + ", ".join(name for name, value in values.items() if not np.isfinite(value)), file=sys.stderr)
+    """Print each finite figure as "name = value" for the sign-off.
+
+    A figure left out fails its row as one that gave no value, so a figure that is not finite is named on
+    stderr and left out. Nothing printed at all is a failure of the run.
+    """
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        print("error: a figure is not finite: " + ", ".join(bad), file=sys.stderr)
+    good = {name: value for name, value in values.items() if name not in bad}
+    if not good:
         return 1
-    for name, value in values.items():
+    for name, value in good.items():
         print(f"{name} = {value:.6g}")
     return 0
 

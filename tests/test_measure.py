@@ -9,9 +9,10 @@ from gelpatch.measure import PERIOD, RecordError
 STEPS = 400  # samples per period
 
 
-def clean_record(periods=40, code=37, vout=3.0, iload=10e-3, vdd18=1.8, ivdd=50e-6, ictl=100e-6):
+def clean_record(periods=40, code=37, vout=3.0, iload=10e-3, vdd18=1.8, ivdd=50e-6, ictl=100e-6, time=None):
     """A settled rectifier with round numbers: input power is a sine product, the output is DC."""
-    time = np.arange(periods * STEPS + 1) * PERIOD / STEPS
+    if time is None:
+        time = np.arange(periods * STEPS + 1) * PERIOD / STEPS
     phase = 2 * np.pi * time / PERIOD
     record = {name: np.zeros_like(time) for name in measure.COLUMNS.values()}
     record["time"] = time
@@ -39,11 +40,12 @@ def clean_record(periods=40, code=37, vout=3.0, iload=10e-3, vdd18=1.8, ivdd=50e
 
 
 def gate_pulses(time, zeros, offset, high):
-    """30 ns gate pulses with 1 ns edges, each falling offset after a current zero."""
+    """30 ns gate pulses with 1 ns edges, each through the switch's threshold offset after a current zero."""
     gate = np.zeros_like(time)
+    through = measure.SWITCH_THRESHOLD / high
     for zero in zeros:
-        rise = np.clip((time - (zero - 30e-9)) / 1e-9 + 0.5, 0, 1)
-        fall = np.clip(((zero + offset) - time) / 1e-9 + 0.5, 0, 1)
+        rise = np.clip((time - (zero - 30e-9)) / 1e-9 + through, 0, 1)
+        fall = np.clip(((zero + offset) - time) / 1e-9 + through, 0, 1)
         gate += high * rise * fall
     return gate
 
@@ -230,7 +232,7 @@ def test_coarse_jump_is_not_locked():
                                     for zero in zeros)
     values = measure.figures(record)
     assert values["dither_steps"] == 1
-    not_locked(record, "turns off up to 3.00 ns")
+    not_locked(record, "turns off up to 3.0")
 
 
 def test_missing_last_turn_on_is_not_locked():
@@ -248,26 +250,123 @@ def test_locked_flag_low_is_not_locked():
     not_locked(record, "locked flag")
 
 
+def refused(record, reason):
+    faults, refusals = [], []
+    values = measure.figures(record, faults, refusals)
+    assert any(reason in refusal for refusal in refusals), refusals
+    for name in measure.SETTLED_FIGURES:
+        assert name not in values
+    return values, faults
+
+
 def test_aid_left_on_is_refused():
     record = clean_record()
     record["aid"] = np.where(record["time"] > 20 * PERIOD, 1e-6, 0.0)
-    with pytest.raises(RecordError, match="aid"):
-        measure.figures(record)
+    values, faults = refused(record, "aid")
+    assert values["lock_ok"] == 1 and values["dither_steps"] == 0 and not faults
 
 
 def test_settling_record_is_refused():
     record = clean_record()
     # 5% more current than the load takes goes into the capacitors
     record["pin"] = record["pin"] + 0.05 * record["load"]
-    with pytest.raises(RecordError, match="settling"):
-        measure.figures(record)
+    values, faults = refused(record, "settling")
+    assert values["cap_share_pct"] == pytest.approx(5.0, rel=0.01)
+    assert values["lock_ok"] == 1 and values["lock_cycles"] == 1 and not faults
 
 
-def test_refusal_names_a_broken_lock():
+def test_refused_record_still_judges_its_lock():
     record = clean_record(code=127)
     record["pin"] = record["pin"] + 0.05 * record["load"]
-    with pytest.raises(RecordError, match="settling.*not locked: the code reaches an end stop"):
-        measure.figures(record)
+    values, faults = refused(record, "settling")
+    assert values["lock_ok"] == 0 and any("end stop" in fault for fault in faults)
+
+
+def test_refused_record_prints_lock_and_dither(tmp_path, capsys):
+    record = clean_record(code=0)
+    record["pin"] = record["pin"] + 0.05 * record["load"]
+    write(tmp_path / "record.txt", record)
+    assert measure.main(["measure", str(tmp_path)]) == 0
+    printed = capsys.readouterr()
+    assert "lock_ok = 0" in printed.out and "dither_steps = 0" in printed.out and "lock_cycles = 40" in printed.out
+    assert "eff_pct" not in printed.out and "reverse_pct" not in printed.out and "ictrl_ua" not in printed.out
+    assert "settling" in printed.err and "end stop" in printed.err
+
+
+def set_codes(record, code):
+    for bit in range(7):
+        record[f"c{bit}"] = 1.8 * ((code >> bit) & 1)
+
+
+def test_walking_code_is_not_locked():
+    # settled, every turn-off early, but the code walks from 84 to 87 over the last 32 periods
+    record = late_gates(clean_record(), -1e-9, -1e-9)
+    time = record["time"]
+    set_codes(record, np.clip(84 + ((time - 8 * PERIOD) // (8 * PERIOD)).astype(int), 84, 87))
+    not_locked(record, "the code spans 3 steps (84 to 87)")
+    assert measure.figures(record)["dither_steps"] == 3
+    assert "eff_pct" in measure.figures(record)
+
+    # one step either way is dither, not a walk
+    set_codes(record, np.where((time // PERIOD) % 3 == 0, 85, 84))
+    assert measure.figures(record)["lock_ok"] == 1
+
+
+def test_turn_off_judged_at_the_switch_threshold():
+    record = clean_record()
+    time = record["time"]
+    current = -record["emf_current"]
+    # gate 1 falls from 3 V over 10 ns through half its drive 2 ns before the zero, so its channel stops
+    # (0.65 V) 0.83 ns after it
+    for zero in measure.crossings(time, current, 0.0, True):
+        near = np.abs(time - zero) < 40e-9
+        ramp = np.clip(3.0 * ((zero - 2e-9 + 5e-9) - time) / 10e-9, 0, 3.0)
+        rise = np.clip((time - (zero - 30e-9)) / 1e-9, 0, 1)
+        record["gate1"] = np.where(near, np.minimum(ramp, 3.0 * rise), record["gate1"])
+    expected = -2e-9 + 5e-9 - 10e-9 * measure.SWITCH_THRESHOLD / 3.0
+    values = measure.figures(record)
+    assert values["toff1_late_ns"] == pytest.approx(1e9 * expected, abs=0.02)
+    assert values["toff2_late_ns"] == pytest.approx(0.0, abs=0.02)
+    not_locked(record, f"switch 1 turns off up to {1e9 * expected:.2f} ns")
+
+
+def test_worst_cycle_reverse_charge_in_both_orders():
+    pulse = 20e-3
+    for bad in (12, 35):
+        record = clean_record(ictl=0.0, iload=0.495 * pulse)
+        time = record["time"]
+        where = (time % PERIOD) / PERIOD
+        # 1% of each period's forward charge flows back after the falling current zero, 10% in one period
+        back = np.where(time // PERIOD == bad, pulse, 0.1 * pulse)
+        record["pin"] = np.where(where < 0.5, pulse, np.where(where < 0.55, -back, 0.0))
+        values = measure.figures(record)
+        assert values["reverse_cycle_pct"] == pytest.approx(10.0, rel=0.06)
+        assert values["reverse_pct"] == pytest.approx((31 * 1.0 + 10.0) / 32, rel=0.06)
+
+
+def test_edge_just_after_the_window_start_is_counted():
+    periods = 40
+    time = np.arange(periods * STEPS + 1) * PERIOD / STEPS
+    start = time[-1] - 32 * PERIOD
+    # no sample between 0.37 ns before the window's start and 0.37 ns after it; T and the strobes rise
+    # 0.2 ns after the start
+    time = time[np.abs(time - start) > 0.1e-9]
+    record = clean_record(time=time)
+    high = (np.sin(2 * np.pi * (time - start - 0.2e-9) / PERIOD) > 0).astype(float)
+    record["t"] = 1.8 * high
+    record["strobe1"] = 1.8 * high
+    record["strobe2"] = 1.8 * (1 - high)
+    values = measure.figures(record)
+    assert values["t_edges_per_period"] == pytest.approx(2.0, abs=0.005)
+    assert values["strobes1_per_period"] == pytest.approx(1.0, abs=0.005)
+    assert values["strobes2_per_period"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_figure_not_finite_is_left_out(capsys):
+    assert measure.print_figures({"eff_pct": float("nan"), "lock_ok": 1}) == 0
+    printed = capsys.readouterr()
+    assert "lock_ok = 1" in printed.out and "eff_pct" not in printed.out and "eff_pct" in printed.err
+    assert measure.print_figures({"eff_pct": float("nan")}) == 1
 
 
 def test_lock_counts_from_the_last_reset():
