@@ -169,19 +169,27 @@ the IP adds a multiple of the net output current, low-passed over half a period 
 at 1 mA), so the output settles as on a capacitor that many times smaller. The source is off for the first 8
 periods, in which the coil rings up, acts until period 56 and ramps to zero by period 60. The run is 96 periods
 long, and the last 32 are measured with the 1 uF alone. The measurement (`gelpatch/measure.py`) refuses a
-record in which the source still acts in the window or the output capacitors take more than 2% of the load
-charge.
+window in which the source still acts or the output capacitors take more than 2% of the load charge.
 
 Efficiency is output energy (load plus the change in the output capacitors) over the energy into the coil
 terminals and the 1.8 V rail. Reverse charge is the negative part of the current out of the vrect pin as a share
-of the positive part, and it is also split into the part that flows while a gate is high (`reverse_gate_pct`)
-and the part while both are low (`reverse_swing_pct`). The lock cycle is the first period after reset from which
-the code never again spans more than two adjacent values. A run counts as locked only if, over the last 32
-periods, the locked flag stays high, the code stays strictly between 0 and 127, each switch turns on in every
-period, and no turn-off comes later than 0.5 ns after its current zero. Otherwise `lock_cycles` is printed as
-the number of recorded periods plus one, `lock_ok` as 0, and the reason on stderr. Dither is the code's span
-over the last 32 periods. Turn-off offsets (gate fall minus the zero of the coil current that ends the
-conduction) are printed for each side.
+of the positive part, over the window (`reverse_pct`) and in the worst single carrier period (`reverse_cycle_pct`,
+each period running from the middle of one of switch 1's half periods to the next). It is also split into the
+part that flows while a switch's gate is above its threshold (`reverse_gate_pct`) and the part while both are
+below (`reverse_swing_pct`). The lock cycle is the first period after reset from which the code never again spans
+more than two adjacent values. A run counts as locked only if, over the last 32 periods, the locked flag stays
+high, the code stays strictly between 0 and 127 and spans at most one step, each switch turns on in every period,
+and no turn-off comes later than 0.5 ns after its current zero. Otherwise `lock_cycles` is printed as the number
+of recorded periods plus one, `lock_ok` as 0, and the reason on stderr. Dither is the code's span over the last
+32 periods. Turn-off offsets (gate fall minus the zero of the coil current that ends the conduction) are printed
+for each side. A turn-off is taken where the gate falls through 0.65 V, the threshold of one 600 um switch half
+at ff_hot (0.1 uA per square, the lowest of the three corners), so that it is never read before the channel
+stops. T edges and strobes are found on the whole record and counted inside the window.
+
+When the output is still settling, the measurement withholds only the figures that this spoils (efficiency,
+reverse charge and control current) and says why on stderr. Lock, dither, turn-offs, edges and the capacitors'
+share are still printed, so the lock and dither rows are judged in every run, and a withheld figure fails its
+row as a run that gave no value.
 
 The logic runs in the whole-circuit benches as the Yosys synthesis of `rtl/dll_ctrl.sv` to generic gates, written
 as XSPICE digital gates, because the same logic at transistor level costs several times the CPU budget of a run.
