@@ -1,17 +1,17 @@
 * whole-rectifier testbench body, shared by tran_full and tran_light
-* expects vpk, full, iload and the estimate vest (volts) as parameters
+* expects vpk, full, iload, the estimates vest (volts) and icoil (coil current amplitude), and the start-up
+* source's aid, aiddamp and tdamp as parameters
 
 .param rl={vest/iload}
 .param period={1/6.78meg}
-.param taid0={30*period}
-.param taid1={56*period}
-.param taid2={60*period}
 
 * receive coil, series tuned, Q of 30
+* The coil starts on its estimated steady state (current zero, series capacitor at its peak), because a ring-up
+* from rest would take about ten periods and pull the output down while it lasts.
 vemf emf ac2 sin(0 {vpk} 6.78meg)
 rcoil emf coil1 2
-lcoil coil1 coil2 1.408u
-ccoil coil2 ac1 391p
+lcoil coil1 coil2 1.408u ic=0
+ccoil coil2 ac1 391p ic={-icoil/(2*3.14159265*6.78meg*391p)}
 
 * supplies and ammeters
 vsup vdd18 0 {vdd}
@@ -40,22 +40,48 @@ vloadm out load 0
 rload load 0 {rl}
 
 * Operating point
-* The 1 uF off-chip capacitor (20 mOhm ESR) is on the output from the start, precharged to the estimate. While
-* the loop starts up and locks, a bench-only current source outside the IP adds aid times the net output current,
-* low-passed over half a period, so the output settles as on 1 uF/(1+aid) but keeps the ripple of the 1 uF. The
-* source is off until the search has ended, because at code 0 it would pull the output to the balance of the body
-* diodes, and it ramps to zero over the four periods before the measured window.
-.param tfilter={period/2}
-vaidgain aidgain 0 pwl(0 0 {taid0} 0 {taid0+period} 1 {taid1} 1 {taid2} 0)
+* The 1 uF off-chip capacitor (20 mOhm ESR) is on the output from the start, precharged to the estimate. Once the
+* loop reports lock, a bench-only current source outside the IP adds aid times the net output current, so the
+* output settles as on 1 uF/(1+aid) but keeps the ripple of the 1 uF. The net current is filtered by series
+* traps at the carrier and its first three harmonics, which remove the ripple as a one-period average would,
+* with about half a period of lag. Against the coil's envelope, which lags the output by about a microsecond,
+* the source also damps the output's deviation from its own low-pass (aiddamp siemens over tdamp). The source is
+* off until lock, because during the search it would pull the output towards the balance of a wrong code, and
+* it ramps to zero over the four periods before the measured window.
+.param taid1={56*period}
+.param taid2={60*period}
+.param wcarrier={2*3.14159265*6.78meg}
+vaidtime aidtime 0 pwl(0 1 {taid1} 1 {taid2} 0)
+bgate gate 0 v=max(0, min(1, v(locked)/{vdd}))
+rgate gate gateslow 1k
+cgate gateslow 0 {4*period/1k}
+baidgain aidgain 0 v=v(gateslow)*v(aidtime)
+
+* net output current, 1 V per A, and its traps (Q of 1 against 1 kOhm)
 bnet net 0 v=i(vpin)-i(vctlm)-i(vdrvm)-i(vloadm)
-rnet net netslow 1k
-cnet netslow 0 {tfilter/1k}
-baid 0 aid i={aid}*v(aidgain)*v(netslow)
+rnet net netfast 1k
+cnet netfast 0 {period/4/1k}
+bnetbuf netbuf 0 v=v(netfast)
+rtrap netbuf netavg 1k
+ltrap1 netavg trap1 {1k/wcarrier}
+ctrap1 trap1 0 {1/(wcarrier*1k)}
+ltrap2 netavg trap2 {1k/(2*wcarrier)}
+ctrap2 trap2 0 {1/(2*wcarrier*1k)}
+ltrap3 netavg trap3 {1k/(3*wcarrier)}
+ctrap3 trap3 0 {1/(3*wcarrier*1k)}
+ltrap4 netavg trap4 {1k/(4*wcarrier)}
+ctrap4 trap4 0 {1/(4*wcarrier*1k)}
+
+bout outcopy 0 v=v(out)
+rdamp outcopy outslow 1k
+cdamp outslow 0 {tdamp/1k}
+
+baid 0 aid i=v(aidgain)*({aid}*v(netavg)-{aiddamp}*(v(out)-v(outslow)))
 vaidm aid out 0
 cbig out esr 1u
 resr esr 0 20m
 
-.ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(esr)=0 v(netslow)=0
+.ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(esr)=0 v(outslow)={vest} v(outcopy)={vest}
 
 * Looser than the defaults, which halves the number of Newton iterations. The tolerances never limit the step on
 * nodes of a few femtofarads, and at a 0.5 ns step an idle latch now and then settled on its other state inside

@@ -2,7 +2,10 @@
 .param full=0
 .param iload=1m
 .param vest={0.957*vpk-0.41}
-.param aid=100
+.param icoil=1.9m
+.param aid=400
+.param aiddamp=2
+.param tdamp=0.3u
 .include rectifier_bench.inc
 .include ../spice/rectifier.spice
 .end
