@@ -202,18 +202,22 @@ def on_time(part, gate, level):
 def reverse_per_cycle(part):
     """Reverse over forward charge of the output pin in each whole carrier period of the window.
 
-    A cycle runs from the middle of one of switch 1's half periods to the middle of the next, so that each
-    holds both commutations whole.
+    A cycle runs from one positive peak of the coil current's fundamental to the next, so that it holds both
+    commutations whole. The peaks come from the fundamental because in the light range the coil current rings
+    through zero several times a period.
     """
     time = part["time"]
-    halves = half_periods(time, -part["emf_current"], SIDE_POLARITY[1])
-    middles = [(start + end) / 2 for start, end in halves]
+    current = -part["emf_current"]
+    phase = 2 * np.pi * time / PERIOD
+    angle = np.arctan2(integral(time, current * np.cos(phase)), integral(time, current * np.sin(phase)))
+    first = time[0] + ((np.pi / 2 - angle - phase[0]) / (2 * np.pi) % 1) * PERIOD
+    bounds = np.arange(first, time[-1], PERIOD)
     shares = []
-    for first, last in zip(middles[:-1], middles[1:]):
-        inside = (time >= first) & (time <= last)
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        inside = (time >= start) & (time <= end)
         forward = integral(time[inside], np.maximum(part["pin"][inside], 0))
-        if forward > 0:
-            shares.append(integral(time[inside], np.maximum(-part["pin"][inside], 0)) / forward)
+        backward = integral(time[inside], np.maximum(-part["pin"][inside], 0))
+        shares.append(backward / forward if forward > 0 else float("inf"))
     return np.array(shares)
 
 

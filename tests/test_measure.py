@@ -339,9 +339,17 @@ def test_worst_cycle_reverse_charge_in_both_orders():
         # 1% of each period's forward charge flows back after the falling current zero, 10% in one period
         back = np.where(time // PERIOD == bad, pulse, 0.1 * pulse)
         record["pin"] = np.where(where < 0.5, pulse, np.where(where < 0.55, -back, 0.0))
+        # the coil current rings through zero twice after each zero, as in the light range
+        ring = np.where(where % 0.5 < 0.1, 0.03 * np.sin(2 * np.pi * where * 20), 0.0)
+        record["emf_current"] = record["emf_current"] - ring
         values = measure.figures(record)
         assert values["reverse_cycle_pct"] == pytest.approx(10.0, rel=0.06)
         assert values["reverse_pct"] == pytest.approx((31 * 1.0 + 10.0) / 32, rel=0.06)
+        assert len(measure.reverse_per_cycle(measure.window(record))) == 31
+
+    # a cycle without forward charge has no finite share
+    record["pin"] = np.where(np.abs(time / PERIOD - 20.25) < 1, -0.01 * pulse, record["pin"])
+    assert not np.isfinite(measure.reverse_per_cycle(measure.window(record)).max())
 
 
 def test_edge_just_after_the_window_start_is_counted():

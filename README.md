@@ -164,12 +164,14 @@ in `benches/`.
 | logic_tb | self-checking RTL testbench with a plant model, every target code | failures, unknown_outputs |
 
 A whole-circuit run settles on its own 1 uF capacitor (20 mOhm ESR), which is on the output from the start and
-is precharged to an estimate of the balance. While the loop starts up and locks, a bench-only source outside
-the IP adds a multiple of the net output current, low-passed over half a period (10 times at 10 mA, 100 times
-at 1 mA), so the output settles as on a capacitor that many times smaller. The source is off for the first 8
-periods, in which the coil rings up, acts until period 56 and ramps to zero by period 60. The run is 96 periods
-long, and the last 32 are measured with the 1 uF alone. The measurement (`gelpatch/measure.py`) refuses a
-window in which the source still acts or the output capacitors take more than 2% of the load charge.
+is precharged to an estimate of the balance, and the coil starts on its estimated steady state. Once the loop
+raises its locked flag, a bench-only source outside the IP adds a multiple of the net output current (80 times
+at 10 mA, 400 times at 1 mA), filtered by traps at the carrier and its first three harmonics, so the output
+settles as on a capacitor that many times smaller. A damping term on the output's deviation from its own
+low-pass keeps it from ringing against the coil's envelope. The source ramps to zero from period 56 to 60. The
+run is 96 periods long, and the last 32 are measured with the 1 uF alone. The measurement
+(`gelpatch/measure.py`) refuses a window in which the source still acts or the output capacitors take more
+than 2% of the load charge.
 
 Efficiency is output energy (load plus the change in the output capacitors) over the energy into the coil
 terminals and the 1.8 V rail. Reverse charge is the negative part of the current out of the vrect pin as a share
