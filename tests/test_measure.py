@@ -348,7 +348,7 @@ def test_worst_cycle_reverse_charge_in_both_orders():
         assert len(measure.reverse_per_cycle(measure.window(record))) == 31
 
     # a cycle without forward charge has no finite share
-    record["pin"] = np.where(np.abs(time / PERIOD - 20.25) < 1, -0.01 * pulse, record["pin"])
+    record["pin"] = np.where(np.abs(time / PERIOD - 20.25) < 1.01, -0.01 * pulse, record["pin"])
     assert not np.isfinite(measure.reverse_per_cycle(measure.window(record)).max())
 
 
