@@ -381,6 +381,82 @@ estimates that precharge the output now follow the balances seen at tt in the cl
 0.545 at 10 mA and 0.957 vpk - 0.41 at 1 mA, within about 20 mV there), but the corners move the balance by
 about 50 mV either way.
 
+**A delay line in the start-up source stopped the run.** A one-period average built from two lossless lines
+(0.98 and 1.02 periods, so that their leftover ripples cancel) stopped every run with "time step too small" at
+the first turn-ons after the search began (tran_full at tt and ss_cold, 3 V peak, at 1.38 and 1.40 us;
+tran_light at ss_cold, 5 V peak, at 1.18 us). The same tt deck without the coil's initial state stopped at the
+same place, and with the lines replaced by traps it ran on. A line sets a breakpoint a delay after every corner
+of its input, and the pulsed output current has a corner at every switch edge. The source now filters the net
+current with series traps at the carrier and its first three harmonics (Q of 1 against 1 kOhm) behind a
+low-pass of a quarter period, which removes the periodic ripple as a one-period average would, with about 0.6
+periods of lag.
+
+**The start-up source after lock.** The source now starts once the loop raises its locked flag (filtered over
+four periods), so it never acts while the search moves the code, whenever the search ends. It adds aid times
+the filtered net current, and a damping term of aiddamp siemens on the output's deviation from its own
+low-pass, against the coil's envelope. A linear model of the output (the rectifier as an output resistance in
+series with the envelope's inductance, about 3.5 uH from 2L over 8/pi^2, on 1 uF) chose the gains: at 10 mA,
+aid 80 with 4 S over 0.5 us settled every case from 3 to 14 ohm and 2.5 to 5 uH to within the 2% rule, where
+the committed source (40, half-period low-pass, no damping) rang at 3 to 5 ohm. At 1 mA the output resistance is
+much higher (about 370 ohm at ss_cold, 5 V peak, read from the run below), so the damping only slows it and is
+kept small (aid 400, 2 S over 0.3 us). The coil also starts on its estimated steady state (current zero, series
+capacitor at -icoil/(omega C)).
+
+Trial runs on copies of the deck with 0.5 ns steps, one each (the light-range gains 400 in every row):
+
+| Run | Source | Capacitors' share | What the record shows |
+|---|---|---|---|
+| tran_light, ss_cold, 5 V peak | 4 S over 0.5 us | 3.76% | output 4.372 V at lock (period 18), 4.259 V at release, still 18 mV above its balance: the damping added 2 uF and slowed it |
+| tran_light, tt, 4 V peak | 2 S over 0.3 us | 3.30% | output settled at 4.3298 V by period 48; in the window the code walks 58 to 60 and each step moves the net current by about 0.09 mA |
+| tran_light, tt, 4 V peak | no damping, 4-period low-pass in the source's path | 11.5% | the source rings with a cycle of about 20 periods but releases the output within 0.1 mV of its balance; from period 86 both switches miss turn-ons and the coil current jumps to 31 mA |
+| tran_full, tt, 3 V peak | 80, 6 S over 0.7 us | 5.55% | the rectifier current jumps between two levels, see below |
+| tran_full, tt, 3 V peak | 80, 1 S over 0.3 us | 26.4% | the same, faster: the source drives a relaxation between the two levels |
+| tran_full, ss_cold, 3 V peak | 80, 6 S over 0.7 us | 8.45% | as at tt |
+| tran_full, ss_cold, 3 V peak | 80, 1 S over 0.3 us | 29.1% | as at tt |
+
+The committed deck (0.2 ns steps, aid 80 with 4 S over 0.5 us at 10 mA, aid 400 with 2 S over 0.3 us at 1 mA)
+gave, one run each, with up to eight whole-circuit runs of all kinds sharing the machine:
+
+| Run | Capacitors' share | Judged figures | Lock and dither | Analysis time |
+|---|---|---|---|---|
+| tran_full, tt, 4 V peak | 0.18% | 90.74%, reverse charge 0.51% (worst cycle 0.51%) | 36 cycles, 1 step | 1058 s |
+| tran_full, ff_hot, 3 V peak | 16.7% (7.6% in the clean-clone CI run) | withheld | 54 cycles, 1 step | 1008 s |
+| tran_light, tt, 5 V peak | 1.44% (4.1% in CI) | 78.90%, reverse charge 6.76% (worst cycle 6.97%) | not locked: the code spans 69 to 71 | 1055 s |
+| tran_light, ss_cold, 5 V peak | 2.73% (13.0% in CI) | withheld | 28 cycles, 1 step | 1001 s |
+| tran_light, ss_cold, 3 V peak | 87.9% (26.2% in CI) | withheld | 52 cycles, 1 step | 1143 s |
+
+At 4 and 5 V peak the source now brings the output to its balance within about 0.1 mV by release. What is left
+there is the loop's dither: at tran_light, ss_cold, 5 V peak the code alternates between 55 and 56, the net
+current is about 0 at 55 and +0.06 mA at 56, so the window's share depends on how long each code holds. At 3 V
+peak, in both ranges, the rectifier has two operating levels (below), and the faster source drives a relaxation
+between them that the slower committed source did not (tran_full ff_hot and tran_light ss_cold, 3 V peak, are
+worse than in the clean-clone CI run).
+
+**Two operating levels at 3 V peak (open).** At 3 V peak and 10 mA the rectifier has two operating
+levels at the same output voltage and code. In the high one the coil current peaks at 25 to 28 mA and the
+rectifier gives 12 to 13.4 mA; in the low one it peaks at 18 to 21 mA and gives 7 to 9.5 mA (tran_full, tt and
+ss_cold, 3 V peak, 0.5 ns steps). In the low level the commutation ring lifts the AC node to about 1.9 V after
+it first falls below ground, and the switch turns on about 23 ns after that fall; in the high level the ring
+reaches about 1 V and the switch turns on about 12 ns after it. The later turn-on leaves the body diode
+conducting longer, the coil current falls, and the ring grows, so each level holds itself. Nearly every change
+of level comes with a code step, high at the upper code and low at the lower (74 and 73 at tt, 56 and 55 at
+ss_cold), and the loop dithers between exactly these two codes. The step between levels is 4 to 6 mA, about half
+the load, so the output on the bare 1 uF moves by 0.3 to 0.5 mV a period in either level (the low level's
+balance is near 2.08 V at tt, the high level's above 2.17 V) and is never still for 32 periods. A start-up
+source can only speed this relaxation up, and a faster one makes it worse (26 and 29% against 5.5 and 8.5%
+above). The light range shows the same at 3 V peak (tran_light, ss_cold, committed deck): 7.4 mA coil peak and 2.2 mA
+from the rectifier in the high level, 3.3 to 4.3 mA and 0.5 to 0.8 mA in the low one, against a 1 mA load. The
+cause is in the IP's turn-on after the commutation ring, and it needs a fix there before the 3 V peak runs can be
+judged.
+
+**Refusal hid lock and dither.** The measurement used to refuse a run before printing any figure, so runs that
+failed lock or dither on their codes alone gave no figure at all. It now prints lock, dither, turn-offs, edges
+and the capacitors' share whatever the settling, and withholds only efficiency, reverse charge and control
+current, each of which then fails its row as a run that gave no value (tried on a trial configuration: a post
+that exits 0 and leaves a figure out fails that row with "no line was printed"; a post that exits non-zero
+voids every figure of the run). A code span over one step in the last 32 periods is now a lock fault, so a run
+whose code walks no longer passes on its locked flag.
+
 **The extracted comparator moved the lock point.** With the extracted comparator and bias, every judged
 full-range turn-off came 3.9 to 9.4 ns before the current zero in the clean-clone CI run, against 0.6 to 2.8 ns
 on the schematics, and the efficiency fell by about one point. At tt, 4 V peak the strobe comes 11.1 to 11.7 ns
