@@ -6,8 +6,8 @@
 .param period={1/6.78meg}
 
 * receive coil, series tuned, Q of 30
-* The coil starts on its estimated steady state (current zero, series capacitor at its peak), because a ring-up
-* from rest would take about ten periods and pull the output down while it lasts.
+* The coil starts with the current amplitude that the load needs (current zero, series capacitor at its peak)
+* instead of ringing up from rest over about ten periods.
 vemf emf ac2 sin(0 {vpk} 6.78meg)
 rcoil emf coil1 2
 lcoil coil1 coil2 1.408u ic=0
@@ -44,7 +44,7 @@ rload load 0 {rl}
 * loop reports lock, a bench-only current source outside the IP adds aid times the net output current, so the
 * output settles as on 1 uF/(1+aid) but keeps the ripple of the 1 uF. The net current is filtered by series
 * traps at the carrier and its first three harmonics, which remove the ripple as a one-period average would,
-* with about half a period of lag. Against the coil's envelope, which lags the output by about a microsecond,
+* with about 0.6 periods of lag. Against the coil's envelope, which lags the output by about a microsecond,
 * the source also damps the output's deviation from its own low-pass (aiddamp siemens over tdamp). The source is
 * off until lock, because during the search it would pull the output towards the balance of a wrong code, and
 * it ramps to zero over the four periods before the measured window.

@@ -399,8 +399,10 @@ series with the envelope's inductance, about 3.5 uH from 2L over 8/pi^2, on 1 uF
 aid 80 with 4 S over 0.5 us settled every case from 3 to 14 ohm and 2.5 to 5 uH to within the 2% rule, where
 the committed source (40, half-period low-pass, no damping) rang at 3 to 5 ohm. At 1 mA the output resistance is
 much higher (about 370 ohm at ss_cold, 5 V peak, read from the run below), so the damping only slows it and is
-kept small (aid 400, 2 S over 0.3 us). The coil also starts on its estimated steady state (current zero, series
-capacitor at -icoil/(omega C)).
+kept small (aid 400, 2 S over 0.3 us). The coil also starts with the current amplitude that the load needs (current zero,
+series capacitor at -icoil/(omega C)). This matters less than expected: the switches stay off until the search
+starts at period 8, and with the output precharged above the body diodes' balance the coil current falls to 1
+to 5 mA within a few periods in every run above (tran_full, tt, 4 V peak: 15 mA in period 0, 4.8 mA in period 4).
 
 Trial runs on copies of the deck with 0.5 ns steps, one each (the light-range gains 400 in every row):
 
