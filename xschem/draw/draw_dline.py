@@ -171,29 +171,31 @@ for i in range(1, STAGES + 1):
     # Every bit is made of whole unit cells, so each load and its switch parasitics scale together. Loads
     # are parked at the level their node holds while t is high, when the code changes, so connecting one
     # shares no charge and cannot make an edge. The first half is low then, the second half high.
+    # The cells of one bit are a single instance with the kit's mult, which copies the device exactly and
+    # scales its mismatch, so the whole-circuit runs evaluate one device where they evaluated 2^k.
     if i in FINE_STAGES:
-        cells = [(k, 1, n) for k in range(4) for n in range(2 ** k)]
+        cells = [(k, 1, 2 ** k) for k in range(4)]
     elif i in COARSE_STAGES:
-        cells = [(k, COARSE_UNITS, n) for k in range(4, 7) for n in range(2 ** (k - 4))]
+        cells = [(k, COARSE_UNITS, 2 ** (k - 4)) for k in range(4, 7)]
     else:
         cells = []
-    for j, (k, units, n) in enumerate(cells):
-        tag = f"{i}_{k}_{n}"
+    for j, (k, units, copies) in enumerate(cells):
+        tag = f"{i}_{k}"
         x = 900 + 900 * j
         fingers = int(units)
         w_switch = round(0.44 * fingers, 2) if fingers > 1 else 0.42
         labels = j == 0 and i in (FINE_STAGES[0], COARSE_STAGES[0])
         s.mos("n18", f"MSWN{tag}", x, y, r, f"c{k}", f"s{tag}", "gnd", w_switch, 0.15, fingers,
-              note="switch, scaled with its load" if labels else None)
-        s.mos("p18", f"MSWP{tag}", x, y + 100, r, f"cb{k}", f"s{tag}", "vdd18", w_switch, 0.15, fingers)
+              "switch, scaled with its load" if labels else None, copies)
+        s.mos("p18", f"MSWP{tag}", x, y + 100, r, f"cb{k}", f"s{tag}", "vdd18", w_switch, 0.15, fingers, None, copies)
         s.mos("n18", f"MCN{tag}", x + 250, y, "gnd", f"s{tag}", "gnd", "gnd", round(UNIT_W * units, 2), UNIT_L, fingers,
-              note=("fine unit" if units == 1 else "coarse unit, 15.5 fine steps over six stages") if labels else None)
+              ("fine unit" if units == 1 else "coarse unit, 15.5 fine steps over six stages") if labels else None, copies)
         if i <= HALF:
             s.mos("n18", f"MPK{tag}", x + 650, y, f"s{tag}", f"cb{k}", "gnd", "gnd", w_switch, 0.15, fingers,
-                  "parks the load" if labels else None)
+                  "parks the load" if labels else None, copies)
         else:
             s.mos("p18", f"MPK{tag}", x + 650, y, f"s{tag}", f"c{k}", "vdd18", "vdd18", w_switch, 0.15, fingers,
-                  "parks the load" if labels else None)
+                  "parks the load" if labels else None, copies)
 
     # The second half starts inverted, so each half's threshold error cancels the other's in rise against fall.
     if i == HALF:

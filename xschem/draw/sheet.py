@@ -61,10 +61,10 @@ class Sheet:
     def text(self, x, y, text, size=0.2):
         self.lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def mos(self, kind, name, x, y, d, g, s, b, w, l, nf=1, note=None):
+    def mos(self, kind, name, x, y, d, g, s, b, w, l, nf=1, note=None, mult=1):
         model = MODELS[kind]
         self.place(f"sky130_fd_pr/{model}.sym", x, y,
-                   f"name={name} W={w} L={l} nf={nf} mult=1 model={model} spiceprefix=X\n{JUNCTIONS}",
+                   f"name={name} W={w} L={l} nf={nf} mult={mult} model={model} spiceprefix=X\n{JUNCTIONS}",
                    {"D": d, "G": g, "S": s, "B": b}, note)
 
     def res(self, name, x, y, p, m, l, note=None, b="gnd"):
