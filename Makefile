@@ -52,8 +52,8 @@ signoff: all
 test: check-schematics all pytest test-logic
 	status=0; signoff run signoff/core.toml || status=$$?; \
 	signoff run signoff/rectifier.toml || status=$$?; \
-	echo "simulation time of each bench run:"; $(PYTHON) scripts/run_times.py build/signoff/core || true; \
-	$(PYTHON) scripts/run_times.py build/signoff/rectifier || true; \
+	echo "simulation time of each bench run:"; \
+	$(PYTHON) scripts/run_times.py build/signoff/core build/signoff/rectifier || true; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

@@ -72,5 +72,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata record.txt v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) i(vaidm) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
-rusage time
+rusage all
+echo CPU time (seconds) = `ps -o times= -p $$`
 .endc
