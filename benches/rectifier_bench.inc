@@ -57,10 +57,11 @@ resr esr 0 20m
 
 .ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(esr)=0 v(netslow)=0
 
-* Looser than the defaults, which halves the number of Newton iterations. The tolerances never limit the step on
-* nodes of a few femtofarads, and at a 0.5 ns step an idle latch now and then settled on its other state inside
-* one Newton solve, so the step is capped at 0.2 ns.
-.option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+* Looser than the defaults, which halves the number of Newton iterations. KLU, because its factor and solve take
+* half the time of Sparse's here. At a 0.5 ns step an idle latch of the delay line now and then settled on its
+* other state within one step, with every solver and tolerance tried (design notes, Delay line), so the step is
+* capped at 0.2 ns.
+.option klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -183,6 +183,33 @@ capped at 0.2 ns the same deck (old logic) and tran_full at ff_hot, 4 V peak (ne
 two. The cap roughly doubles the run time (1340 and 1420 s of analysis against about 700 s, eight runs at once).
 A charge tolerance of 1e-15 instead of 1e-13 was slower still and was stopped.
 
+The cap is still there, and its cause is not found. The events belong to one moment of the period: about 6 ns
+after every T edge the other comparator's above output rises on the ring of its AC node while that side is not
+armed (tran_full, ff_hot, 5 V peak, every half period after lock). At a 0.5 ns maximum step one of these moments in
+about two hundred ends with a latch of the line in its other state, with every input of that latch at ground at
+the time points on both sides:
+
+| Run (tran_full, 0.5 ns maximum step) | What flipped |
+|---|---|
+| ff_hot, 5 V, Sparse | the T latch, 6.2 ns after T rose (8.70 us) |
+| ff_hot, 4 V, Sparse | T rose and fell back within 0.28 ns, then a half period went by without an edge (6.19 us) |
+| ff_hot, 4 V, Sparse, chgtol 1e-14 | the clear arm armed itself (6.05 us), and the next above2 edge cleared T |
+| ff_hot, 5 V, KLU, merged loads | T fell 6.3 ns after it rose (7.67 us) |
+| tt, 4 V and 3 V, KLU, merged loads | T rose and fell within 0.13 ns (5.90 us), and a T pulse of 13 ns (4.06 us) |
+| ff_hot, 3 V, KLU, merged loads | a T pulse of 10 ns (3.91 us) |
+| tt, 4 V, KLU, merged loads, 1 ns step | T fell 6.8 ns after it rose (9.51 us) |
+
+A charge tolerance ten times tighter shortened the median step to 0.33 ns and did not stop it, so the truncation
+error is not the whole story. KLU kept every edge at ff_hot, 4 and 5 V, with the loads as they were, which first
+pointed at Sparse reusing the pivot order of the first time point, but with the merged loads KLU flipped as well.
+The kit's cell netlists give their transistors no junction areas, so the inner nodes of the series stacks (in
+the and2 that gates each arm and in the nor3 of each latch) carry only overlap capacitance and float whenever both
+of their transistors are off. A profiling-only copy of the ff_hot, 5 V run (KLU, merged loads) with junction areas
+on every kit transistor still flipped, 6.5 ns after an edge. With the step capped at 0.3 ns the same ff_hot, 5 V run
+kept every edge (one run, 50,666 time points against 32,857 at 0.5 ns and about 73,000 at 0.2 ns), which is too
+little to rely on, so the 0.2 ns cap stays. The larger step also moves the lock point where nothing flips: tt,
+4 V peak tracked at codes 74 to 76 at 0.5 ns against 71 to 72 at 0.2 ns (90.78 against 90.72% efficiency).
+
 ## Logic
 
 **Transistor-level logic too slow.** The synthesized logic (958 transistors in 97 kit cells) costs about 47 CPU
@@ -252,8 +279,63 @@ longer width. The testbench picks its format text with an if statement.
 **XSPICE tightens the time step.** Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit,
 which multiplies the time points. The decks restore it with `set xtrtol=7`.
 
-**KLU is slower here.** With KLU the same 0.4 us took 17 times more Newton iterations than with the default
-sparse solver, so the decks keep the default solver with gear integration.
+**KLU is faster here.** An older note found KLU 17 times slower in Newton iterations. With the present decks it
+is not: tran_full at ff_hot, 4 V peak, 0.5 ns maximum step, took 205,049 iterations with KLU against 205,457 with
+Sparse, and 81 s of matrix factor and solve against 139 s. With the step capped at 0.2 ns (tt, 4 V peak) KLU took
+296,496 iterations against 296,399 and gave the same figures to the last digit printed, within 0.004 points of
+efficiency. The whole-circuit decks use KLU. The block benches keep Sparse.
+
+**Run cost of a whole-circuit run.** Profile of tran_full at tt, 4 V peak, full range, with the deck as it was
+before the changes below (Sparse, step capped at 0.2 ns), rerun by hand from its signoff run folder while three
+runs of ours and about ten of other users shared the 8 cores:
+
+| Figure | Value |
+|---|---|
+| Accepted time points (rejected) | 73,069 (2,211) |
+| Newton iterations | 296,399, 4.06 a time point |
+| Analysis time (wall) and CPU time | 1139 s and 911 s |
+| Matrix load (device evaluation) | 771.5 s, 68% |
+| Matrix factor and solve | 176.4 s and 69.9 s, 21% together |
+| Truncation error and the rest (XSPICE events) | 24.5 s and 97 s |
+
+The share of each block was found by substitution. Profiling-only copies of the same deck, run from 0 to 2 us,
+added an idle copy of one block whose analog pins were copies of the real ones (voltage-controlled sources, so
+the circuit and its time points stayed the same). Matrix load time over the 2 us, against 91 s for the deck
+itself (two runs, 90.7 and 91.7 s):
+
+| Copy added | BSIM4 devices | Matrix load | Added |
+|---|---|---|---|
+| dline | 489 | 183.4 s | 92 s |
+| both ls_switch | 170 | 147.4 s | 56 s |
+| both comparators (extracted) | 118 | 135.2 s | 44 s |
+| the logic (XSPICE gates) | 0 | 90.9 s | none |
+| bias and hs_pair | 20 | 92.7 s | 1.5 s |
+
+The added times sum to twice the deck's own, because a larger matrix runs slower per device on a shared machine,
+so only the proportions hold: the delay line is about half of the device evaluation, the switches about 30% and
+the comparators about 20%. Of the line's devices, 288 were its switched loads, four devices per unit cell.
+Each load bit is now one instance with the kit's mult (2^k copies), which the kit copies exactly and whose
+mismatch it scales by the same area. The same 2 us then took the same 38,732 iterations and 10,162 time points,
+3568 instead of 4534 equations, and 59.5 s of matrix load instead of 91 s. The dline bench at tt gave the same
+figures within its own numerical scatter (reach 30.52 against 30.53 ns and 81.72 against 81.73 ns, fine step
+0.490 against 0.491 ns, coarse boundary steps within 0.05 ns), dline_loop the same delays (57.29 and 54.85 ns)
+with 8.8 against 7.1% overshoot, and the dline bench at ss_cold and ff_hot met the same rows as before.
+
+With the merged loads and KLU, tran_full at tt, 4 V peak, full range, step still capped at 0.2 ns (signoff run,
+three of ours and about six other runs on the 8 cores) took 73,071 time points, 296,496 iterations, 599.6 s of
+analysis and 597 s of CPU, against 911 s of CPU for the same run before, with the same figures (90.72%
+efficiency, 0.507% reverse charge, lock in 36 cycles, code 71, 2.00 T edges and 1.00 strobes a side per period).
+Device evaluation is still 72% of it. No CI run of this has been made. From the CPU ratio, tran_full at tt, 4 V
+peak should take about 550 to 600 s of analysis with eight runs at once, against a budget of 300 s, and the whole
+of CI about 250 CPU minutes, against 160. The budget is not met while the cap stays (Delay line, "A T edge came
+back a few ns after it fell").
+
+**Bypass moved the lock point.** ngspice-45 has bypass off by default, and BSIM4 honours `.option bypass=1`: it
+skips the model evaluation of a device whose terminal voltages moved less than the tolerances since the last
+iteration. Over the same 2 us it cut matrix load from 91 to 53 s with 1% more iterations, but a whole run (tran_full,
+tt, 4 V peak, KLU, merged loads, 0.5 ns step) ramped to code 96 and tracked at 91 to 93, against 74 to 76 for the
+same deck without bypass, so the reference loop of the line, which integrates small currents, does not tolerate
+it. Bypass is not used.
 
 **Control-language comparisons.** In ngspice's control language `>` redirects output, so expressions such as
 `v(c6) > 0.9` fail. The decks use `gt` and `lt`.
