@@ -422,17 +422,27 @@ gave, one run each, with up to eight whole-circuit runs of all kinds sharing the
 | Run | Capacitors' share | Judged figures | Lock and dither | Analysis time |
 |---|---|---|---|---|
 | tran_full, tt, 4 V peak | 0.18% | 90.74%, reverse charge 0.51% (worst cycle 0.51%) | 36 cycles, 1 step | 1058 s |
+| tran_full, ss_cold, 5 V peak | 0.23% | 91.46%, reverse charge 0.77% (worst cycle 0.78%) | 20 cycles, 1 step | 1059 s |
+| tran_full, ff_hot, 4 V peak | 0.11% | 90.38%, reverse charge 0.49% (worst cycle 0.50%) | 36 cycles, 1 step | 1137 s |
+| tran_full, ff_hot, 5 V peak | 0.30% | 91.60%, reverse charge 0.69% (worst cycle 0.70%) | 30 cycles, 1 step | 1129 s |
 | tran_full, ff_hot, 3 V peak | 16.7% (7.6% in the clean-clone CI run) | withheld | 54 cycles, 1 step | 1008 s |
-| tran_light, tt, 5 V peak | 1.44% (4.1% in CI) | 78.90%, reverse charge 6.76% (worst cycle 6.97%) | not locked: the code spans 69 to 71 | 1055 s |
+| tran_light, tt, 3 V peak | 0.52% | 80.72%, reverse charge 5.32% (worst cycle 5.40%) | 54 cycles, 1 step | 1052 s |
+| tran_light, tt, 4 V peak | 2.48% (4.1% in CI) | withheld | 42 cycles, 1 step | 1048 s |
+| tran_light, tt, 5 V peak | 1.44% (3.1% in CI) | 78.90%, reverse charge 6.76% (worst cycle 6.97%) | not locked: the code spans 69 to 71 | 1055 s |
+| tran_light, ss_cold, 4 V peak | 5.28% (7.3% in CI) | withheld | not locked: the code spans 55 to 57 | 975 s |
 | tran_light, ss_cold, 5 V peak | 2.73% (13.0% in CI) | withheld | 28 cycles, 1 step | 1001 s |
 | tran_light, ss_cold, 3 V peak | 87.9% (26.2% in CI) | withheld | 52 cycles, 1 step | 1143 s |
+| tran_light, ff_hot, 4 V peak | 1.82% (4.3% in CI) | 76.82%, reverse charge 5.59% (worst cycle 5.67%) | 62 cycles, 1 step | 1033 s |
 
-At 4 and 5 V peak the source now brings the output to its balance within about 0.1 mV by release. What is left
-there is the loop's dither: at tran_light, ss_cold, 5 V peak the code alternates between 55 and 56, the net
-current is about 0 at 55 and +0.06 mA at 56, so the window's share depends on how long each code holds. At 3 V
-peak, in both ranges, the rectifier has two operating levels (below), and the faster source drives a relaxation
-between them that the slower committed source did not (tran_full ff_hot and tran_light ss_cold, 3 V peak, are
-worse than in the clean-clone CI run).
+At 4 and 5 V peak the source now brings the output to its balance within about 0.1 mV by release, and the
+full-range runs there stay judged with the figures of the clean-clone CI run. What is left in the light range is
+the loop's dither and walk after release: each code step moves the net current by 0.045 to 0.09 mA, 4.5 to 9% of
+the load (at ss_cold, 5 V peak the net current is about 0 at code 55 and +0.06 mA at 56), so the window's share
+depends on how long each code holds, and the source can only settle the output to the balance of the code that
+holds when it is released. At 3 V peak the rectifier has two operating levels (below), and the faster source
+drives a relaxation between them that the slower source of the CI run did not. tran_full at tt and ss_cold, 3 V
+peak, and tran_light at tt and ss_cold, 4 V peak (runs above) were not rerun on the committed deck, nor were
+the other light-range runs at ff_hot.
 
 **Two operating levels at 3 V peak (open).** At 3 V peak and 10 mA the rectifier has two operating
 levels at the same output voltage and code. In the high one the coil current peaks at 25 to 28 mA and the
