@@ -440,9 +440,9 @@ the loop's dither and walk after release: each code step moves the net current b
 the load (at ss_cold, 5 V peak the net current is about 0 at code 55 and +0.06 mA at 56), so the window's share
 depends on how long each code holds, and the source can only settle the output to the balance of the code that
 holds when it is released. At 3 V peak the rectifier has two operating levels (below), and the faster source
-drives a relaxation between them that the slower source of the CI run did not. tran_full at tt and ss_cold, 3 V
-peak, and tran_light at tt and ss_cold, 4 V peak (runs above) were not rerun on the committed deck, nor were
-the other light-range runs at ff_hot.
+drives a relaxation between them that the slower source of the CI run did not. Not run on the committed deck: tran_full at tt and
+ss_cold, 3 V peak (only the trial runs above, with other damping), tran_full at tt, 5 V peak and ss_cold, 4 V
+peak, and tran_light at ff_hot, 3 and 5 V peak.
 
 **Two operating levels at 3 V peak (open).** At 3 V peak and 10 mA the rectifier has two operating
 levels at the same output voltage and code. In the high one the coil current peaks at 25 to 28 mA and the
