@@ -331,12 +331,13 @@ of CI about 250 CPU minutes, against 160. The budget is not met while the cap st
 back a few ns after it fell").
 
 The deck with the merged loads and KLU (0.2 ns cap) was also run at ff_hot, 5 V peak (91.59%, 0.693% reverse
-charge, lock in 30 cycles, one step of dither, 2.00 T edges and 1.00 strobes a side), ff_hot, 3 V and tt, 3 V
+charge, lock in 30 cycles, one step of dither, 2.00 T edges and 1.00 strobes a side), ff_hot, 4 V peak (90.39%,
+0.494%, lock in 36 cycles, one step, 2.00 and 1.00), ff_hot, 3 V and tt, 3 V
 (both refused by the settling rule, 6.9% and 27.7% of the load charge in the capacitors) and tran_light at tt,
 3 V peak (80.64%, lock in 22 cycles, one step). Every T edge was kept except one at tt, 3 V: T fell at 3.616 us
 and rose again 13.5 ns later, one switch turned on for a few ns and the next two periods were disturbed. The deck
 as it was before (Sparse, unit-cell loads) gives the same pulse at the same time, so it is not from these changes,
-and it is left open with the other T events above.
+and it stays open with the other T events (Delay line, "A T edge came back a few ns after it fell").
 
 **Bypass moved the lock point.** ngspice-45 has bypass off by default, and BSIM4 honours `.option bypass=1`: it
 skips the model evaluation of a device whose terminal voltages moved less than the tolerances since the last
