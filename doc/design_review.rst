@@ -298,7 +298,7 @@ covers it. Runs are named by bench, corner and EMF peak.
        four agreeing decisions for a step, eight for a second step the same way (design notes).
      - ``logic_tb``: every target, late chains in the plant, noise under and at the target, and a lock point that
        drifts three codes after the search (slowest lock 39 periods, dither 1 over 449 cases). Whole circuit,
-       lock and dither read from the record: tran_full tt 4 V 42 cycles, ss_cold 3 V 49, ss_cold 5 V 38,
-       ff_hot 3 V 36, ff_hot 5 V 36; tran_light tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40, ff_hot 3 V 36,
-       ff_hot 5 V 36; one step of dither or none in each.
+       lock and dither read from the record: tran_full tt 4 V 42 cycles, tt 5 V 36, ss_cold 3 V 49, ss_cold
+       5 V 38, ff_hot 3 V 36, ff_hot 5 V 36; tran_light tt 3 V 47, tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40,
+       ff_hot 3 V 36, ff_hot 5 V 36; one step of dither or none in each.
      - open (every corner not yet run; the bench's aid starts during the search)

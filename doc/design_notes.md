@@ -256,10 +256,12 @@ output was still settling):
 | Run | Search path | Search result | Lock (cycles) | Last 32 periods | Turn-off, last 32 periods (ns) |
 |---|---|---|---|---|---|
 | tran_full, tt, 4 V | 64, 96, 80, 72, 76, 74, 73 | 72 | 42 | 71 to 72 | -6.5 to -5.7 |
+| tran_full, tt, 5 V | 64, 96, 80, 72, 76, 74, 73 | 72 | 36 | 72 to 73 | -6.2 to -5.5 |
 | tran_full, ss_cold, 3 V | 64, 32, 48, 56, 52, 54, 53 | 52 | 49 | 51 to 52 | -9.1 to -8.1 |
 | tran_full, ss_cold, 5 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 38 | 55 to 56 | -8.6 to -7.7 |
 | tran_full, ff_hot, 3 V | 64, 96, 80, 88, 84, 86, 85 | 84 | 36 | 84 to 85 | -4.8 to -3.7 |
 | tran_full, ff_hot, 5 V | 64, 96, 80, 88, 84, 86, 85 | 85 | 36 | 85 to 86 | -5.0 to -3.9 |
+| tran_light, tt, 3 V | 64, 96, 80, 72, 68, 70, 69 | 68 | 47 | 68 to 69 | -4.0 to -3.3 |
 | tran_light, tt, 4 V | 64, 96, 80, 72, 68, 66, 67 | 67 | 49 | 69 to 70 | -4.1 to -3.5 |
 | tran_light, ss_cold, 3 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 48 | 51 | -4.9 to -4.5 |
 | tran_light, ss_cold, 5 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 40 | 54 to 55 | -5.7 to -4.8 |
@@ -267,13 +269,14 @@ output was still settling):
 | tran_light, ff_hot, 5 V | 64, 96, 80, 72, 76, 78, 79 | 78 | 36 | 78 to 79 | -5.7 to -4.7 |
 
 The first runs at tt, 4 V peak, with three agreeing decisions for a step and six for a second one the same way,
-took the same search path and locked in the same number of cycles. The bench judged five of these runs in full:
-tran_full at tt, 4 V peak (90.7% efficiency), at ss_cold, 5 V peak (91.5%), at ff_hot, 5 V peak (91.6%), and
-tran_light at tt, 4 V peak (80.3%, with 1.86% of the load charge in the capacitors) and at ff_hot, 5 V peak (75.4%,
-every turn-on made and no turn-off late, where the ramp had lost lock). It refused the other five, whose output was
-still settling (2.5 to 29.8% of the load charge in the capacitors). At tran_light, ss_cold, 3 V peak trial 56 read
-early at period 28 (-5.5 ns, output 2.458 V), and the lock point then moved down five codes as the bench's start-up
-aid lifted the output to 2.59 V, so tracking stepped from 56 to 50 in 12 periods and settled on 51. At tran_full,
+took the same search path and locked in the same number of cycles. The bench judged seven of these runs in full:
+tran_full at tt, 4 and 5 V peak (90.7% and 92.0% efficiency), at ss_cold, 5 V peak (91.5%) and at ff_hot, 5 V peak
+(91.6%), and tran_light at tt, 3 and 4 V peak (80.5% and 80.3%) and at ff_hot, 5 V peak (75.4%, every turn-on made
+and no turn-off late, where the ramp had lost lock). The tt runs at 5 V (tran_full) and 3 V (tran_light) are two of
+those where the ramp's tracking wandered over three codes. The bench refused the other five, whose output was still
+settling (2.5 to 29.8% of the load charge in the capacitors). At tran_light, ss_cold, 3 V peak trial 56 read early
+at period 28 (-5.5 ns, output 2.458 V), and the lock point then moved down five codes as the bench's start-up aid
+lifted the output to 2.59 V, so tracking stepped from 56 to 50 in 12 periods and settled on 51. At tran_full,
 ss_cold, 3 V peak the output swung 2.045 to 2.161 V while the aid acted, and tracking went from 52 to 50 and back
 to 51 and 52.
 
