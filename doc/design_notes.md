@@ -301,10 +301,12 @@ output was still settling):
 | Run | Search path | Search result | Lock (cycles) | Last 32 periods | Turn-off, last 32 periods (ns) |
 |---|---|---|---|---|---|
 | tran_full, tt, 4 V | 64, 96, 80, 72, 76, 74, 73 | 72 | 42 | 71 to 72 | -6.5 to -5.7 |
+| tran_full, tt, 5 V | 64, 96, 80, 72, 76, 74, 73 | 72 | 36 | 72 to 73 | -6.2 to -5.5 |
 | tran_full, ss_cold, 3 V | 64, 32, 48, 56, 52, 54, 53 | 52 | 49 | 51 to 52 | -9.1 to -8.1 |
 | tran_full, ss_cold, 5 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 38 | 55 to 56 | -8.6 to -7.7 |
 | tran_full, ff_hot, 3 V | 64, 96, 80, 88, 84, 86, 85 | 84 | 36 | 84 to 85 | -4.8 to -3.7 |
 | tran_full, ff_hot, 5 V | 64, 96, 80, 88, 84, 86, 85 | 85 | 36 | 85 to 86 | -5.0 to -3.9 |
+| tran_light, tt, 3 V | 64, 96, 80, 72, 68, 70, 69 | 68 | 47 | 68 to 69 | -4.0 to -3.3 |
 | tran_light, tt, 4 V | 64, 96, 80, 72, 68, 66, 67 | 67 | 49 | 69 to 70 | -4.1 to -3.5 |
 | tran_light, ss_cold, 3 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 48 | 51 | -4.9 to -4.5 |
 | tran_light, ss_cold, 5 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 40 | 54 to 55 | -5.7 to -4.8 |
@@ -312,15 +314,16 @@ output was still settling):
 | tran_light, ff_hot, 5 V | 64, 96, 80, 72, 76, 78, 79 | 78 | 36 | 78 to 79 | -5.7 to -4.7 |
 
 The first runs at tt, 4 V peak, with three agreeing decisions for a step and six for a second one the same way,
-took the same search path and locked in the same number of cycles. The bench judged five of these runs in full:
-tran_full at tt, 4 V peak (90.7% efficiency), at ss_cold, 5 V peak (91.5%), at ff_hot, 5 V peak (91.6%), and
-tran_light at tt, 4 V peak (80.3%, with 1.86% of the load charge in the capacitors) and at ff_hot, 5 V peak (75.4%,
-every turn-on made and no turn-off late, where the ramp had lost lock). It refused the other five, whose output was
-still settling (2.5 to 29.8% of the load charge in the capacitors). At tran_light, ss_cold, 3 V peak trial 56 read
-early at period 28 (-5.5 ns, output 2.458 V), and the lock point then moved down five codes as the bench's start-up
-aid lifted the output to 2.59 V, so tracking stepped from 56 to 50 in 12 periods and settled on 51. At tran_full,
-ss_cold, 3 V peak the output swung 2.045 to 2.161 V while the aid acted, and tracking went from 52 to 50 and back
-to 51 and 52.
+took the same search path and locked in the same number of cycles. The bench judged seven of these runs in full:
+tran_full at tt, 4 and 5 V peak (90.7% and 92.0% efficiency), at ss_cold, 5 V peak (91.5%) and at ff_hot, 5 V peak
+(91.6%), and tran_light at tt, 3 and 4 V peak (80.5% and 80.3%) and at ff_hot, 5 V peak (75.4%, every turn-on made
+and no turn-off late, where the ramp had lost lock). The tt runs at 5 V (tran_full) and 3 V (tran_light) are two of
+those where the ramp's tracking had wandered over three codes on the schematics. The bench refused the other five,
+whose output was still settling (2.5 to 29.8% of the load charge in the capacitors). At tran_light, ss_cold, 3 V
+peak trial 56 read early at period 28 (-5.5 ns, output 2.458 V), and the lock point then moved down five codes as
+the bench's start-up aid lifted the output to 2.59 V, so tracking stepped from 56 to 50 in 12 periods and settled
+on 51. At tran_full, ss_cold, 3 V peak the output swung 2.045 to 2.161 V while the aid acted, and tracking went
+from 52 to 50 and back to 51 and 52.
 
 **A late trial carries into the next period.** A turn-off after the current zero delays the next T edge, so
 the turn-offs of a far-late trial get later one after the other (tran_full, tt, 4 V peak, trial 96: +2.5, +5.6,
@@ -418,6 +421,15 @@ Device evaluation is still 72% of it. No CI run of this has been made. From the 
 peak should take about 550 to 600 s of analysis with eight runs at once, against a budget of 300 s, and the whole
 of CI about 250 CPU minutes, against 160. The budget is not met while the cap stays (Delay line, "A T edge came
 back a few ns after it fell").
+
+The deck with the merged loads and KLU (0.2 ns cap) was also run at ff_hot, 5 V peak (91.59%, 0.693% reverse
+charge, lock in 30 cycles, one step of dither, 2.00 T edges and 1.00 strobes a side), ff_hot, 4 V peak (90.39%,
+0.494%, lock in 36 cycles, one step, 2.00 and 1.00), ff_hot, 3 V and tt, 3 V
+(both refused by the settling rule, 6.9% and 27.7% of the load charge in the capacitors) and tran_light at tt,
+3 V peak (80.64%, lock in 22 cycles, one step). Every T edge was kept except one at tt, 3 V: T fell at 3.616 us
+and rose again 13.5 ns later, one switch turned on for a few ns and the next two periods were disturbed. The deck
+as it was before (Sparse, unit-cell loads) gives the same pulse at the same time, so it is not from these changes,
+and it stays open with the other T events (Delay line, "A T edge came back a few ns after it fell").
 
 **Bypass moved the lock point.** ngspice-45 has bypass off by default, and BSIM4 honours `.option bypass=1`: it
 skips the model evaluation of a device whose terminal voltages moved less than the tolerances since the last
@@ -593,17 +605,27 @@ gave, one run each, with up to eight whole-circuit runs of all kinds sharing the
 | Run | Capacitors' share | Judged figures | Lock and dither | Analysis time |
 |---|---|---|---|---|
 | tran_full, tt, 4 V peak | 0.18% | 90.74%, reverse charge 0.51% (worst cycle 0.51%) | 36 cycles, 1 step | 1058 s |
+| tran_full, ss_cold, 5 V peak | 0.23% | 91.46%, reverse charge 0.77% (worst cycle 0.78%) | 20 cycles, 1 step | 1059 s |
+| tran_full, ff_hot, 4 V peak | 0.11% | 90.38%, reverse charge 0.49% (worst cycle 0.50%) | 36 cycles, 1 step | 1137 s |
+| tran_full, ff_hot, 5 V peak | 0.30% | 91.60%, reverse charge 0.69% (worst cycle 0.70%) | 30 cycles, 1 step | 1129 s |
 | tran_full, ff_hot, 3 V peak | 16.7% (7.6% in the clean-clone CI run) | withheld | 54 cycles, 1 step | 1008 s |
-| tran_light, tt, 5 V peak | 1.44% (4.1% in CI) | 78.90%, reverse charge 6.76% (worst cycle 6.97%) | not locked: the code spans 69 to 71 | 1055 s |
+| tran_light, tt, 3 V peak | 0.52% | 80.72%, reverse charge 5.32% (worst cycle 5.40%) | 54 cycles, 1 step | 1052 s |
+| tran_light, tt, 4 V peak | 2.48% (4.1% in CI) | withheld | 42 cycles, 1 step | 1048 s |
+| tran_light, tt, 5 V peak | 1.44% (3.1% in CI) | 78.90%, reverse charge 6.76% (worst cycle 6.97%) | not locked: the code spans 69 to 71 | 1055 s |
+| tran_light, ss_cold, 4 V peak | 5.28% (7.3% in CI) | withheld | not locked: the code spans 55 to 57 | 975 s |
 | tran_light, ss_cold, 5 V peak | 2.73% (13.0% in CI) | withheld | 28 cycles, 1 step | 1001 s |
 | tran_light, ss_cold, 3 V peak | 87.9% (26.2% in CI) | withheld | 52 cycles, 1 step | 1143 s |
+| tran_light, ff_hot, 4 V peak | 1.82% (4.3% in CI) | 76.82%, reverse charge 5.59% (worst cycle 5.67%) | 62 cycles, 1 step | 1033 s |
 
-At 4 and 5 V peak the source now brings the output to its balance within about 0.1 mV by release. What is left
-there is the loop's dither: at tran_light, ss_cold, 5 V peak the code alternates between 55 and 56, the net
-current is about 0 at 55 and +0.06 mA at 56, so the window's share depends on how long each code holds. At 3 V
-peak, in both ranges, the rectifier has two operating levels (below), and the faster source drives a relaxation
-between them that the slower committed source did not (tran_full ff_hot and tran_light ss_cold, 3 V peak, are
-worse than in the clean-clone CI run).
+At 4 and 5 V peak the source now brings the output to its balance within about 0.1 mV by release, and the
+full-range runs there stay judged with the figures of the clean-clone CI run. What is left in the light range is
+the loop's dither and walk after release: each code step moves the net current by 0.045 to 0.09 mA, 4.5 to 9% of
+the load (at ss_cold, 5 V peak the net current is about 0 at code 55 and +0.06 mA at 56), so the window's share
+depends on how long each code holds, and the source can only settle the output to the balance of the code that
+holds when it is released. At 3 V peak the rectifier has two operating levels (below), and the faster source
+drives a relaxation between them that the slower source of the CI run did not. Not run on the committed deck: tran_full at tt and
+ss_cold, 3 V peak (only the trial runs above, with other damping), tran_full at tt, 5 V peak and ss_cold, 4 V
+peak, and tran_light at ff_hot, 3 and 5 V peak.
 
 **Two operating levels at 3 V peak (open).** At 3 V peak and 10 mA the rectifier has two operating
 levels at the same output voltage and code. In the high one the coil current peaks at 25 to 28 mA and the
