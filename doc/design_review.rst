@@ -285,6 +285,60 @@ covers it. Runs are named by bench, corner and EMF peak.
      - tran_full at tt, 3 V peak and ff_hot, 4 V peak rerun with the cap kept every T edge. Every judged run of this change has 1.00 strobes a side and 2.00 T edges per
        period (1.97 in one, where both ends of the window fall just beside an edge).
      - done
+
+Review of the drawn core and the locked loop
+============================================
+
+The circuit with its comparators and bias drawn and extracted was reviewed by rerunning its CI on a clean clone
+and reading the records of all 22 whole-circuit runs period by period, while the netlists, decks, logic and
+measurement were read against the specification. Figures named "signoff run" below come from ``signoff run
+signoff/rectifier.toml`` on the change that closed these rows (extracted comparator and bias, schematics of the
+other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 25 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RV-16
+     - CI cost 358 CPU minutes, 315 of them in the 22 whole-circuit runs, each with about 75,000 time points
+       under a 0.2 ns step cap. A 2-core machine would need about 180 minutes against a 120-minute limit.
+     - serious
+     - The delay line's switched loads are one kit instance a bit (with the kit's mult) instead of 2^k unit
+       cells, and the whole-circuit decks solve with KLU, which halves factor and solve time. Together they cut
+       the CPU time of tran_full at tt, 4 V peak from 911 to 597 s with the same figures. The cap stays: at a
+       0.5 ns step a latch of the delay line still flipped now and then, with every solver and tolerance tried,
+       and bypass moved the lock point by 20 codes (design notes, Delay line and Simulation). Every
+       whole-circuit run prints its CPU time and time points, and ``make test`` prints the total.
+     - signoff run: 500 to 809 s of CPU for each whole-circuit run (238 CPU minutes for the 22), ``scripts/run_times.py`` total in the CI
+       log. 2.00 T edges and 1.00 strobes a side per period in every run (2.03 in one, where an edge sits on
+       the window's start). The fixed-code comparison at reltol 1e-4 was not rerun.
+     - open (300 s and 160 CPU minutes not met)
+   * - RV-17
+     - The start-up aid rang at 3 V peak and was too slow in the light range, so 10 of 22 runs were refused.
+     - serious
+     - The coil starts on its estimated steady state. The aid starts once the loop raises its locked flag,
+       filters the net current with traps at the carrier and three harmonics, and damps the output's
+       deviation from its own low-pass. The 2% rule stays.
+     - signoff run: every 4 and 5 V peak full-range run judged, and tran_light at ff_hot, 4 and 5 V peak. Refused:
+       tran_full at 3 V peak at every corner (4.0 to 5.5%) and seven light-range runs. At 3 V peak the
+       rectifier has two operating levels at one code, switched by the one-step dither (design notes), and in
+       the light range the aid acts while the loop still catches up after its search.
+     - open (3 V peak, light range)
+   * - RV-18
+     - Refusal hid lock and dither, and a code span over one step was no lock fault.
+     - serious
+     - Lock, dither, turn-offs and edge counts are printed whatever the settling. Only efficiency, reverse
+       charge and control current are withheld, and each then fails its row. A code span over one step in the
+       last 32 periods is a lock fault.
+     - Pytest records of a settled run whose code walks and of a withheld figure. signoff run: lock and
+       dither judged in all 22 runs.
+     - done
    * - RV-19
      - The ramp overshot and tracking was slow. Every ramp stopped 3 to 9 codes past its final code, because its
        decisions were read while the coil still rang up (periods 9 to 28), and tracking then moved one code per
@@ -298,7 +352,53 @@ covers it. Runs are named by bench, corner and EMF peak.
        four agreeing decisions for a step, eight for a second step the same way (design notes).
      - ``logic_tb``: every target, late chains in the plant, noise under and at the target, and a lock point that
        drifts three codes after the search (slowest lock 39 periods, dither 1 over 449 cases). Whole circuit,
-       lock and dither read from the record: tran_full tt 4 V 42 cycles, tt 5 V 36, ss_cold 3 V 49, ss_cold
-       5 V 38, ff_hot 3 V 36, ff_hot 5 V 36; tran_light tt 3 V 47, tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40,
-       ff_hot 3 V 36, ff_hot 5 V 36; one step of dither or none in each.
-     - open (every corner not yet run; the bench's aid starts during the search)
+       with the strobe as it was before RV-22 and the earlier start-up source, lock and dither read from the
+       record: tran_full tt 4 V 42 cycles, tt 5 V 36, ss_cold 3 V 49, ss_cold 5 V 38, ff_hot 3 V 36, ff_hot
+       5 V 36; tran_light tt 3 V 47, tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40, ff_hot 3 V 36, ff_hot 5 V 36;
+       one step of dither or none in each. signoff run: tran_full 36 to 58 cycles and one step in eight of
+       nine runs and in the four mismatch samples (36 to 38), two steps at ff_hot, 3 V; tran_light locked in
+       five of nine runs (36 to 59 cycles).
+     - open (ff_hot 3 V full range, four light-range runs)
+   * - RV-20
+     - The PMOS pair's gate-source voltage is vrect minus the other AC node, which falls to -0.86 V, so at the
+       specification's 4.8 V it would reach 5.5 to 5.7 V, against 5.5 V for the g5v0d10v5 devices. No bench
+       reached 4.8 V or printed device voltages.
+     - serious
+     - A bench of the project's own, ``device_stress``: 5 V peak, light range, 0.1 mA, the output charged to
+       4.8 V, every node saved over periods 33 to 40, and a post that reads the netlist and prints the largest
+       gate-source, gate-drain and drain-source voltage of every thick-oxide device. No mend was needed where
+       it was measured.
+     - signoff run: 5.32 to 5.40 V at ss_cold and ff_hot, all on the PMOS pair, against rows at 5.5 V. With the
+       ramp logic an ss_cold run saved a far-late period and saw 6.6 V; the search's far-late trials lie before
+       the saved periods and are not covered (pending).
+     - open (search periods)
+   * - RV-21
+     - Reset did not reach the switches, and nothing defined a gate while vdd18 was absent. Both gates rose to
+       0.8 to 1.7 V in the first 30 ns of a run while the vrect pin sank 26 to 209 mA.
+     - serious
+     - Each switch has a hold node in the vctl domain, pulled up weakly and coupled to vctl by a MIM capacitor,
+       which pulls both level-shifter outputs low until rst_n and vdd18 are both high. The README says what
+       reset clears.
+     - ``power_seq`` at every corner (vrect ramped up first, vdd18 at 1 us, rst_n at 2 us), rows of the project's
+       own: highest gate before release 0.45 to 0.49 V (at most 0.5), largest back current 1.70 to 1.71 mA (at
+       most 5), both switches working after release.
+     - done
+   * - RV-22
+     - The light range at ff_hot, 5 V peak missed turn-ons and turned off up to 7.3 ns late.
+     - serious
+     - With the strobe's first delay stage at L = 1 um (lock point, design notes) the run locks with every
+       turn-on made. Its earlier cause was not isolated.
+     - tran_light ff_hot 5 V, signoff run: locked in 36 cycles, no dither, turn-offs 1.3 to 1.6 ns early,
+       75.7%.
+     - done
+   * - RV-23
+     - Lateness was judged where the gate falls through vrect/2, above the switch's threshold, and reverse
+       charge was one ratio over 32 periods.
+     - moderate
+     - Turn-offs are taken where the gate falls through 0.65 V, the lowest threshold of one switch half over
+       the corners. The worst single cycle's reverse charge is printed beside the window's. The light range's
+       loss while both gates are low is not yet stated in a datasheet (none is written).
+     - tran_full and tran_light print ``reverse_cycle_pct``: 0.51 to 0.71% in the full range where judged, 6.1
+       and 6.7% in the light range at ff_hot, 4 and 5 V peak. Pytest tests of the threshold and the cycle
+       split.
+     - done (datasheet open)

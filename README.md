@@ -77,57 +77,56 @@ in the top level. The drawn cells, their checks and their figures against the sc
 
 ## Results
 
-The figures below are from the clean-clone run of `.ci/run` for this change (`signoff run` on both
-configurations, SIGNOFF PASS on the core and SIGNOFF OPEN on the rectifier, with every failed item in
-`signoff/pending`). Every bench simulates the extracted comparators and bias, and the other blocks (switches,
-high side, delay line) as schematics with estimated wire loads. The logic runs as XSPICE gates. A run that the
-bench refused gives no figure, because its output capacitors still took more than 2% of the load charge over the
-measurement window.
+The figures below are from one full run of `signoff run signoff/rectifier.toml` on this change, with up to eight
+runs sharing eight cores, and the core configuration's run on the same comparator and bias (SIGNOFF OPEN on the
+rectifier, every failed item in `signoff/pending`, and SIGNOFF PASS on the core). Every bench simulates the
+extracted comparators and bias, and the other blocks (switches, high side, delay line) as schematics with
+estimated wire loads. The logic runs as XSPICE gates. A run whose output capacitors still took more than 2% of
+the load charge over the measurement window gives no efficiency, reverse charge or control current, but its lock
+and dither are judged.
 
 | Figure | Limit | Run | Value |
 |---|---|---|---|
-| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 90.7% and 92.1% |
-| | | tran_full, ss_cold, 4 and 5 V peak | 89.4% and 91.4% |
-| | | tran_full, ff_hot, 4 and 5 V peak | 90.4% and 91.6% |
-| | | tran_full at 3 V peak, every corner | refused (26.7, 30.2 and 7.6% of the load charge in the capacitors at tt, ss_cold and ff_hot) |
-| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 90.1 to 90.6% (met) |
-| Efficiency, 1 mA, light range | at least 60% | tran_light, tt and ff_hot, 3 V peak | 80.6% and 77.3% |
-| | | tran_light, the other seven runs | refused (3.1 to 26.2%) |
-| Reverse charge, full range | at most 2% | tran_full, where judged | 0.49 to 0.77%, at most 0.013% of it while a gate is high |
-| Turn-off before the current zero, full range | 0.5 to 2.5 ns planned | tran_full, where judged | 5.5 to 6.5 ns (tt), 7.7 to 9.4 ns (ss_cold), 3.9 to 5.2 ns (ff_hot), 5.9 to 8.0 ns with mismatch |
-| Lock, full range | at most 64 cycles | tran_full, where judged | 20 to 36 cycles (22 to 62 with mismatch) |
-| Dither, full range | at most 1 step | tran_full, where judged | 1 step in every judged run and sample |
-| Lock and dither, light range | 64 cycles, 1 step | tran_light, where judged | 22 and 26 cycles, 1 step |
-| Strobes and T edges | one strobe a side and two T edges a period | every judged run | 1.00, 1.00 and 2.00 |
-| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 177 and 193 uA (logic current not included) |
-| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 2.45 mV (ss_cold, light range, extracted) |
+| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.7% and 92.9% |
+| | | tran_full, ss_cold, 4 and 5 V peak | 91.9% and 93.1% |
+| | | tran_full, ff_hot, 4 V peak | 90.9% |
+| | | tran_full at 3 V peak, every corner, and ff_hot, 5 V peak | refused (5.5, 4.2, 4.0 and 12.1% of the load charge in the capacitors) |
+| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.7 to 91.8% (met) |
+| Efficiency, 1 mA, light range | at least 60% | tran_light, ff_hot, 4 and 5 V peak | 77.3% and 75.7% |
+| | | tran_light, the other seven runs | refused (2.8 to 205%) |
+| Reverse charge, full range | at most 2% | tran_full, where judged | 0.49 to 0.70%, worst single cycle 0.71% |
+| Turn-off before the current zero, full range | 0.5 to 2.5 ns planned | tran_full, every run | 0.5 to 1.5 ns (tt), 1.2 to 2.3 ns (ss_cold), 0.2 to 1.9 ns (ff_hot), 0.1 ns late to 1.9 ns early with mismatch |
+| Lock, full range | at most 64 cycles | tran_full | 36 to 58 cycles in eight of nine runs and 36 to 38 in the mismatch samples; no lock at ff_hot, 3 V peak (code 90 to 92) |
+| Dither, full range | at most 1 step | tran_full | 1 step in eight runs and every sample, 2 at ff_hot, 3 V peak |
+| Lock and dither, light range | 64 cycles, 1 step | tran_light | locked in 36 to 59 cycles with 0 or 1 step at ff_hot (every amplitude), tt and ss_cold 3 V; not locked at tt, 4 and 5 V and ss_cold, 4 and 5 V |
+| Strobes and T edges | one strobe a side and two T edges a period | every run but ss_cold, 5 V light | 1.00 and 2.00 (2.03 in one window, where an edge sits on its start) |
+| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 183 and 203 uA (logic current not included) |
+| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 1.62 mV (ss_cold, light range, extracted) |
 | Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.41 us (ff_hot, extracted) |
 | Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 224.5 ns (ss_cold, extracted) |
-| Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (399 cases) |
+| Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (449 cases) |
 | Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
-| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.9 ns (ss_cold), 78.95 ns (ff_hot) |
-| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.491, 0.486 and 0.476 ns |
-| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.11 ns (tt), 0.63 ns (ss_cold) |
-| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 7.1% (tt) |
+| Switch gate before release, power-up in order (own row) | at most 0.5 V | power_seq, 5 V peak, worst corner | 0.49 V (ff_hot) |
+| Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.71 mA |
+| Largest gate-source, gate-drain, drain-source voltage (own rows) | at most 5.5 V | device_stress, 5 V peak, vrect 4.8 V | 5.40, 5.40 and 5.40 V (ss_cold, PMOS pair) |
+| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.98 ns (ss_cold), 78.94 ns (ff_hot) |
+| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.490, 0.489 and 0.477 ns |
+| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.09 ns (tt), 0.61 ns (ss_cold) |
+| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 8.8% (tt) |
 | DRC errors, LVS, planted layout fault | 0, match, caught | core configuration | 0 in both decks, match, caught by lvs |
 
-Every judged run is locked by the bench's rule (locked flag, code off the end stops, a turn-on in every half
-period, no turn-off late). With the extracted comparator the loop locks much earlier before the current zero
-than planned. The strobe now comes 11.1 to 11.7 ns after the gate falls (tran_full, tt, 4 V peak), against 5.4
-to 6.0 ns on the schematic, because the strobe path's slow nodes carry wiring too, so the sampler reads early
-until the turn-off is that much earlier.
-Lock and dither are met in every judged run, but the full-range efficiency is about one point below the
-schematic runs, and more light-range runs are refused. The 3 V peak runs and seven light-range runs are refused
-because the output is still settling on the 1 uF when the bench's start-up source is released. These rows, the
-lock point, the delay line's coarse steps and their causes stand in `signoff/pending`.
+Every judged run is locked by the bench's rule (locked flag, code off the end stops and within one step, a
+turn-on in every half period, no turn-off late). The strobe's first delay stage is now 0.42/1 um, which puts the
+full-range lock point 0.2 to 2.3 ns before the current zero on the extracted comparator. In the light range the
+same strobe puts some turn-offs up to 1.65 ns late (ss_cold, 4 V peak). The 3 V peak runs are refused because
+the rectifier has two operating levels there at one code, and most light-range runs because the start-up source
+acts while the loop still catches up after its search. These rows, the lock point, the delay line's coarse steps
+and their causes stand in `signoff/pending`.
 
-The clean-clone run was made twice with the same figures. In the second, which shared the machine with one
-other whole-circuit run for about 20 minutes, a whole-circuit run took 978 to 1167 s of ngspice analysis time
-with eight running at once, against the planned 6 CPU minutes, because the time step is capped at 0.2 ns (design
-notes), and the CI run took 59 minutes.
-
-The stress bench (`doc/stress.md`) and the forced-code sweep
-(`doc/code_sweep.md`) were rerun at tt, ss_cold and ff_hot on the schematics of every block.
+A whole-circuit run still caps the time step at 0.2 ns. It took 500 to 809 s of CPU in this run, 238 CPU minutes
+for the 22, and the rectifier configuration took 291 CPU minutes (`make test` prints each run's CPU time, time
+points and the total). That is over the 160 CPU minutes that a 2-core machine can finish within a CI run's 120
+minutes.
 
 ## Running it
 
@@ -162,6 +161,8 @@ in `benches/`.
 | bias_startup | supply ramp from 0 to vrect in 10 us | t_start_us |
 | bias_step | 0.3 V supply step up and back | t_settle_ns |
 | ls_turnon | one switch with its window open: a 5.5 ns ring dip of below, then a real pulse | dip_gate_v, t_on_ns |
+| power_seq | whole rectifier at 5 V peak: vrect ramped up first, vdd18 at 1 us, rst_n released at 2 us | seq_gate_v, seq_back_ma, seq_vdd18_ma |
+| device_stress | whole rectifier at 5 V peak, light range, 0.1 mA, output charged to 4.8 V, every node saved over periods 33 to 40 | vgs_max_v, vgd_max_v, vds_max_v of the thick-oxide devices |
 | dline | the delay line stepped through every code that a fine or coarse step needs, with ring dips on the inputs | d0_ns, d127_ns, fine_step_ns, step_min_ns, step_max_ns, step_faults, dskew_ns, tedges, td_runts, idd_ua, reach_lo_ns, reach_hi_ns, settle_periods |
 | dline_loop | the line's switched-capacitor reference after a 5% step of the carrier period | loop_track_pct, loop_overshoot_pct, loop_settle_periods |
 | logic_tb | self-checking RTL testbench with a plant model, every target code | failures, unknown_outputs |
