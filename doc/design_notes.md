@@ -28,20 +28,30 @@ still reached 0.76 V while vctl ramped up (power_seq, tt, 5 V peak), because the
 shifter pulled its output up faster than the 0.42/10 um pull-up could raise hold. The capacitor makes hold
 follow the ramp.
 
-**The PMOS pair sees more than 5.5 V in a far-late period at the top of the range (open).** device_stress
+**The PMOS pair saw more than 5.5 V in a far-late period at the top of the range (open).** device_stress
 charges the output to 4.8 V and runs at 5 V peak in the light range with 0.1 mA, and saves every node over the
 last 8 of 40 periods. At ff_hot the largest gate-source and gate-drain voltages were 5.42 and 5.45 V, both on
 the high-side pair. At ss_cold they were 6.17 and 6.60 V: the saved periods held the ramp's far-late codes, in
 which a switch stayed on for up to 100 ns and the coil current reached 110 mA, so the AC node fell to -1.38 V
 under the other side's PMOS gate. In the settled periods after it the pair conducts little at 4.8 V, and the AC
-nodes stay above about -0.7 V. The mend (a search that never tries a far-late code at a high output, or a clamp
-on the pair's gates) is not made yet.
+nodes stay above about -0.7 V. With the successive-approximation search in its place the saved periods come
+after the search, and the full sign-off run gave 5.32 to 5.40 V at ss_cold and ff_hot. The search's own
+far-late trials lie before the saved periods and are not covered, so a mend (a search that never tries a
+far-late code at a high output, or a clamp on the pair's gates) may still be needed.
 
 ## Comparator and bias
 
 **Clamp leakage gave offset.** A single PMOS diode clamping the first-stage output leaked at ff_hot and gave
 4.9 mV of systematic offset (cmp_offset bench, ff_hot). A PMOS plus NMOS diode stack that clamps near 1.9 V replaced it, and the
 systematic offset fell to 0.16 mV.
+
+**The 40-sample offset figure moves with the draw order.** Changing only the strobe's first delay stage from
+L = 3 to 1 um, a device that carries no offset, moved the offset sigma at tt from 2.33 and 2.43 mV (full and
+light range) to 1.52 and 1.61 mV (cmp_offset, 40 samples, extracted, one run each on the commit before and with
+the layout edited alone). The samples' spread moved too (-5.3 to 4.7 mV before, -1.8 to 5.4 mV after). The
+kit's mismatch draws follow the devices in netlist order, so a new device size reshuffles which device gets
+which draw. The figure is well under the limit either way, but a 40-sample sigma here is good to about a third,
+not to the 11% that 40 independent samples would suggest.
 
 **Strobe switch disturbed the reference.** With the go switch on the source side of the replica pull-down, the
 switched node swung 0.6 V and pulled the shared reference node down by 90 mV as go rose, which moved the real
