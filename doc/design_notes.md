@@ -48,10 +48,10 @@ systematic offset fell to 0.16 mV.
 **The 40-sample offset figure moves with the draw order.** Changing only the strobe's first delay stage from
 L = 3 to 1 um, a device that carries no offset, moved the offset sigma at tt from 2.33 and 2.43 mV (full and
 light range) to 1.52 and 1.61 mV (cmp_offset, 40 samples, extracted, one run each on the commit before and with
-the layout edited alone). The samples' spread moved too (-5.3 to 4.7 mV before, -1.8 to 5.4 mV after). The
-kit's mismatch draws follow the devices in netlist order, so a new device size reshuffles which device gets
-which draw. The figure is well under the limit either way, but a 40-sample sigma here is good to about a third,
-not to the 11% that 40 independent samples would suggest.
+the layout edited alone). The samples moved as a set (-5.3 to 4.7 mV before, -1.8 to 5.4 mV after), which
+points to a different set of mismatch draws rather than a circuit effect, for example because the draws follow
+the devices and their model bins in netlist order. That cause was not checked. The figure is well under the
+limit either way, but the 40-sample sigma of one draw order should not be read closer than about a third.
 
 **Strobe switch disturbed the reference.** With the go switch on the source side of the replica pull-down, the
 switched node swung 0.6 V and pulled the shared reference node down by 90 mV as go rose, which moved the real
