@@ -57,7 +57,10 @@ Both columns of each figure come from `signoff sim signoff/core.toml cmp_offset 
 tt,ss_cold,ff_hot`, run once on the extracted cells and once with `--schematic`, on the layouts of this change.
 The comparator figures are over 40 mismatch samples a corner and range: the offset sigma, the worst delay
 (tcmp_ns, the longer of the turn-on and turn-off delays) and the spread of the supply current. The bias current is that of
-ib1 at the end of the start-up ramp.
+ib1 at the end of the start-up ramp. The table was made before the strobe's first delay stage went from
+L = 3 to 1 um. That change alone moved the extracted offset sigma at tt to 1.52 and 1.61 mV (full and light
+range) with a different set of mismatch draws (design notes), and the rectifier configuration's last full run gave 1.52 to
+1.62 mV over the three corners and both ranges. The table was not rerun.
 
 | Corner | Range | Offset sigma (mV), schematic | extracted | Worst delay tcmp_ns, schematic | extracted | Supply current (uA), schematic | extracted |
 |---|---|---|---|---|---|---|---|
