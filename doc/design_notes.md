@@ -654,6 +654,16 @@ from the rectifier in the high level, 3.3 to 4.3 mA and 0.5 to 0.8 mA in the low
 cause is in the IP's turn-on after the commutation ring, and it needs a fix there before the 3 V peak runs can be
 judged.
 
+**The start-up source kicks a steady output when it engages (open).** In the full sign-off run of the merged
+change (search, strobe stage at L = 1 um, source after lock), tran_full at ff_hot, 5 V peak sat at 3.862 V with
+the code settled at 93 before the locked flag rose, and when the source engaged the output first rose a few
+millivolts and then fell by about 110 mV before it recovered to 3.85 V, still creeping by 8 mV through the
+window (12.1% of the load charge, refused). The earlier source, with the ramp logic and the old strobe, judged
+this run at 91.6%. In the light range at tt, 4 V peak the same source acted during the catch-up after the
+search, whose far-late turn-offs drove up to 85 mA back through the vrect pin, and swung by -500 to +600 mA.
+Starting the source some periods after the locked flag, and only once the code has stopped moving, is the next
+thing to try. It was not tried in this change.
+
 **Refusal hid lock and dither.** The measurement used to refuse a run before printing any figure, so runs that
 failed lock or dither on their codes alone gave no figure at all. It now prints lock, dither, turn-offs, edges
 and the capacitors' share whatever the settling, and withholds only efficiency, reverse charge and control
