@@ -300,5 +300,7 @@ covers it. Runs are named by bench, corner and EMF peak.
        drifts three codes after the search (slowest lock 39 periods, dither 1 over 449 cases). Whole circuit,
        lock and dither read from the record: tran_full tt 4 V 42 cycles, tt 5 V 36, ss_cold 3 V 49, ss_cold
        5 V 38, ff_hot 3 V 36, ff_hot 5 V 36; tran_light tt 3 V 47, tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40,
-       ff_hot 3 V 36, ff_hot 5 V 36; one step of dither or none in each.
+       ff_hot 3 V 36, ff_hot 5 V 36; one step of dither or none in each. Missed: tran_full tt 3 V (lock point
+       drifting with an output still settling, 70 to 72 over the last 32 periods) and tran_light tt 5 V (T misses
+       an edge every 2.5 periods from the search on, turn-ons missed).
      - open (every corner not yet run; the bench's aid starts during the search)

@@ -257,12 +257,14 @@ output was still settling):
 |---|---|---|---|---|---|
 | tran_full, tt, 4 V | 64, 96, 80, 72, 76, 74, 73 | 72 | 42 | 71 to 72 | -6.5 to -5.7 |
 | tran_full, tt, 5 V | 64, 96, 80, 72, 76, 74, 73 | 72 | 36 | 72 to 73 | -6.2 to -5.5 |
+| tran_full, tt, 3 V | 64, 96, 80, 72, 68, 70, 69 | 69 | 70 | 70 to 72 | -6.3 to -5.0 |
 | tran_full, ss_cold, 3 V | 64, 32, 48, 56, 52, 54, 53 | 52 | 49 | 51 to 52 | -9.1 to -8.1 |
 | tran_full, ss_cold, 5 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 38 | 55 to 56 | -8.6 to -7.7 |
 | tran_full, ff_hot, 3 V | 64, 96, 80, 88, 84, 86, 85 | 84 | 36 | 84 to 85 | -4.8 to -3.7 |
 | tran_full, ff_hot, 5 V | 64, 96, 80, 88, 84, 86, 85 | 85 | 36 | 85 to 86 | -5.0 to -3.9 |
 | tran_light, tt, 3 V | 64, 96, 80, 72, 68, 70, 69 | 68 | 47 | 68 to 69 | -4.0 to -3.3 |
 | tran_light, tt, 4 V | 64, 96, 80, 72, 68, 66, 67 | 67 | 49 | 69 to 70 | -4.1 to -3.5 |
+| tran_light, tt, 5 V | 64, 96, 80, 72, 68, 66, 65 | 64 | not locked | 63 to 64 | turn-ons missed |
 | tran_light, ss_cold, 3 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 48 | 51 | -4.9 to -4.5 |
 | tran_light, ss_cold, 5 V | 64, 32, 48, 56, 60, 58, 57 | 56 | 40 | 54 to 55 | -5.7 to -4.8 |
 | tran_light, ff_hot, 3 V | 64, 96, 80, 72, 76, 78, 77 | 77 | 36 | 77 to 78 | -5.5 to -4.6 |
@@ -304,6 +306,22 @@ ramp, while the search runs to the 38th edge of td. At tran_light, tt, 4 V peak 
 -198 to +524 mA during trials 72 and 68, and the output moved between 3.35 and 3.43 V. The search and tracking
 still locked, but the aid should start after the search (period 40 or later). The bench is outside the logic's
 change.
+
+**tran_light at tt, 5 V peak loses turn-ons (open).** From trial 96 at period 22 on, T missed an edge about once
+every 2.5 periods (1.5 periods between two T edges) and never recovered, so in the last 32 periods switch 1
+missed 14 and switch 2 missed 12 of their turn-ons, the strobes came in bursts, and the code sat at 63 and 64
+(search result 64). At 4 V peak the same gaps stopped after period 36. Whether the far-late trials start this
+mode, or the light range at 5 V peak holds it at codes near 64 whatever the search, is not known yet. It is
+like the lost turn-ons of the light range at ff_hot, 5 V peak (design review), which that corner no longer shows
+in this change's run. The next step is a run with the code forced to 64 and 70 from reset (the forced-code
+sweep), to tell the two apart.
+
+**tran_full at tt, 3 V peak drifts over three codes (open).** The code held 71 and 72 from period 42 to 79, but the
+output was still sinking (2.121 to 2.117 V over the last 32 periods, 11.1% of the load charge in the capacitors,
+refused), and the lock point moved down with it: 72 at periods 65 to 69, then 71 and 70, so the last 32 periods
+span three codes and the lock rule counts 70 cycles. Every step was a tracking step that followed the lock
+point. The settling belongs to the bench's aid (the same run refused for that reason with the ramp), but the
+dither rule will stay missed here until the output is settled by period 64.
 
 **Three agreeing decisions still made a third code in the testbench.** The testbench's noisy cases have one
 code that reads late on about half or three quarters of its decisions. With a step after three agreeing
