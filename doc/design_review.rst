@@ -303,4 +303,5 @@ covers it. Runs are named by bench, corner and EMF peak.
        ff_hot 3 V 36, ff_hot 5 V 36; one step of dither or none in each. Missed: tran_full tt 3 V (lock point
        drifting with an output still settling, 70 to 72 over the last 32 periods) and tran_light tt 5 V (T misses
        an edge every 2.5 periods from the search on, turn-ons missed).
-     - open (every corner not yet run; the bench's aid starts during the search)
+     - open (the two misses; ss_cold and ff_hot at 4 V not run; the bench's aid starts
+       during the search)

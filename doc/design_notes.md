@@ -275,8 +275,8 @@ took the same search path and locked in the same number of cycles. The bench jud
 tran_full at tt, 4 and 5 V peak (90.7% and 92.0% efficiency), at ss_cold, 5 V peak (91.5%) and at ff_hot, 5 V peak
 (91.6%), and tran_light at tt, 3 and 4 V peak (80.5% and 80.3%) and at ff_hot, 5 V peak (75.4%, every turn-on made
 and no turn-off late, where the ramp had lost lock). The tt runs at 5 V (tran_full) and 3 V (tran_light) are two of
-those where the ramp's tracking had wandered over three codes on the schematics. The bench refused the other five,
-whose output was still settling (2.5 to 29.8% of the load charge in the capacitors). At tran_light, ss_cold, 3 V
+those where the ramp's tracking had wandered over three codes on the schematics. The bench refused the other seven,
+whose output was still settling (2.5 to 34.0% of the load charge in the capacitors). At tran_light, ss_cold, 3 V
 peak trial 56 read early at period 28 (-5.5 ns, output 2.458 V), and the lock point then moved down five codes as
 the bench's start-up aid lifted the output to 2.59 V, so tracking stepped from 56 to 50 in 12 periods and settled
 on 51. At tran_full, ss_cold, 3 V peak the output swung 2.045 to 2.161 V while the aid acted, and tracking went
