@@ -26,7 +26,9 @@ cbelow below 0 30f
 cabove above 0 30f
 cstrobe strobe 0 30f
 
-.tran 0.2n 2.64u
+* A 0.5 ns step cap: against 0.2 ns the offsets of 40 samples at tt agree within 0.01 mV and the delays
+* within 0.15 ns in both ranges, at half the time.
+.tran 0.5n 2.64u
 
 * The trip points of the two slopes straddle the threshold by the same delay, so their mean is the offset.
 .meas tran v_up find v(drain) when v(below)={vdd/2} fall=1 td=0.2u

@@ -77,6 +77,12 @@ s.cell("nor3_1", "XTQ", X + 2300, Y + 300, {"A": "tclr", "B": "rst", "C": "tqb",
 s.cell("nor2_1", "XTQB", X + 2300, Y + 600, {"A": "tset", "B": "tq", "Y": "tqb"})
 s.cell("buf_2", "XTOUT", X + 2600, Y + 300, {"A": "tq", "X": "t"})
 
+# Each latch node carries a 5 x 5 um MIM capacitor (about 55 fF): a latch node of a few femtofarads could be
+# flipped by a coupled kick, and its charge was too small for the solver's charge tolerance to watch.
+for j, net in enumerate(("arm1", "armb1", "arm2", "armb2", "tq", "tqb")):
+    s.mim(f"CL{j + 1}", X + 2300 + 200 * j, Y + 900, net, "gnd", 5, 5,
+          "holds the latch node, about 55 fF" if j == 0 else None)
+
 # The set or clear pulse lasts until its arm is cleared. Cleared straight from t it ended a few gate delays after
 # T began to move, and now and then T fell back before its latch had regenerated (a T edge lost in tran_full,
 # tt, 4 V peak). The arms now clear from t delayed by three buffers.
