@@ -5,7 +5,7 @@ RECORDS_OUT := build/records
 RECORD_CORNERS ?= tt ss_cold ff_hot
 RECORD_JOBS ?= 3
 
-.PHONY: code-sweep stress
+.PHONY: code-sweep stress solver-check
 
 # three whole-circuit runs a corner, one ngspice thread each
 code-sweep: netlist gates
@@ -24,3 +24,14 @@ stress: netlist gates
 	done
 	$(PYTHON) -m gelpatch.records stress $(foreach corner,$(RECORD_CORNERS),$(RECORDS_OUT)/stress_$(corner)/spec/stress/*) \
 		-o doc/stress.md
+
+# the whole-circuit benches' solver setting against reltol 1e-4, at the code that tran_full at tt, 4 V peak
+# holds and the output's balance there
+SOLVER_AT ?= --at vpk=4 --at code=82 --at vbal=3.0042
+
+solver-check: netlist gates layout
+	signoff sim records/solver.toml fixed_code --corner tt $(SOLVER_AT) --out $(RECORDS_OUT)/fixed_code & \
+	signoff sim records/solver.toml fixed_code_fine --corner tt $(SOLVER_AT) --out $(RECORDS_OUT)/fixed_code_fine & \
+	wait
+	$(PYTHON) -m scripts.solver_compare $(RECORDS_OUT)/fixed_code/spec/fixed_code/*/record.txt \
+		$(RECORDS_OUT)/fixed_code_fine/spec/fixed_code_fine/*/record.txt

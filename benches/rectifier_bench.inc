@@ -1,6 +1,6 @@
 * whole-rectifier testbench body, shared by tran_full and tran_light
 * expects vpk, full, iload, the estimates vest (volts) and icoil (coil current amplitude), and the start-up
-* source's aid, aiddamp and tdamp as parameters
+* source's aid, aiddamp and tdamp as parameters, and the time step cap maxstep as a .csparam
 
 .param rl={vest/iload}
 .param period={1/6.78meg}
@@ -84,8 +84,7 @@ resr esr 0 20m
 .ic v(out)={vest} v(vr)={vest} v(vctl)={vest} v(vdrv)={vest} v(load)={vest} v(esr)=0 v(outslow)={vest} v(outcopy)={vest}
 
 * Looser than the defaults, which halves the number of Newton iterations. KLU, because its factor and solve take
-* half the time of Sparse's here. The step is capped at 0.5 ns, which the delay line's latches hold since their
-* nodes carry MIM capacitors (design notes, Delay line).
+* half the time of Sparse's here. The step cap is the deck's maxstep.
 .option klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
 .control
@@ -93,7 +92,7 @@ set num_threads=1
 * keep the analog time-step control that XSPICE devices would otherwise tighten
 set xtrtol=7
 save v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) i(vaidm) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
-tran 0.5n 14.1593u 0 0.5n uic
+tran 0.5n 14.1593u 0 $&maxstep uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

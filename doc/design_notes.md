@@ -238,6 +238,28 @@ kept every edge (one run, 50,666 time points against 32,857 at 0.5 ns and about 
 little to rely on, so the 0.2 ns cap stays. The larger step also moves the lock point where nothing flips: tt,
 4 V peak tracked at codes 74 to 76 at 0.5 ns against 71 to 72 at 0.2 ns (90.78 against 90.72% efficiency).
 
+**The latch nodes now carry MIM capacitors (kept).** The arm latches and the T latch are kit cells whose nodes
+hold a few femtofarads. A flip of such a node moves about 5 fC, which is far below the charge tolerance that
+the truncation error works to (chgtol of 1e-13 C), so nothing shortened the step when a Newton solve landed on
+the latch's other state. Each of the six latch nodes (arm1, armb1, arm2, armb2, tq and tqb) now carries a 5 by
+5 um MIM capacitor of about 55 fF. A flip now moves about 100 fC, which the truncation error does see, and at a
+large step the capacitor's companion conductance holds the node near its last value through the iterations.
+The test was a 1 ns step cap, where flips come often (tran_full, hand runs of signoff sim decks, four at once):
+
+| Run at a 1 ns step cap | T edges less than 60 ns apart | Bench's verdict |
+|---|---|---|
+| tt, 4 V peak, without the capacitors | three, of 7.4 to 8.8 ns (5.68, 10.47 and 13.94 us) | 2.03 T edges a period, missed turn-ons, turn-offs 9.6 ns late |
+| tt, 4 V peak, with them | none (190 edges) | 2.00 T edges a period, one turn-off 0.58 ns late |
+| ff_hot, 5 V peak, without them | eleven gaps of 12 to 47 ns, all before 6.6 us | turn-offs 1.7 ns late, refused |
+| ff_hot, 5 V peak, with them | none (191 edges) | judged, 92.07% |
+
+At a 0.5 ns step cap, tran_full at tt (3 and 4 V peak) and ff_hot (3, 4 and 5 V peak) kept every T edge with
+the capacitors, one run each, and so did one run without them at ff_hot, 5 V peak, which shows again how rarely
+the flip comes at 0.5 ns. The whole-circuit decks now cap the step at 0.5 ns. The capacitors left the dline bench
+within its own scatter at tt (reach 30.56 and 81.68 ns against 30.52 and 81.73 ns, fine step 0.489 against
+0.490 ns), and at ss_cold and ff_hot every row kept the status it had in the last full sign-off run. dline_loop gave 57.26 and 54.86 ns against 57.29
+and 54.85 ns.
+
 ## Logic
 
 **Transistor-level logic too slow.** The synthesized logic (958 transistors in 97 kit cells) costs about 47 CPU
@@ -465,6 +487,13 @@ iteration. Over the same 2 us it cut matrix load from 91 to 53 s with 1% more it
 tt, 4 V peak, KLU, merged loads, 0.5 ns step) ramped to code 96 and tracked at 91 to 93, against 74 to 76 for the
 same deck without bypass, so the reference loop of the line, which integrates small currents, does not tolerate
 it. Bypass is not used.
+
+**Block benches that cost more than they needed.** cmp_offset ran its 40 samples in each range at a 0.2 ns step
+cap, 701 CPU seconds a corner at tt. At a 0.5 ns cap the same 80 runs took 323 s, with every sample's offset
+within 0.003 mV and its delay within 0.14 ns of the 0.2 ns run. A 1 ns cap took 199 s, but the delays moved by
+up to 0.63 ns, so the bench now runs at 0.5 ns. power_seq ran to 4 us with Sparse, 500 s at tt. Both switches
+turn on by 2.25 us after the 2 us release at tt, so the run now ends at 3 us and solves with KLU: 279 s, with the
+same figures (0.484 V and 1.70 mA at tt).
 
 **Control-language comparisons.** In ngspice's control language `>` redirects output, so expressions such as
 `v(c6) > 0.9` fail. The decks use `gt` and `lt`.
