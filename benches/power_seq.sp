@@ -30,7 +30,7 @@ rramp rampsrc out 1
 .control
 set num_threads=1
 save v(vddip) v(rst_n) v(out) i(vpin) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw1.gb) v(xdut.xcore.xsw2.ga) v(xdut.xcore.xsw2.gb)
-tran 0.5n 3u 0 0.2n uic
+tran 0.5n 4u 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata record.txt v(vddip) v(rst_n) v(out) i(vpin) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw1.gb) v(xdut.xcore.xsw2.ga) v(xdut.xcore.xsw2.gb)
@@ -50,8 +50,8 @@ end
 if gb2 gt gate_top
   let gate_top = gb2
 end
-meas tran on1 max v(xdut.xcore.xsw1.ga) from=2.1u to=3u
-meas tran on2 max v(xdut.xcore.xsw2.ga) from=2.1u to=3u
+meas tran on1 max v(xdut.xcore.xsw1.ga) from=2.1u to=4u
+meas tran on2 max v(xdut.xcore.xsw2.ga) from=2.1u to=4u
 let back = -i(vpin)
 meas tran back_max max back from=0 to=2u
 meas tran vdd_min min i(vsup) from=0 to=2u

@@ -255,7 +255,7 @@ The test was a 1 ns step cap, where flips come often (tran_full, hand runs of si
 
 At a 0.5 ns step cap, tran_full at tt (3 and 4 V peak) and ff_hot (3, 4 and 5 V peak) kept every T edge with
 the capacitors, one run each, and so did one run without them at ff_hot, 5 V peak, which shows again how rarely
-the flip comes at 0.5 ns. The whole-circuit decks now cap the step at 0.5 ns. The capacitors left the dline bench
+the flip comes at 0.5 ns. tran_full now caps the step at 0.5 ns, and tran_light keeps 0.2 ns (below). The capacitors left the dline bench
 within its own scatter at tt (reach 30.56 and 81.68 ns against 30.52 and 81.73 ns, fine step 0.489 against
 0.490 ns), and at ss_cold and ff_hot every row kept the status it had in the last full sign-off run. dline_loop gave 57.26 and 54.86 ns against 57.29
 and 54.85 ns.
@@ -488,12 +488,32 @@ tt, 4 V peak, KLU, merged loads, 0.5 ns step) ramped to code 96 and tracked at 9
 same deck without bypass, so the reference loop of the line, which integrates small currents, does not tolerate
 it. Bypass is not used.
 
+**What the 0.5 ns step costs in accuracy.** make solver-check holds the code at 82 (where tran_full at tt,
+4 V peak locks at 0.5 ns) and runs 48 periods twice from the same state: once with the benches' setting (reltol
+2e-3, 0.5 ns cap) and once at reltol 1e-4 with a charge tolerance of 1e-14 and a 0.2 ns cap. Efficiency came to
+91.58 against 91.74% and reverse charge to 0.517 against 0.521%, within the 0.3 points planned, and both kept
+every T edge and strobe. The turn-offs did not agree: the benches' setting put them 0.8 to 1.6 ns earlier
+against the current zero (side 2 from 1.33 to 0.89 ns early, where the fine run has it 0.31 to 0.50 ns late).
+The 0.5 ns step therefore moves the lock point that the loop settles on, which is why the loop locks a few codes
+higher than at 0.2 ns, while the power figures hold. The fine run took 546,106 iterations and 2357 s of CPU
+against 170,511 and 760 s.
+
+**The light range keeps the 0.2 ns cap.** In the first full run with every whole-circuit deck at 0.5 ns
+(make test on the change, before it was split), no light-range run at tt or ss_cold locked: the turn-offs read
+up to 2.4 ns late, the code walked by two steps, and at tt, 4 V and ss_cold, 5 V peak the search ended on a code
+at which both switches stopped turning on. tran_light at 3 V peak was then run at tt and ss_cold in three
+configurations. At 0.5 ns without the latch capacitors neither run locked either (0.54 and 0.55 ns late), so the step
+and not the capacitors does it, while at 0.2 ns both locked without them (59 and 40 cycles) and neither with them
+(0.57 and 1.47 ns late, codes 73 and 57 against 78 and 62). The light range sits at the edge of the lateness
+rule at its lock point (pending item lock_point), so a shift of a few tenths of a nanosecond decides it there.
+
 **Block benches that cost more than they needed.** cmp_offset ran its 40 samples in each range at a 0.2 ns step
 cap, 701 CPU seconds a corner at tt. At a 0.5 ns cap the same 80 runs took 323 s, with every sample's offset
 within 0.003 mV and its delay within 0.14 ns of the 0.2 ns run. A 1 ns cap took 199 s, but the delays moved by
-up to 0.63 ns, so the bench now runs at 0.5 ns. power_seq ran to 4 us with Sparse, 500 s at tt. Both switches
-turn on by 2.25 us after the 2 us release at tt, so the run now ends at 3 us and solves with KLU: 279 s, with the
-same figures (0.484 V and 1.70 mA at tt).
+up to 0.63 ns, so the bench now runs at 0.5 ns. power_seq ran to 4 us with Sparse, 500 s at tt. At tt both switches
+turn on by 2.25 us, after the 2 us release, but at ff_hot not before 3.21 us, so a trial that ended the run at 3 us
+gave no figure there. The run keeps its 4 us and now solves with KLU, as the whole-circuit runs do, with the same
+figures (0.484 V and 1.70 mA at tt, 0.486 V and 1.70 mA at ff_hot).
 
 **Control-language comparisons.** In ngspice's control language `>` redirects output, so expressions such as
 `v(c6) > 0.9` fail. The decks use `gt` and `lt`.
