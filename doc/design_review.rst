@@ -309,15 +309,18 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
      - CI cost 358 CPU minutes, 315 of them in the 22 whole-circuit runs, each with about 75,000 time points
        under a 0.2 ns step cap. A 2-core machine would need about 180 minutes against a 120-minute limit.
      - serious
-     - The delay line's switched loads are one kit instance a bit (with the kit's mult) instead of 2^k unit
-       cells, and the whole-circuit decks solve with KLU, which halves factor and solve time. Together they cut
-       the CPU time of tran_full at tt, 4 V peak from 911 to 597 s with the same figures. The cap stays: at a
-       0.5 ns step a latch of the delay line still flipped now and then, with every solver and tolerance tried,
-       and bypass moved the lock point by 20 codes (design notes, Delay line and Simulation). Every
-       whole-circuit run prints its CPU time and time points, and ``make test`` prints the total.
-     - signoff run: 500 to 809 s of CPU for each whole-circuit run (238 CPU minutes for the 22), ``scripts/run_times.py`` total in the CI
-       log. 2.00 T edges and 1.00 strobes a side per period in every run (2.03 in one, where an edge sits on
-       the window's start). The fixed-code comparison at reltol 1e-4 was not rerun.
+     - The delay line's switched loads are one kit instance a bit (with the kit's mult), and the whole-circuit
+       decks solve with KLU. The latch that flipped within a large step was found: the line's six latch nodes
+       held a few femtofarads, whose flips the charge tolerance never saw. Each now carries a 55 fF MIM
+       capacitor, which kept every T edge at a 1 ns step where the line without them lost edges, so tran_full
+       caps the step at 0.5 ns. tran_light keeps 0.2 ns, because at 0.5 ns its turn-off timing errs enough
+       that the loop no longer locks at tt and ss_cold. cmp_offset runs at a 0.5 ns cap and power_seq with KLU
+       (design notes, Delay line and Simulation). Every whole-circuit run prints its CPU time and time points,
+       and ``make test`` prints the total.
+     - ``make test`` on the change: tran_full 831 to 1038 s of CPU at 0.5 ns (about 32,000 time points),
+       eight or more runs sharing the cores, 2.00 T edges and 1.00 strobes a side per period in every run.
+       ``make solver-check`` (held code, tt, 4 V peak): 0.16 points of efficiency and 0.004 points of reverse
+       charge from reltol 1e-4, with the turn-offs read 0.8 to 1.6 ns early.
      - open (300 s and 160 CPU minutes not met)
    * - RV-17
      - The start-up aid rang at 3 V peak and was too slow in the light range, so 10 of 22 runs were refused.
@@ -325,10 +328,10 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
      - The coil starts on its estimated steady state. The aid starts once the loop raises its locked flag,
        filters the net current with traps at the carrier and three harmonics, and damps the output's
        deviation from its own low-pass. The 2% rule stays.
-     - signoff run: every 4 and 5 V peak full-range run judged, and tran_light at ff_hot, 4 and 5 V peak. Refused:
-       tran_full at 3 V peak at every corner (4.0 to 5.5%) and seven light-range runs. At 3 V peak the
-       rectifier has two operating levels at one code, switched by the one-step dither (design notes), and in
-       the light range the aid acts while the loop still catches up after its search.
+     - Clean-clone CI run of the latch-capacitor change: every 4 and 5 V peak full-range run judged, and
+       tran_light at ff_hot, 4 and 5 V peak and ss_cold, 4 V peak. Refused: tran_full at 3 V peak at every
+       corner (19.2 to 33.1%), where the output falls through the window on the lower of the rectifier's two
+       operating levels (design notes), and six light-range runs.
      - open (3 V peak, light range)
    * - RV-18
      - Refusal hid lock and dither, and a code span over one step was no lock fault.
@@ -355,10 +358,10 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
        with the strobe as it was before RV-22 and the earlier start-up source, lock and dither read from the
        record: tran_full tt 4 V 42 cycles, tt 5 V 36, ss_cold 3 V 49, ss_cold 5 V 38, ff_hot 3 V 36, ff_hot
        5 V 36; tran_light tt 3 V 47, tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40, ff_hot 3 V 36, ff_hot 5 V 36;
-       one step of dither or none in each. signoff run: tran_full 36 to 58 cycles and one step in eight of
-       nine runs and in the four mismatch samples (36 to 38), two steps at ff_hot, 3 V; tran_light locked in
-       five of nine runs (36 to 59 cycles).
-     - open (ff_hot 3 V full range, four light-range runs)
+       one step of dither or none in each. Clean-clone CI run of the latch-capacitor change: tran_full 36 to 46
+       cycles with one step or none in all nine runs, 36 to 57 in the four mismatch samples (lock_full and
+       dither_full met); tran_light locked only at ff_hot (36 to 40 cycles).
+     - open (six light-range runs)
    * - RV-20
      - The PMOS pair's gate-source voltage is vrect minus the other AC node, which falls to -0.86 V, so at the
        specification's 4.8 V it would reach 5.5 to 5.7 V, against 5.5 V for the g5v0d10v5 devices. No bench
@@ -368,10 +371,11 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
        4.8 V, every node saved over periods 33 to 40, and a post that reads the netlist and prints the largest
        gate-source, gate-drain and drain-source voltage of every thick-oxide device. No mend was needed where
        it was measured.
-     - signoff run: 5.32 to 5.40 V at ss_cold and ff_hot, all on the PMOS pair, against rows at 5.5 V. With the
-       ramp logic an ss_cold run saved a far-late period and saw 6.6 V; the search's far-late trials lie before
-       the saved periods and are not covered (pending).
-     - open (search periods)
+     - ``make test`` on the change: 5.40 V at ss_cold, but at ff_hot the saved periods now hold a search trial
+       at code 80 in which ac1 reaches 5.19 V while ac2 is at -1.05 V, and the PMOS pair sees 5.85 V
+       gate-source and 6.24 V gate-drain. With the ramp logic an ss_cold run saw 6.6 V in such a period. Nothing
+       in the design limits it yet (pending).
+     - open (search trials over 5.5 V)
    * - RV-21
      - Reset did not reach the switches, and nothing defined a gate while vdd18 was absent. Both gates rose to
        0.8 to 1.7 V in the first 30 ns of a run while the vrect pin sank 26 to 209 mA.
@@ -389,7 +393,8 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
      - With the strobe's first delay stage at L = 1 um (lock point, design notes) the run locks with every
        turn-on made. Its earlier cause was not isolated.
      - tran_light ff_hot 5 V, signoff run: locked in 36 cycles, no dither, turn-offs 1.3 to 1.6 ns early,
-       75.7%.
+       75.7%. Clean-clone CI run of the latch-capacitor change: locked in 40 cycles, one step, turn-offs 1.2 to
+       2.1 ns early, 75.3%.
      - done
    * - RV-23
      - Lateness was judged where the gate falls through vrect/2, above the switch's threshold, and reverse
@@ -398,7 +403,8 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
      - Turn-offs are taken where the gate falls through 0.65 V, the lowest threshold of one switch half over
        the corners. The worst single cycle's reverse charge is printed beside the window's. The light range's
        loss while both gates are low is not yet stated in a datasheet (none is written).
-     - tran_full and tran_light print ``reverse_cycle_pct``: 0.51 to 0.71% in the full range where judged, 6.1
-       and 6.7% in the light range at ff_hot, 4 and 5 V peak. Pytest tests of the threshold and the cycle
+     - tran_full and tran_light print ``reverse_cycle_pct``: 0.52 to 0.74% in the full range where judged, 6.0
+       and 6.8% in the light range at ff_hot, 4 and 5 V peak, and 7.3% at ss_cold, 4 V peak (clean-clone CI run
+       of the latch-capacitor change). Pytest tests of the threshold and the cycle
        split.
      - done (datasheet open)

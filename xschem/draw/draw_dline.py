@@ -77,8 +77,8 @@ s.cell("nor3_1", "XTQ", X + 2300, Y + 300, {"A": "tclr", "B": "rst", "C": "tqb",
 s.cell("nor2_1", "XTQB", X + 2300, Y + 600, {"A": "tset", "B": "tq", "Y": "tqb"})
 s.cell("buf_2", "XTOUT", X + 2600, Y + 300, {"A": "tq", "X": "t"})
 
-# Each latch node carries a 5 x 5 um MIM capacitor (about 55 fF): a latch node of a few femtofarads could be
-# flipped by a coupled kick, and its charge was too small for the solver's charge tolerance to watch.
+# Each latch node carries a 5 x 5 um MIM capacitor (about 55 fF). With a few femtofarads a latch settled on its
+# other state within one 0.5 ns time step now and then, a flip too small in charge for the solver to reject.
 for j, net in enumerate(("arm1", "armb1", "arm2", "armb2", "tq", "tqb")):
     s.mim(f"CL{j + 1}", X + 2300 + 200 * j, Y + 900, net, "gnd", 5, 5,
           "holds the latch node, about 55 fF" if j == 0 else None)

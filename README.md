@@ -77,56 +77,55 @@ in the top level. The drawn cells, their checks and their figures against the sc
 
 ## Results
 
-The figures below are from one full run of `signoff run signoff/rectifier.toml` on this change, with up to eight
-runs sharing eight cores, and the core configuration's run on the same comparator and bias (SIGNOFF OPEN on the
-rectifier, every failed item in `signoff/pending`, and SIGNOFF PASS on the core). Every bench simulates the
-extracted comparators and bias, and the other blocks (switches, high side, delay line) as schematics with
-estimated wire loads. The logic runs as XSPICE gates. A run whose output capacitors still took more than 2% of
-the load charge over the measurement window gives no efficiency, reverse charge or control current, but its lock
-and dither are judged.
+The figures below are from the clean-clone CI run of this change (`.ci/run`, which runs `make test`: SIGNOFF PASS
+on the core configuration, SIGNOFF OPEN on the rectifier with every failed item in `signoff/pending`). Every bench
+simulates the extracted comparators and bias, and the other blocks (switches, high side, delay line) as
+schematics with estimated wire loads. The logic runs as XSPICE gates. A run whose output capacitors still took
+more than 2% of the load charge over the measurement window gives no efficiency, reverse charge or control
+current, but its lock and dither are judged. tran_full caps its time step at 0.5 ns and tran_light at 0.2 ns.
 
 | Figure | Limit | Run | Value |
 |---|---|---|---|
-| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.7% and 92.9% |
-| | | tran_full, ss_cold, 4 and 5 V peak | 91.9% and 93.1% |
-| | | tran_full, ff_hot, 4 V peak | 90.9% |
-| | | tran_full at 3 V peak, every corner, and ff_hot, 5 V peak | refused (5.5, 4.2, 4.0 and 12.1% of the load charge in the capacitors) |
-| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.7 to 91.8% (met) |
-| Efficiency, 1 mA, light range | at least 60% | tran_light, ff_hot, 4 and 5 V peak | 77.3% and 75.7% |
-| | | tran_light, the other seven runs | refused (2.8 to 205%) |
-| Reverse charge, full range | at most 2% | tran_full, where judged | 0.49 to 0.70%, worst single cycle 0.71% |
-| Turn-off before the current zero, full range | 0.5 to 2.5 ns planned | tran_full, every run | 0.5 to 1.5 ns (tt), 1.2 to 2.3 ns (ss_cold), 0.2 to 1.9 ns (ff_hot), 0.1 ns late to 1.9 ns early with mismatch |
-| Lock, full range | at most 64 cycles | tran_full | 36 to 58 cycles in eight of nine runs and 36 to 38 in the mismatch samples; no lock at ff_hot, 3 V peak (code 90 to 92) |
-| Dither, full range | at most 1 step | tran_full | 1 step in eight runs and every sample, 2 at ff_hot, 3 V peak |
-| Lock and dither, light range | 64 cycles, 1 step | tran_light | locked in 36 to 59 cycles with 0 or 1 step at ff_hot (every amplitude), tt and ss_cold 3 V; not locked at tt, 4 and 5 V and ss_cold, 4 and 5 V |
-| Strobes and T edges | one strobe a side and two T edges a period | every run but ss_cold, 5 V light | 1.00 and 2.00 (2.03 in one window, where an edge sits on its start) |
-| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 183 and 203 uA (logic current not included) |
+| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.7% and 92.7% |
+| | | tran_full, ss_cold, 4 and 5 V peak | 91.5% and 92.8% |
+| | | tran_full, ff_hot, 4 and 5 V peak | 90.7% and 91.9% |
+| | | tran_full at 3 V peak, every corner | refused (28.6, 33.1 and 19.2% of the load charge in the capacitors at tt, ss_cold and ff_hot) |
+| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.6 to 91.7% (met) |
+| Efficiency, 1 mA, light range | at least 60% | tran_light, ff_hot, 4 and 5 V peak, ss_cold, 4 V peak | 77.2%, 75.3% and 80.8% |
+| | | tran_light, the other six runs | refused (3.5 to 316%) |
+| Reverse charge, full range | at most 2% | tran_full, where judged | 0.51 to 0.71%, worst single cycle 0.74% |
+| Lock, full range | at most 64 cycles | tran_full | 36 to 46 cycles in all nine runs, 36 to 57 in the mismatch samples (met) |
+| Dither, full range | at most 1 step | tran_full | 0 or 1 step in every run and sample (met) |
+| Turn-off against the current zero, full range | 0.5 to 2.5 ns before, planned | tran_full | 2.5 ns before to 0.0 ns (tt), 5.5 to 0.1 ns before (ss_cold), 2.1 ns before to 0.2 ns after (ff_hot), up to 0.4 ns after with mismatch; read 0.8 to 1.6 ns early at this step (`make solver-check`) |
+| Lock and dither, light range | 64 cycles, 1 step | tran_light | locked in 36 to 40 cycles with one step at ff_hot (every amplitude); not locked at tt and ss_cold |
+| Strobes and T edges | one strobe a side and two T edges a period | every tran_full run | 1.00 and 2.00 |
+| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 187 and 207 uA (logic current not included) |
 | Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 1.62 mV (ss_cold, light range, extracted) |
 | Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.41 us (ff_hot, extracted) |
 | Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 224.5 ns (ss_cold, extracted) |
 | Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (449 cases) |
 | Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
 | Switch gate before release, power-up in order (own row) | at most 0.5 V | power_seq, 5 V peak, worst corner | 0.49 V (ff_hot) |
-| Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.71 mA |
-| Largest gate-source, gate-drain, drain-source voltage (own rows) | at most 5.5 V | device_stress, 5 V peak, vrect 4.8 V | 5.40, 5.40 and 5.40 V (ss_cold, PMOS pair) |
-| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.98 ns (ss_cold), 78.94 ns (ff_hot) |
-| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.490, 0.489 and 0.477 ns |
-| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.09 ns (tt), 0.61 ns (ss_cold) |
-| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 8.8% (tt) |
+| Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.71 mA (ss_cold) |
+| Largest gate-source, gate-drain, drain-source voltage (own rows) | at most 5.5 V | device_stress, 5 V peak, vrect 4.8 V | 5.85, 6.24 and 5.85 V (ff_hot, PMOS pair, in a search trial), 5.40 V at ss_cold (not met) |
+| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.94 ns (ss_cold), 78.84 ns (ff_hot) |
+| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.489, 0.488 and 0.480 ns |
+| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.08 ns (tt), 0.63 ns (ss_cold) |
+| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 8.7% (tt) |
 | DRC errors, LVS, planted layout fault | 0, match, caught | core configuration | 0 in both decks, match, caught by lvs |
 
 Every judged run is locked by the bench's rule (locked flag, code off the end stops and within one step, a
-turn-on in every half period, no turn-off late). The strobe's first delay stage is now 0.42/1 um, which puts the
-full-range lock point 0.2 to 2.3 ns before the current zero on the extracted comparator. In the light range the
-same strobe puts some turn-offs up to 1.65 ns late (ss_cold, 4 V peak). The 3 V peak runs are refused because
-the rectifier has two operating levels there at one code, and most light-range runs because the start-up source
-acts while the loop still catches up after its search. These rows, the lock point, the delay line's coarse steps
-and their causes stand in `signoff/pending`.
+turn-on in every half period, no turn-off more than 0.5 ns late). In the full range every run now locks within
+46 cycles with one step of dither. The 3 V peak runs are still refused: with the code held, the output falls by
+9 to 16 mV through the window on the lower of the two operating levels that the rectifier has at 3 V peak. In the
+light range only the ff_hot runs lock, and the tt and ss_cold turn-offs sit at the edge of the lateness rule.
+At ff_hot, 5 V peak a search trial drives the AC nodes past both rails, and the PMOS pair sees up to 6.24 V.
+These rows, the lock point, the delay line's coarse steps and their causes stand in `signoff/pending`.
 
-A whole-circuit run still caps the time step at 0.2 ns. It took 500 to 809 s of CPU in this run, 238 CPU minutes
-for the 22, and the rectifier configuration took 291 CPU minutes (`make test` prints each run's CPU time, time
-points and the total). That is over the 160 CPU minutes that a 2-core machine can finish within a CI run's 120
-minutes.
+The whole of CI took 492 CPU minutes (77 minutes on eight cores), 394 of them in the 22 whole-circuit runs:
+785 to 1042 s of CPU for each tran_full run and 1223 to 1385 s for each tran_light run, with eight runs at once
+(`make test` prints each run's CPU time, time points and the total). That is three times the 160 CPU minutes that
+a 2-core machine can finish within a CI run's 120 minutes, and it stands in `signoff/pending`.
 
 ## Running it
 
@@ -204,6 +203,11 @@ sky130_fd_sc_hd cells (`make logic`) and the conversion of that netlist to kit-c
 
 Each block's shortest bench was also run once, outside CI, at the crossings of the corners that the
 specification's ranges allow (`make crossings`, recorded in `doc/crossings.md`).
+
+The whole-circuit benches' solver setting is compared once, outside CI, with reltol 1e-4 on the same circuit at a
+held code (`make solver-check`, tt, 4 V peak, code 82). At tran_full's 0.5 ns step the efficiency was 91.58
+against 91.74% and the reverse charge 0.517 against 0.521%, but the turn-offs read 0.8 to 1.6 ns earlier than at
+reltol 1e-4 (run once on this change; design notes, Simulation).
 
 The design review's findings and the runs that cover them are in `doc/design_review.rst`, and the design failures
 met so far, with their causes and fixes, are in `doc/design_notes.md`.

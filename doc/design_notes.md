@@ -37,7 +37,11 @@ under the other side's PMOS gate. In the settled periods after it the pair condu
 nodes stay above about -0.7 V. With the successive-approximation search in its place the saved periods come
 after the search, and the full sign-off run gave 5.32 to 5.40 V at ss_cold and ff_hot. The search's own
 far-late trials lie before the saved periods and are not covered, so a mend (a search that never tries a
-far-late code at a high output, or a clamp on the pair's gates) may still be needed.
+far-late code at a high output, or a clamp on the pair's gates) may still be needed. With the latch capacitors
+of the delay line the search takes other codes, and in the make test run of that change the saved periods at
+ff_hot held a trial at code 80: at 4.76 us ac1 reached 5.19 V while ac2 was at -1.05 V, so the pair saw 5.85 V
+gate-source and 6.24 V gate-drain (ss_cold 5.40 V). The mend is still to come, and the three device rows stand
+in the pending list.
 
 ## Comparator and bias
 
@@ -496,7 +500,12 @@ every T edge and strobe. The turn-offs did not agree: the benches' setting put t
 against the current zero (side 2 from 1.33 to 0.89 ns early, where the fine run has it 0.31 to 0.50 ns late).
 The 0.5 ns step therefore moves the lock point that the loop settles on, which is why the loop locks a few codes
 higher than at 0.2 ns, while the power figures hold. The fine run took 546,106 iterations and 2357 s of CPU
-against 170,511 and 760 s.
+against 170,511 and 760 s. A trial copy of the bench at the 0.2 ns cap and the benches' tolerances (not kept)
+agreed with the fine run within 0.003 points of efficiency, 0.023 points of reverse charge and 0.1 to 0.3 ns on
+the turn-offs, in 171,519 iterations and 692 s: with the code held, the 0.5 ns cap saved no iterations, since each
+of its time points took twice as many. Over a whole run with the search it does save: tran_light at tt and ss_cold,
+3 V peak took 172,020 and 176,067 iterations at 0.5 ns against 283,652 and 291,907 at 0.2 ns (707 and 722 against
+1223 and 1250 s of CPU, one hand run each, up to nine runs sharing the eight cores).
 
 **The light range keeps the 0.2 ns cap.** In the first full run with every whole-circuit deck at 0.5 ns
 (make test on the change, before it was split), no light-range run at tt or ss_cold locked: the turn-offs read
