@@ -215,7 +215,7 @@ capped at 0.2 ns the same deck (old logic) and tran_full at ff_hot, 4 V peak (ne
 two. The cap roughly doubles the run time (1340 and 1420 s of analysis against about 700 s, eight runs at once).
 A charge tolerance of 1e-15 instead of 1e-13 was slower still and was stopped.
 
-The cap is still there, and its cause is not found. The events belong to one moment of the period: about 6 ns
+Until the change below the cap stayed, and its cause was not found. The events belong to one moment of the period: about 6 ns
 after every T edge the other comparator's above output rises on the ring of its AC node while that side is not
 armed (tran_full, ff_hot, 5 V peak, every half period after lock). At a 0.5 ns maximum step one of these moments in
 about two hundred ends with a latch of the line in its other state, with every input of that latch at ground at
@@ -474,7 +474,10 @@ efficiency, 0.507% reverse charge, lock in 36 cycles, code 71, 2.00 T edges and 
 Device evaluation is still 72% of it. No CI run of this has been made. From the CPU ratio, tran_full at tt, 4 V
 peak should take about 550 to 600 s of analysis with eight runs at once, against a budget of 300 s, and the whole
 of CI about 250 CPU minutes, against 160. The budget is not met while the cap stays (Delay line, "A T edge came
-back a few ns after it fell").
+back a few ns after it fell"). With the latch capacitors tran_full now runs at a 0.5 ns cap, and in the clean-clone CI run
+of that change it took 785 to 1042 s of CPU (about 32,900 time points) and tran_light, still at 0.2 ns, 1223 to
+1385 s (about 72,600), eight runs at once. The whole of CI took 492 CPU minutes, so the budget is still not met. That
+machine was slower than the one of the profile above, so only figures from one run compare with each other.
 
 The deck with the merged loads and KLU (0.2 ns cap) was also run at ff_hot, 5 V peak (91.59%, 0.693% reverse
 charge, lock in 30 cycles, one step of dither, 2.00 T edges and 1.00 strobes a side), ff_hot, 4 V peak (90.39%,
