@@ -1,5 +1,6 @@
 * whole rectifier with the delay code held, shared by fixed_code and fixed_code_fine
-* expects vpk, code, the output's balance at that code (vbal) and the coil current amplitude (icoil)
+* expects vpk, code, the output's balance at that code (vbal) and the coil current amplitude (icoil), and the
+* time step cap maxstep as a .csparam
 
 .param iload=10m
 .param full=1
@@ -64,3 +65,17 @@ cbig out esr 1u
 resr esr 0 20m
 
 .ic v(out)={vbal} v(vr)={vbal} v(vctl)={vbal} v(vdrv)={vbal} v(load)={vbal} v(esr)=0
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) i(vaidm) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
+tran 0.5n 7.0796u 0 $&maxstep uic
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata record.txt v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) i(vaidm) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
+rusage all
+echo CPU time (seconds) = `ps -o times= -p $$`
+.endc
+
