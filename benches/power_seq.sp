@@ -29,8 +29,11 @@ rramp rampsrc out 1
 
 .control
 set num_threads=1
+* keep the analog time-step control that XSPICE devices would otherwise tighten (as in the whole-circuit runs)
+set xtrtol=7
 save v(vddip) v(rst_n) v(out) i(vpin) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw1.gb) v(xdut.xcore.xsw2.ga) v(xdut.xcore.xsw2.gb)
-tran 0.5n 4u 0 0.2n uic
+* the whole-circuit runs' 0.5 ns step cap: at tt the same figures within 0.06 mA as with 0.2 ns and trtol 1
+tran 0.5n 4u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata record.txt v(vddip) v(rst_n) v(out) i(vpin) i(vsup) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw1.gb) v(xdut.xcore.xsw2.ga) v(xdut.xcore.xsw2.gb)

@@ -73,8 +73,13 @@ s.cell("nor3_1", "XARM2", X + 1500, Y + 600, {"A": "tnlate", "B": "rst", "C": "a
 s.cell("nor2_1", "XARMB2", X + 1700, Y + 600, {"A": "qual2", "B": "arm2", "Y": "armb2"})
 s.cell("and2_1", "XSET", X + 2000, Y + 300, {"A": "above1", "B": "arm1", "X": "tset"})
 s.cell("and2_1", "XCLR", X + 2000, Y + 600, {"A": "above2", "B": "arm2", "X": "tclr"})
-s.cell("nor3_1", "XTQ", X + 2300, Y + 300, {"A": "tclr", "B": "rst", "C": "tqb", "Y": "tq"})
-s.cell("nor2_1", "XTQB", X + 2300, Y + 600, {"A": "tset", "B": "tq", "Y": "tqb"})
+# T rises through two latch stages (tqb falls, then tq rises through the NOR3's three series PMOS) and falls
+# through one, each into its 55 fF capacitor. With the x1 cells T rose 2.2 ns after above1 and fell 0.7 ns after
+# above2 at tt (4.6 and 1.1 ns at ss_cold), and switch 2, which is timed from the rising edge, turned off 1.5 to
+# 2.5 ns later than switch 1. The x4 cells bring this to 1.1 and 0.5 ns (2.1 and 0.9 ns at ss_cold).
+s.cell("nor3_4", "XTQ", X + 2300, Y + 300, {"A": "tclr", "B": "rst", "C": "tqb", "Y": "tq"},
+       "x4: T's rise, through both stages, nearly as fast as its fall")
+s.cell("nor2_4", "XTQB", X + 2300, Y + 600, {"A": "tset", "B": "tq", "Y": "tqb"})
 s.cell("buf_2", "XTOUT", X + 2600, Y + 300, {"A": "tq", "X": "t"})
 
 # Each latch node carries a 5 x 5 um MIM capacitor (about 55 fF). With a few femtofarads a latch settled on its

@@ -5,6 +5,7 @@ PORTS = [("drain", "inout"), ("vdrv", "inout"), ("vctl", "inout"), ("vdd18", "in
          ("full", "in"), ("wa", "in"), ("wb", "in"), ("below", "in"), ("other_off", "in"),
          ("rst_n", "in"), ("off", "out"), ("done", "out")]
 QUAL_L = 180
+STROBE_L = 70
 TAPER = [(1.5, 3, 1), (5, 11, 1), (15, 35, 4), (48, 110, 8)]
 
 s = Sheet(PORTS)
@@ -68,6 +69,19 @@ for col, (half, on, on_n) in enumerate([("a", "q", "qn"), ("b", "qsegb", "qsegbn
 s.mos("p5", "MSP", 3400, 0, "sense", "ga", "vdd18", "vdd18", 4, 0.5, 1, "strong pull-up, trips below about 0.8 V")
 s.mos("n5", "MSN", 3400, 150, "sense", "ga", "gnd", "gnd", 1, 0.5, 1, "thick gate takes the 5 V gate swing")
 s.cell("buf_1", "XOFF", 3400, 300, {"A": "sense", "X": "off"})
-s.cell("and2b_1", "XDONE", 3400, 450, {"A_N": "win", "B": "off", "X": "done"}, "window shut and gate low")
+s.cell("and2b_1", "XDONE", 3400, 450, {"A_N": "win", "B": "off", "X": "done0"}, "window shut and gate low")
+
+# The strobe request rises a wait after the gate is low, and falls at once when the window opens. The comparator
+# reads the sign a replica delay after it, so this wait sets the lock point: without it the light range locked
+# with turn-offs up to 0.6 and 1.5 ns after the current zero at tt and ss_cold, 3 V peak. Its RC, like the
+# qualify filter's, holds its time over the corners (3.45, 3.64 and 3.59 ns at tt, ss_cold and ff_hot into
+# 30 fF, a run of the wait alone).
+s.cell("inv_1", "XDI", 3700, 450, {"A": "done0", "Y": "doneb0"})
+s.mos("p18", "MDP", 3700, 600, "dr", "doneb0", "vdd18", "vdd18", 0.42, 0.15, note="minimum, the resistor sets the rate")
+s.res("RD", 3700, 800, "dr", "dn", STROBE_L, "strobe wait: 3.5 ns at tt, 3.6 ns at ss_cold and ff_hot")
+s.mos("n18", "MDN", 3900, 600, "dn", "doneb0", "gnd", "gnd", 0.42, 0.15, note="fast release when the window opens")
+s.mos("p18", "MDC", 3900, 800, "vdd18", "dn", "vdd18", "vdd18", 2, 4, note="wait load, as the qualify load")
+s.cell("inv_1", "XDB", 4100, 450, {"A": "dn", "Y": "dnb"})
+s.cell("inv_1", "XDQ", 4100, 600, {"A": "dnb", "Y": "done"})
 
 s.write("ls_switch", -300)

@@ -264,6 +264,22 @@ within its own scatter at tt (reach 30.56 and 81.68 ns against 30.52 and 81.73 n
 0.490 ns), and at ss_cold and ff_hot every row kept the status it had in the last full sign-off run. dline_loop gave 57.26 and 54.86 ns against 57.29
 and 54.85 ns.
 
+**T rose later than it fell, so switch 2 turned off later than switch 1.** In every run of the latch-capacitor
+change switch 2 turned off 1 to 2.5 ns later against its current zero than switch 1 (clean-clone CI run: tt,
+4 V peak -1.1 and 0.0 ns, ss_cold, 4 V peak -4.4 and -1.8 ns, for the latest turn-off of each side), and the
+fixed-code run at reltol 1e-4 showed the same (-1.0 and +0.5 ns), so it is not the solver's. The two sides share
+the code, so the loop settles where the later side is at the sampler's flip point and the other stays early.
+The cause is in the T latch: T rises through two latch stages (tset pulls tqb down, then tq rises through the
+NOR3's three series PMOS) and falls through one (tclr pulls tq down), each stage into its 55 fF capacitor, and
+switch 2 is timed from T's rise. In the dline bench's records T rose 2.21 ns after above1 and fell 0.67 ns
+after above2 at tt, and 4.61 and 1.11 ns at ss_cold. Without the capacitors the same paths took 0.59 and 0.39 ns
+at tt, which is why the difference grew with them. The line's own rise and fall differ by under 0.2 ns at the
+codes the loop locks at (0.05 ns at code 82 at tt), so the line was not the cause. The T latch's two cells are
+now x4 (nor3_4 and nor2_4), which gave 1.08 and 0.53 ns at tt and 2.05 and 0.86 ns at ss_cold (dline bench
+deck, first 1.5 us, one run each). In tran_full with this change and the strobe wait (Whole-circuit benches),
+the two sides' latest turn-offs came within 0.02 ns of each other at tt, 4 V peak, 0.2 ns at ff_hot, 5 V peak and
+0.75 ns at ss_cold, 4 V peak (hand runs of signoff sim).
+
 ## Logic
 
 **Transistor-level logic too slow.** The synthesized logic (958 transistors in 97 kit cells) costs about 47 CPU
@@ -527,6 +543,35 @@ turn on by 2.25 us, after the 2 us release, but at ff_hot not before 3.21 us, so
 gave no figure there. The run keeps its 4 us and now solves with KLU, as the whole-circuit runs do, with the same
 figures (0.484 V and 1.70 mA at tt, 0.486 V and 1.70 mA at ff_hot).
 
+**Where the iterations go.** tran_full at tt, 4 V peak, run from 0 to 2 us (13.6 periods with the code held
+before the search; by mistake on a build whose delay line still lacked its latch capacitors), one hand run each,
+six at once:
+
+| Setting | Newton iterations | Accepted (rejected) points | Analysis time |
+|---|---|---|---|
+| benches' setting, 0.5 ns cap | 23,265 | 4,310 (376) | 89 s |
+| 0.2 ns cap | 39,168 | 10,162 (148) | 143 s |
+| 1 ns cap | 17,789 | 2,415 (473) | 73 s |
+| no cap (20 ns) | 16,258 | 1,315 (601) | 62 s |
+| trapezoidal instead of gear | 23,032 | 4,118 (55) | 96 s |
+| reltol 1e-3 instead of 2e-3 | 30,117 | 5,040 (985) | 112 s |
+| logic gates at 1 ps instead of 30 to 250 ps | 23,124 | 4,313 (378) | 105 s |
+
+Even with no cap at all the run takes 12 iterations a point and 70% of the iterations of the 0.5 ns cap: the
+switching events of each period, not the cap, set most of the work, and removing the cap would save at most
+about 30%. The logic's gate delays change no iteration count (the 105 s against 89 s is the shared machine). So the budget can only be reached by fewer devices or fewer
+events, not by the solver's settings.
+
+**power_seq and device_stress ran at the XSPICE trtol.** Neither deck restored trtol after its XSPICE logic
+(the whole-circuit decks set xtrtol to 7), and both capped the step at 0.2 ns. With xtrtol 7 and the 0.5 ns cap
+power_seq at tt took 233 s of analysis against 508 s, with the same figures (gate before release 0.483 against
+0.484 V, 1.65 against 1.70 mA back through vrect, 0.49 against 0.53 mA from vdd18). device_stress at ff_hot,
+also moved to KLU, took 390 s against 821 s, but its largest gate-source voltage fell from 5.85 to 5.43 V:
+the deck saved only its last 8 of 40 periods, and the old run's held a search trial at code 80 while the new
+run's held none. What the bench saw depended on the loop's path, so it now saves periods 8 to 40, the search
+included. At that setting it gave 5.42 V gate-source and 5.45 V gate-drain at ff_hot and 5.65 and 5.74 V at
+ss_cold (signoff sim, with the changes of this stop), so the device rows are still missed, now at ss_cold.
+
 **Control-language comparisons.** In ngspice's control language `>` redirects output, so expressions such as
 `v(c6) > 0.9` fail. The decks use `gt` and `lt`.
 
@@ -771,6 +816,36 @@ and 0.8 to 1.5 ns at ff_hot (4 V peak, full range, 91.8, 91.9 and 91.0%, lock in
 step of dither, judged at the gate's half swing). These five runs were the CI deck of that time rerun by hand with the comparator's extracted netlist edited to each
 variant (0.2 ns step cap, the ramp logic); the drawn cell was then changed to match and passes DRC and LVS in
 the core configuration.
+
+**The strobe request now waits about 3.5 ns (kept).** In the clean-clone CI run of the latch-capacitor change the
+light range did not lock at tt and ss_cold: switch 2 turned off up to 0.57 and 1.47 ns after its current zero at
+3 V peak (1.59 ns at ss_cold, 4 V). With T's two edges evened out (Delay line, "T rose later than it fell") the
+later side is no longer 1.5 to 2.5 ns behind the other, but the sampler's flip point itself still lay near or
+after the zero in the light range. Four ways to move it earlier were run by hand, each with the x4 T latch, on
+signoff sim decks whose cells were edited (one run each, up to ten at once on the eight cores; latest and
+earliest turn-off of both sides against the current zero, negative before it):
+
+| Change | tran_full tt 4 V | tran_full ss_cold 4 V | tran_light tt 3 V | tran_light ss_cold 3 V |
+|---|---|---|---|---|
+| request through 3 delay gates (dlygate4sd3_1, about 1.4 ns) | -0.42 to -1.34, 91.68% | -1.0 to -3.15, 91.73% | -0.18 to -1.35, refused | not locked, +1.54 |
+| request through 6 delay gates | not run | not run | -0.68 to -1.48, 80.67% | +0.06 to -1.73, refused |
+| the strobe itself through 3 delay gates, after the comparator | -3.68 to -4.77, 91.15% | -1.80 to -3.63, 91.63% | -3.69 to -4.57, 79.77% | not locked, +1.33 |
+| request through an RC wait of 3.5 ns (kept) | -1.98 to -2.58, 91.53% | -2.70 to -4.29, 91.50% | -1.05 to -1.73, 80.56% | -1.18 to -2.43, refused |
+
+A delay on the request moves the flip point by less than itself, because the replica then answers a request that
+comes after the drain's kick on its reference. A delay after the comparator moves it by about 2.6 times itself:
+the replica is slower the longer the drain has sat on the body diode, so an earlier turn-off also strobes later.
+The RC wait (inverter, 0.42 um PMOS, res_high_po of L 70, the qualify filter's MOS load, two inverters) does on
+nine devices what six delay gates do on 48, and, like the qualify filter, holds its time over the corners: 3.45,
+3.64 and 3.59 ns at tt, ss_cold and ff_hot into 30 fF (a run of the wait alone), falling at once when the window
+opens. With it, tran_full at ff_hot, 5 V peak locked in 36 cycles with turn-offs 1.54 to 3.06 ns early (91.74%)
+and tran_light at ss_cold, 4 V peak in 46 cycles, 0.72 to 2.15 ns early (80.84%), both hand runs of signoff sim.
+In the full range at ss_cold the turn-offs now lie up to 4.3 ns early, beyond the 2.5 ns the plan aims at; a
+shorter wait in the full range was not tried.
+
+The light range was also tried at a 0.5 ns step cap with the six-gate request: at tt, 3 V peak it locked, at tt,
+5 V peak the code walked over four steps, and at ss_cold, 3 V peak switch 2 turned off 0.69 ns late. tran_light
+keeps its 0.2 ns cap.
 
 ## Records
 
