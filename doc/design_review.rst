@@ -165,8 +165,12 @@ covers it. Runs are named by bench, corner and EMF peak.
      - A late sample on either side counts as a late decision, so the code can only settle where neither side
        is late. The benches print each side's turn-off offset.
      - ``logic_tb`` cases with the two sides' targets up to four codes apart. ``tran_full`` prints
-       ``toff1_early_ns`` to ``toff2_late_ns``.
-     - done
+       ``toff1_early_ns`` to ``toff2_late_ns``. The remaining difference, switch 2 turning off 1 to 2.5 ns
+       after switch 1, was found in the T latch: T's rise passed two latch stages into their 55 fF capacitors
+       and its fall one (2.21 against 0.67 ns at tt in the dline bench's records). With the latch in x4 cells
+       the clean-clone CI run of this stop gives the two sides' latest turn-offs within 0.02 ns of each other
+       at tt, 4 V peak, 0.2 ns at ff_hot, 5 V peak and 0.75 ns at ss_cold, 4 V peak (design notes).
+     - done (0.75 ns left at ss_cold)
    * - RV-3, SP-2
      - The sampler's moment was not where the plan put it. In the first circuit the strobe was already timed
        from the gate sense, but the replica answers a strobe request about as fast as the comparator releases
@@ -175,12 +179,12 @@ covers it. Runs are named by bench, corner and EMF peak.
      - One more slow inverter in the strobe path, so the sample reads the drain after gate-off. The strobe is
        gated by its own request, so it rises once per closed window. Lengthening the existing stage instead
        was tried and moved the lock point 6 to 7.7 ns early at ss_cold (design notes).
-     - The whole-circuit benches print each side's turn-off offset at every corner. On the schematics every
-       judged full-range turn-off was 0.6 to 2.8 ns early. With the extracted comparator the strobe comes
-       11.1 to 11.7 ns after the gate falls (tran_full, tt, 4 V peak), and the judged turn-offs are 3.9 to
-       9.4 ns early in the clean-clone CI run. The strobe delay is not yet matched to the extracted path. The
-       forced-code sweep was rerun at three corners on the schematics (doc/code_sweep.md).
-     - open (lock point on the extracted core)
+     - The whole-circuit benches print each side's turn-off offset at every corner. The strobe request now
+       waits 3.5 ns (an RC in ls_switch, design notes), after the light range had locked with turn-offs up to
+       1.5 ns late. Clean-clone CI run of this stop: every turn-off of every full-range run lies 1.1 to 4.3 ns
+       before its current zero: 1.5 to 3.7 ns at tt, 1.1 to 4.3 ns at ss_cold and 1.4 to 3.3 ns at ff_hot, so
+       every corner reaches past the planned 2.5 ns. The forced-code sweep was not rerun on this circuit.
+     - open (past 2.5 ns at every corner; forced-code sweep)
    * - RV-4
      - The search ran while the coil rang up (envelope time constant about ten periods), and ended far from
        lock.
@@ -232,7 +236,9 @@ covers it. Runs are named by bench, corner and EMF peak.
      - moderate
      - The strobe is gated by the strobe request, which rises once per closed window, so a glitch of the
        resting replica cannot make an extra edge.
-     - The whole-circuit benches print strobes per period on each side.
+     - The whole-circuit benches print strobes per period on each side. Clean-clone CI run of this stop: 1.00
+       on both sides in every full-range run but ff_hot, 3 V peak, side 1, at 1.03, where the window holds 33
+       strobes one period apart, the first 0.34 ns after its start and the last 0.15 ns before its end.
      - done
    * - RV-9
      - Energy integrals ran at a loose tolerance, and a run at reltol 1e-4 locked one code later.
@@ -320,7 +326,12 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
      - ``make test`` on the change: tran_full 831 to 1038 s of CPU at 0.5 ns (about 32,000 time points),
        eight or more runs sharing the cores, 2.00 T edges and 1.00 strobes a side per period in every run.
        ``make solver-check`` (held code, tt, 4 V peak): 0.16 points of efficiency and 0.004 points of reverse
-       charge from reltol 1e-4, with the turn-offs read 0.8 to 1.6 ns early.
+       charge from reltol 1e-4, with the turn-offs 0.8 to 1.6 ns earlier at the held code. A 2 us slice of
+       tran_full at seven solver settings showed that even with no step cap a run keeps 70% of its iterations,
+       so the solver's settings cannot reach the budget (design notes). power_seq and device_stress now keep
+       the whole-circuit runs' step control (xtrtol 7, 0.5 ns, KLU): 216 to 225 s and 235 to 302 s in the
+       clean-clone CI run of this stop, against about 400 and 600 s. That run took 517 CPU minutes in all,
+       433 of them in the 22 whole-circuit runs (tran_full 951 to 1207 s, tran_light 1186 to 1489 s).
      - open (300 s and 160 CPU minutes not met)
    * - RV-17
      - The start-up aid rang at 3 V peak and was too slow in the light range, so 10 of 22 runs were refused.
@@ -331,7 +342,11 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
      - Clean-clone CI run of the latch-capacitor change: every 4 and 5 V peak full-range run judged, and
        tran_light at ff_hot, 4 and 5 V peak and ss_cold, 4 V peak. Refused: tran_full at 3 V peak at every
        corner (19.2 to 33.1%), where the output falls through the window on the lower of the rectifier's two
-       operating levels (design notes), and six light-range runs.
+       operating levels (design notes), and six light-range runs. Clean-clone CI run of this stop: 16 of 22
+       judged (tran_full at ff_hot, 3 V peak and tran_light at tt, 3 and 4 V, ff_hot, 3 V peak newly); refused:
+       tran_full at tt and ss_cold, 3 V peak and tran_light at ss_cold, 3 V peak (the two operating levels),
+       tran_light at tt, 5 V peak (the code walks) and at ss_cold, 5 V peak, where the aid overshot to about
+       5.05 V and left the output at 4.8 V, at which the switches no longer turn on.
      - open (3 V peak, light range)
    * - RV-18
      - Refusal hid lock and dither, and a code span over one step was no lock fault.
@@ -360,8 +375,11 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
        5 V 36; tran_light tt 3 V 47, tt 4 V 49, ss_cold 3 V 48, ss_cold 5 V 40, ff_hot 3 V 36, ff_hot 5 V 36;
        one step of dither or none in each. Clean-clone CI run of the latch-capacitor change: tran_full 36 to 46
        cycles with one step or none in all nine runs, 36 to 57 in the four mismatch samples (lock_full and
-       dither_full met); tran_light locked only at ff_hot (36 to 40 cycles).
-     - open (six light-range runs)
+       dither_full met); tran_light locked only at ff_hot (36 to 40 cycles). Clean-clone CI run of this stop,
+       with the x4 T latch and the strobe wait: tran_full 36 to 50 cycles, samples 36 to 40, one step or none;
+       tran_light 38 to 53 cycles with one step or none in seven runs, not locked at tt, 5 V peak (the code
+       spans three steps) and ss_cold, 5 V peak (no turn-on in the window after the start-up source overshot).
+     - open (two light-range runs)
    * - RV-20
      - The PMOS pair's gate-source voltage is vrect minus the other AC node, which falls to -0.86 V, so at the
        specification's 4.8 V it would reach 5.5 to 5.7 V, against 5.5 V for the g5v0d10v5 devices. No bench
@@ -371,10 +389,12 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
        4.8 V, every node saved over periods 33 to 40, and a post that reads the netlist and prints the largest
        gate-source, gate-drain and drain-source voltage of every thick-oxide device. No mend was needed where
        it was measured.
-     - ``make test`` on the change: 5.40 V at ss_cold, but at ff_hot the saved periods now hold a search trial
-       at code 80 in which ac1 reaches 5.19 V while ac2 is at -1.05 V, and the PMOS pair sees 5.85 V
-       gate-source and 6.24 V gate-drain. With the ramp logic an ss_cold run saw 6.6 V in such a period. Nothing
-       in the design limits it yet (pending).
+     - ``make test`` on the latch-capacitor change: 5.40 V at ss_cold, but at ff_hot the saved periods held a
+       search trial at code 80 in which ac1 reached 5.19 V while ac2 was at -1.05 V, and the PMOS pair saw
+       5.85 V gate-source and 6.24 V gate-drain. With the ramp logic an ss_cold run saw 6.6 V in such a period.
+       Whether the last 8 periods held a trial depended on the loop's path, so the bench now saves periods 8 to
+       40, the search included: 5.65 V gate-source and 5.74 V gate-drain at ss_cold, 5.42 and 5.45 V at ff_hot
+       (clean-clone CI run of this stop). Nothing in the design limits it yet (pending).
      - open (search trials over 5.5 V)
    * - RV-21
      - Reset did not reach the switches, and nothing defined a gate while vdd18 was absent. Both gates rose to

@@ -316,6 +316,14 @@ def figures(record, faults=None, refusals=None):
         "ton2_ns": 1e9 * on_time(part, "gate2", SWITCH_THRESHOLD),
     }
 
+    # A side that never turned off in the window has no offset: its lock fault says so, and its figures are left
+    # out rather than printed as not finite, which would void the run's other figures.
+    for side in (1, 2):
+        if not offsets[side].size:
+            del values[f"toff{side}_late_ns"], values[f"toff{side}_early_ns"]
+    if not both.size:
+        del values["toff_late_ns"], values["toff_early_ns"]
+
     # settling
     refused = []
     if np.max(np.abs(part["aid"])) > 1e-9:

@@ -435,6 +435,17 @@ def test_not_locked_prints_its_reason(tmp_path, capsys):
     assert "end stop" in printed.err
 
 
+def test_side_without_turn_off_prints_its_lock(tmp_path, capsys):
+    record = clean_record()
+    record["gate2"] = np.zeros_like(record["gate2"])
+    write(tmp_path / "record.txt", record)
+    assert measure.main(["measure", str(tmp_path)]) == 0
+    printed = capsys.readouterr()
+    assert "lock_ok = 0" in printed.out and "dither_steps = 0" in printed.out
+    assert "toff2_late_ns" not in printed.out and "toff1_late_ns" in printed.out and "toff_late_ns" in printed.out
+    assert "switch 2 has no turn-off to judge" in printed.err and "error" not in printed.err
+
+
 def test_garbled_line_fails(tmp_path):
     write(tmp_path / "record.txt", clean_record(), garble=True)
     with pytest.raises(RecordError, match="unreadable"):

@@ -50,10 +50,10 @@ second step the same way. Every change of `full` starts over from code 48.
 | Block | Source | Supply | Contents |
 |---|---|---|---|
 | hs_pair | `xschem/hs_pair.sch` | vrect | cross-coupled pfet_g5v0d10v5 pair, 2 x 600 um a side |
-| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | turn-on qualification (below must last about 7.3 ns), window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense |
+| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | turn-on qualification (below must last about 7.3 ns), window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense, strobe request after an RC wait of about 3.5 ns |
 | comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe, gated by the strobe request |
 | bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
-| dline | `xschem/dline.sch` | vdd18 | qualified T latch, 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |
+| dline | `xschem/dline.sch` | vdd18 | qualified T latch (x4 cells, 55 fF on each latch node), 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |
 | dll_ctrl | `rtl/dll_ctrl.sv` | vdd18 | sign samplers, successive-approximation search, up/down tracking |
 | rectifier | `spice/rectifier.spice` | | top level: the blocks above |
 
@@ -86,46 +86,50 @@ current, but its lock and dither are judged. tran_full caps its time step at 0.5
 
 | Figure | Limit | Run | Value |
 |---|---|---|---|
-| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.7% and 92.7% |
-| | | tran_full, ss_cold, 4 and 5 V peak | 91.5% and 92.8% |
-| | | tran_full, ff_hot, 4 and 5 V peak | 90.7% and 91.9% |
-| | | tran_full at 3 V peak, every corner | refused (28.6, 33.1 and 19.2% of the load charge in the capacitors at tt, ss_cold and ff_hot) |
-| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.6 to 91.7% (met) |
-| Efficiency, 1 mA, light range | at least 60% | tran_light, ff_hot, 4 and 5 V peak, ss_cold, 4 V peak | 77.2%, 75.3% and 80.8% |
-| | | tran_light, the other six runs | refused (3.5 to 316%) |
-| Reverse charge, full range | at most 2% | tran_full, where judged | 0.51 to 0.71%, worst single cycle 0.74% |
-| Lock, full range | at most 64 cycles | tran_full | 36 to 46 cycles in all nine runs, 36 to 57 in the mismatch samples (met) |
+| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.5% and 92.6% |
+| | | tran_full, ss_cold, 4 and 5 V peak | 91.5% and 92.6% |
+| | | tran_full, ff_hot, 3, 4 and 5 V peak | 88.1%, 90.6% and 91.7% |
+| | | tran_full, tt and ss_cold, 3 V peak | refused (27.9 and 15.3% of the load charge in the capacitors) |
+| Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.5 to 91.7% (met) |
+| Efficiency, 1 mA, light range | at least 60% | tran_light, tt, 3 and 4 V peak | 80.6% and 80.1% |
+| | | tran_light, ss_cold, 4 V peak | 80.8% |
+| | | tran_light, ff_hot, 3, 4 and 5 V peak | 77.8%, 77.2% and 75.4% |
+| | | tran_light, ss_cold, 3 and 5 V peak, tt, 5 V peak | refused (44.2, 109 and 25.3%) |
+| Reverse charge, full range | at most 2% | tran_full, where judged | 0.50 to 0.71%, worst single cycle 0.73% |
+| Lock, full range | at most 64 cycles | tran_full | 36 to 50 cycles in all nine runs, 36 to 40 in the mismatch samples (met) |
 | Dither, full range | at most 1 step | tran_full | 0 or 1 step in every run and sample (met) |
-| Turn-off against the current zero, full range | 0.5 to 2.5 ns before, planned | tran_full | 2.5 ns before to 0.0 ns (tt), 5.5 to 0.1 ns before (ss_cold), 2.1 ns before to 0.2 ns after (ff_hot), up to 0.4 ns after with mismatch; read 0.8 to 1.6 ns early at this step (`make solver-check`) |
-| Lock and dither, light range | 64 cycles, 1 step | tran_light | locked in 36 to 40 cycles with one step at ff_hot (every amplitude); not locked at tt and ss_cold |
-| Strobes and T edges | one strobe a side and two T edges a period | every tran_full run | 1.00 and 2.00 |
-| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 187 and 207 uA (logic current not included) |
+| Lock and dither, light range | 64 cycles, 1 step | tran_light | 38 to 53 cycles with 0 or 1 step in seven runs; not locked at tt, 5 V peak (3 steps) and ss_cold, 5 V peak (no turn-on in the window) |
+| Turn-off against the current zero | 0.5 to 2.5 ns before, planned | tran_full, tran_light | full range 1.5 to 3.7 ns before (tt), 1.1 to 4.3 (ss_cold), 1.4 to 3.3 (ff_hot); light range 0.7 to 2.4 ns before where locked; the two sides within 0.02 ns (tt, 4 V) to 0.75 ns (ss_cold, 4 V) of each other |
+| Strobes and T edges | one strobe a side and two T edges a period | every tran_full run | 1.00 and 2.00, but 1.03 strobes on side 1 at ff_hot, 3 V peak, where the window holds 33 strobes one period apart, the first 0.34 ns after its start and the last 0.15 ns before its end |
+| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 189 and 208 uA (logic current not included) |
 | Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 1.62 mV (ss_cold, light range, extracted) |
 | Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.41 us (ff_hot, extracted) |
 | Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 224.5 ns (ss_cold, extracted) |
 | Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (449 cases) |
 | Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
 | Switch gate before release, power-up in order (own row) | at most 0.5 V | power_seq, 5 V peak, worst corner | 0.49 V (ff_hot) |
-| Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.71 mA (ss_cold) |
-| Largest gate-source, gate-drain, drain-source voltage (own rows) | at most 5.5 V | device_stress, 5 V peak, vrect 4.8 V | 5.85, 6.24 and 5.85 V (ff_hot, PMOS pair, in a search trial), 5.40 V at ss_cold (not met) |
-| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.94 ns (ss_cold), 78.84 ns (ff_hot) |
-| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.489, 0.488 and 0.480 ns |
-| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.08 ns (tt), 0.63 ns (ss_cold) |
-| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 8.7% (tt) |
+| Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.69 mA (ss_cold) |
+| Largest gate-source, gate-drain, drain-source voltage (own rows) | at most 5.5 V | device_stress, 5 V peak, vrect 4.8 V, periods 8 to 40 | 5.65, 5.74 and 5.65 V (ss_cold, PMOS pair), 5.42, 5.45 and 5.42 V (ff_hot) (not met) |
+| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.96 ns (ss_cold), 78.88 ns (ff_hot) |
+| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.489, 0.483 and 0.477 ns |
+| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.07 ns (tt), 0.69 ns (ss_cold) |
+| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 9.0% (tt) |
 | DRC errors, LVS, planted layout fault | 0, match, caught | core configuration | 0 in both decks, match, caught by lvs |
 
 Every judged run is locked by the bench's rule (locked flag, code off the end stops and within one step, a
-turn-on in every half period, no turn-off more than 0.5 ns late). In the full range every run now locks within
-46 cycles with one step of dither. The 3 V peak runs are still refused: with the code held, the output falls by
-9 to 16 mV through the window on the lower of the two operating levels that the rectifier has at 3 V peak. In the
-light range only the ff_hot runs lock, and the tt and ss_cold turn-offs sit at the edge of the lateness rule.
-At ff_hot, 5 V peak a search trial drives the AC nodes past both rails, and the PMOS pair sees up to 6.24 V.
-These rows, the lock point, the delay line's coarse steps and their causes stand in `signoff/pending`.
+turn-on in every half period, no turn-off more than 0.5 ns late). With the T latch in x4 cells the two sides now
+turn off together, and with the strobe request's 3.5 ns wait every locked run turns off before its current zero,
+in the full range further before it than planned. The full range at tt and ss_cold, 3 V peak is still refused:
+the output falls by 7 to 14 mV through the window on the lower of the two operating levels that the rectifier has
+at 3 V peak. In the light range the code still walks at tt, 5 V peak, and at ss_cold, 5 V peak the bench's
+start-up source overshot and left the output where the switches no longer turn on. A search trial still drives
+the AC nodes past both rails, and the PMOS pair sees up to 5.74 V. These rows, the delay line's coarse steps and
+their causes stand in `signoff/pending`.
 
-The whole of CI took 492 CPU minutes (77 minutes on eight cores), 394 of them in the 22 whole-circuit runs:
-785 to 1042 s of CPU for each tran_full run and 1223 to 1385 s for each tran_light run, with eight runs at once
-(`make test` prints each run's CPU time, time points and the total). That is three times the 160 CPU minutes that
-a 2-core machine can finish within a CI run's 120 minutes, and it stands in `signoff/pending`.
+The whole of CI took 517 CPU minutes (69 minutes on eight cores), 433 of them in the 22 whole-circuit runs:
+951 to 1207 s of CPU for each tran_full run and 1186 to 1489 s for each tran_light run, with eight runs at once
+(`make test` prints each run's CPU time, time points and the total). That is over three times the 160 CPU minutes
+that a 2-core machine can finish within a CI run's 120 minutes, and it stands in `signoff/pending`.
 
 ## Running it
 
