@@ -342,7 +342,7 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
      - Clean-clone CI run of the latch-capacitor change: every 4 and 5 V peak full-range run judged, and
        tran_light at ff_hot, 4 and 5 V peak and ss_cold, 4 V peak. Refused: tran_full at 3 V peak at every
        corner (19.2 to 33.1%), where the output falls through the window on the lower of the rectifier's two
-       operating levels (design notes), and six light-range runs. Clean-clone CI run of this stop: 16 of 22
+       operating levels (design notes), and six light-range runs. Clean-clone CI run of this stop: 17 of 22
        judged (tran_full at ff_hot, 3 V peak and tran_light at tt, 3 and 4 V, ff_hot, 3 V peak newly); refused:
        tran_full at tt and ss_cold, 3 V peak and tran_light at ss_cold, 3 V peak (the two operating levels),
        tran_light at tt, 5 V peak (the code walks) and at ss_cold, 5 V peak, where the aid overshot to about

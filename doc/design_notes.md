@@ -778,6 +778,13 @@ from the rectifier in the high level, 3.3 to 4.3 mA and 0.5 to 0.8 mA in the low
 cause is in the IP's turn-on after the commutation ring, and it needs a fix there before the 3 V peak runs can be
 judged.
 
+**The start-up source overshot in the light range at ss_cold, 5 V peak (open).** In the clean-clone CI run of the
+T latch and strobe wait, tran_light at ss_cold, 5 V peak sat near its 4.38 V precharge until the loop locked at
+about 7.6 us; the output then dipped to about 4.25 V and the source, at its gain of 400, drove it to about 5.05 V
+within some 0.3 us. It settled at 4.8 V, above what a 5 V peak drives at ss_cold with 1 mA, so no switch turned on
+in the window and the AC nodes only rang (109% of the load charge in the capacitors, lock refused). The source is
+not limited in current, and 400 times a net current of a few mA is over an ampere on the 1 uF.
+
 **The start-up source kicks a steady output when it engages (open).** In the full sign-off run of the merged
 change (search, strobe stage at L = 1 um, source after lock), tran_full at ff_hot, 5 V peak sat at 3.862 V with
 the code settled at 93 before the locked flag rose, and when the source engaged the output first rose a few
