@@ -783,7 +783,9 @@ T latch and strobe wait, tran_light at ss_cold, 5 V peak sat near its 4.38 V pre
 about 7.6 us; the output then dipped to about 4.25 V and the source, at its gain of 400, drove it to about 5.05 V
 within some 0.3 us. It settled at 4.8 V, above what a 5 V peak drives at ss_cold with 1 mA, so no switch turned on
 in the window and the AC nodes only rang (109% of the load charge in the capacitors, lock refused). The source is
-not limited in current, and 400 times a net current of a few mA is over an ampere on the 1 uF.
+not limited in current, and 400 times a net current of a few mA is over an ampere on the 1 uF. A trial that clamped the source at 20 times the load current
+(hand runs of the CI decks, tran_light at ss_cold and tt, 5 V peak) made both runs worse: neither locked, with
+8 to 14 missed turn-ons a side and the code over 2 and 5 steps. It was not taken.
 
 **The start-up source kicks a steady output when it engages (open).** In the full sign-off run of the merged
 change (search, strobe stage at L = 1 um, source after lock), tran_full at ff_hot, 5 V peak sat at 3.862 V with
