@@ -44,7 +44,7 @@ xld3 td 0 0 hi hi ld3 sky130_fd_sc_hd__inv_1
 
 * The slow ramps need a tight truncation error: at the default trtol the delay scatters by 0.2 ns from
 * period to period, which hides a 0.5 ns step.
-.option method=trap reltol=1e-3 trtol=1
+.option klu method=trap reltol=1e-3 trtol=1
 
 .control
 set num_threads=1

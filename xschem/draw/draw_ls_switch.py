@@ -6,6 +6,7 @@ PORTS = [("drain", "inout"), ("vdrv", "inout"), ("vctl", "inout"), ("vdd18", "in
          ("rst_n", "in"), ("off", "out"), ("done", "out")]
 QUAL_L = 180
 STROBE_L = 70
+STROBE_FULL_L = 40
 TAPER = [(1.5, 3, 1), (5, 11, 1), (15, 35, 4), (48, 110, 8)]
 
 s = Sheet(PORTS)
@@ -74,11 +75,16 @@ s.cell("and2b_1", "XDONE", 3400, 450, {"A_N": "win", "B": "off", "X": "done0"}, 
 # The strobe request rises a wait after the gate is low, and falls at once when the window opens. The comparator
 # reads the sign a replica delay after it, so this wait sets the lock point: without it the light range locked
 # with turn-offs up to 0.6 and 1.5 ns after the current zero at tt and ss_cold, 3 V peak. Its RC, like the
-# qualify filter's, holds its time over the corners (3.45, 3.64 and 3.59 ns at tt, ss_cold and ff_hot into
-# 30 fF, a run of the wait alone).
+# qualify filter's, holds its time over the corners better than gate delays would (3.5, 4.0 and 3.2 ns at tt,
+# ss_cold and ff_hot from done0 to done into 30 fF, a run of the wait alone).
 s.cell("inv_1", "XDI", 3700, 450, {"A": "done0", "Y": "doneb0"})
 s.mos("p18", "MDP", 3700, 600, "dr", "doneb0", "vdd18", "vdd18", 0.42, 0.15, note="minimum, the resistor sets the rate")
-s.res("RD", 3700, 800, "dr", "dn", STROBE_L, "strobe wait: 3.5 ns at tt, 3.6 ns at ss_cold and ff_hot")
+s.res("RD1", 3700, 800, "dr", "dm", STROBE_FULL_L, "strobe wait: 3.5 ns at tt, 2.7 ns in the full range")
+s.res("RD2", 3700, 1000, "dm", "dn", STROBE_L - STROBE_FULL_L)
+# The full range locked 1.1 to 4.3 ns before the current zero with the light range's wait, so its wait is
+# shorter (2.7, 3.4 and 2.3 ns at tt, ss_cold and ff_hot). An NMOS passes the ramp from 0 V up to the
+# inverter's threshold, where a PMOS would be off.
+s.mos("n18", "MDF", 3900, 1000, "dm", "full", "dn", "gnd", 0.42, 0.15, note="shorts RD2 in the full range")
 s.mos("n18", "MDN", 3900, 600, "dn", "doneb0", "gnd", "gnd", 0.42, 0.15, note="fast release when the window opens")
 s.mos("p18", "MDC", 3900, 800, "vdd18", "dn", "vdd18", "vdd18", 2, 4, note="wait load, as the qualify load")
 s.cell("inv_1", "XDB", 4100, 450, {"A": "dn", "Y": "dnb"})

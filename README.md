@@ -50,7 +50,7 @@ second step the same way. Every change of `full` starts over from code 48.
 | Block | Source | Supply | Contents |
 |---|---|---|---|
 | hs_pair | `xschem/hs_pair.sch` | vrect | cross-coupled pfet_g5v0d10v5 pair, 2 x 600 um a side |
-| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | turn-on qualification (below must last about 7.3 ns), window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense, strobe request after an RC wait of about 3.5 ns |
+| ls_switch (x2) | `xschem/ls_switch.sch` | vdrv, vctl, vdd18 | turn-on qualification (below must last about 7.3 ns), window gate latch and interlock (kit cells), level shifter, tapered driver, nfet_g5v0d10v5 switch in two 600 um halves, gate sense, strobe request after an RC wait of about 3.5 ns in the light range and 2 ns in the full range |
 | comparator (x2) | `xschem/comparator.sch` | vctl, vdd18 | common-gate input pair, bias halved in the light range, 1.8 V outputs, replica path for the strobe, gated by the strobe request |
 | bias | `xschem/bias.sch` | vctl | beta multiplier with start-up, 10 uA to each comparator |
 | dline | `xschem/dline.sch` | vdd18 | qualified T latch (x4 cells, 55 fF on each latch node), 8 current-starved stages with switched MOS loads (3 coarse and 4 fine bits), biased from a switched-capacitor reference clocked by T |

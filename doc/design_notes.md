@@ -526,6 +526,12 @@ of its time points took twice as many. Over a whole run with the search it does 
 3 V peak took 172,020 and 176,067 iterations at 0.5 ns against 283,652 and 291,907 at 0.2 ns (707 and 722 against
 1223 and 1250 s of CPU, one hand run each, up to nine runs sharing the eight cores).
 
+make solver-check was rerun on the circuit with the x4 T latch and strobe wait, with the code held at 83 and the
+balance at 3.0087 V (from a hand run of tran_full at tt, 4 V peak). Efficiency came to 91.63 against 91.77% and
+reverse charge to 0.532 against 0.483%, within the 0.3 points, with every T edge and strobe kept. The benches'
+setting put the turn-offs 0.25 to 1.24 ns earlier (0.88 to 1.56 ns before the zero, against 0.18 to 0.85 ns).
+The fine run took 550,747 iterations and 2394 s of CPU against 177,009 and 820 s.
+
 **The light range keeps the 0.2 ns cap.** In the first full run with every whole-circuit deck at 0.5 ns
 (make test on the change, before it was split), no light-range run at tt or ss_cold locked: the turn-offs read
 up to 2.4 ns late, the code walked by two steps, and at tt, 4 V and ss_cold, 5 V peak the search ended on a code
@@ -535,6 +541,24 @@ and not the capacitors does it, while at 0.2 ns both locked without them (59 and
 (0.57 and 1.47 ns late, codes 73 and 57 against 78 and 62). The light range sits at the edge of the lateness
 rule at its lock point (pending item lock_point), so a shift of a few tenths of a nanosecond decides it there.
 
+**Coarser steps do not pay.** Both caps were tried again on the circuit with the x4 T latch and strobe wait (hand
+runs of the CI decks, six to eight at once on the eight cores):
+
+| Run | Iterations | CPU | Result |
+|---|---|---|---|
+| tran_light at 0.5 ns, tt, 3 V peak | 206,541 | 932 s | locked in 41 cycles, refused (25.5%) |
+| tran_light at 0.2 ns, tt, 3 V peak (CI deck) | 294,088 | 1307 s | locked in 41 cycles, 80.55% |
+| tran_light at 0.5 ns, tt, 5 V peak | 212,282 | 977 s | code walks 62 to 65, turn-offs 6.4 to 8.0 ns early |
+| tran_light at 0.5 ns, ss_cold, 3 V peak | 189,998 | 896 s | locked in 48 cycles, refused (45.1%) |
+| tran_light at 0.5 ns, ff_hot, 5 V peak | 233,546 | 1068 s | not locked, code 86 to 88 |
+| tran_full at 1 ns, tt, 4 V peak | 201,780 | 830 s | 91.64%, turn-offs 1.65 to 3.53 ns early |
+| fixed_code at 1 ns (code 83) | 239,911 | 1079 s | refused (3.32%), turn-offs 1.45 to 3.68 ns early |
+| fixed_code at 0.5 ns (code 83) | 177,009 | 820 s | 91.63%, turn-offs 0.88 to 1.56 ns early |
+
+The light range saves about 30% at 0.5 ns and loses its lock at ff_hot, 5 V peak and the judged figure at tt,
+3 V peak. At 1 ns the full range takes more Newton iterations a time point, so with the code held it costs more
+than at 0.5 ns, and its turn-offs move a further 0.6 to 2.1 ns early. Neither cap was taken.
+
 **Block benches that cost more than they needed.** cmp_offset ran its 40 samples in each range at a 0.2 ns step
 cap, 701 CPU seconds a corner at tt. At a 0.5 ns cap the same 80 runs took 323 s, with every sample's offset
 within 0.003 mV and its delay within 0.14 ns of the 0.2 ns run. A 1 ns cap took 199 s, but the delays moved by
@@ -542,6 +566,13 @@ up to 0.63 ns, so the bench now runs at 0.5 ns. power_seq ran to 4 us with Spars
 turn on by 2.25 us, after the 2 us release, but at ff_hot not before 3.21 us, so a trial that ended the run at 3 us
 gave no figure there. The run keeps its 4 us and now solves with KLU, as the whole-circuit runs do, with the same
 figures (0.484 V and 1.70 mA at tt, 0.486 V and 1.70 mA at ff_hot).
+
+The dline and dline_loop benches now solve with KLU too. At tt (hand runs, up to eight at once) dline took 360 s
+of analysis against 421 s with Sparse, and dline_loop 223 s against 259 s. The figures moved within the line
+bench's own scatter (pending item dline_bench_tolerance): fine step 0.491 against 0.489 ns, reach 30.52 and
+81.71 against 30.55 and 81.69 ns, largest step 0.542 against 0.557 ns, smallest -0.059 against -0.071 ns, the
+same T edges, runts and supply current, and the loop's overshoot 8.6 against 9.0% with the same delays within
+0.02 ns.
 
 **Where the iterations go.** tran_full at tt, 4 V peak, run from 0 to 2 us (13.6 periods with the code held
 before the search; by mistake on a build whose delay line still lacked its latch capacitors), one hand run each,
@@ -855,6 +886,35 @@ shorter wait in the full range was not tried.
 The light range was also tried at a 0.5 ns step cap with the six-gate request: at tt, 3 V peak it locked, at tt,
 5 V peak the code walked over four steps, and at ss_cold, 3 V peak switch 2 turned off 0.69 ns late. tran_light
 keeps its 0.2 ns cap.
+
+**The full range now waits about 2.7 ns (kept).** With the 3.5 ns wait the full range turned off 1.1 to 4.3 ns
+before the current zero in the clean-clone CI run of the x4 T latch, past the 0.5 to 2.5 ns planned. The wait's
+resistor is now split (L 40 and 30 um) and an NMOS driven by the full pin shorts the second part. An NMOS, because
+the node ramps from 0 V to the inverter's threshold, where a PMOS across it would still be off. A run of the
+wait alone (done0 to done into 30 fF) gives 2.7, 3.4 and 2.3 ns in the full range at tt, ss_cold and ff_hot,
+against 3.5, 4.0 and 3.2 ns in the light range. The wait shrinks less than the resistor because the two
+inverters and the NMOS add their own delay. Hand runs of signoff sim with the split wait (one run each, up to eight
+at once; latest to earliest turn-off of both sides against the current zero):
+
+| tran_full | turn-offs (ns) | efficiency | lock, dither |
+|---|---|---|---|
+| tt, 4 V peak | -0.92 to -2.05 | 91.60% | 36 cycles, 1 step |
+| tt, 5 V peak | -1.77 to -2.51 | 92.64% | 38 cycles, 0 |
+| ff_hot, 3 V peak | -1.30 to -2.47 | refused (3.80%) | 46 cycles, 1 step |
+| ff_hot, 4 V peak | -1.23 to -2.24 | 90.69% | 36 cycles, 1 step |
+| ff_hot, 5 V peak | -0.68 to -1.85 | 91.82% | 40 cycles, 1 step |
+| ss_cold, 3 V peak | -1.88 to -3.47 | refused (34.1%) | 48 cycles, 1 step |
+| ss_cold, 4 V peak | -2.11 to -3.86 | 91.59% | 50 cycles, 1 step |
+| ss_cold, 5 V peak | -2.23 to -4.13 | 92.63% | 40 cycles, 1 step |
+
+tt and ff_hot now lie inside the planned span but for 0.01 ns at tt, 5 V peak. ss_cold is still up to 1.6 ns too
+early: its strobe path is the slowest, and a wait short enough for it would put tt's latest turn-offs after the
+zero. tran_light at tt, 3 V and ss_cold, 4 V peak gave the same figures as before (80.55 and 80.82%, turn-offs
+1.03 to 1.72 and 0.81 to 2.19 ns early), since the NMOS is off in the light range. At ff_hot, 3 V peak the output
+still rose by about 2 mV through the window after the start-up source let go (coil current peaking at 23 mA, the
+node ringing to about 1 V before each turn-on), so the run was refused where the CI run before it had judged it
+(88.1%). This is the slow relaxation of the 3 V peak runs (Whole-circuit benches, "Two operating levels at 3 V
+peak").
 
 ## Records
 
