@@ -86,48 +86,50 @@ current, but its lock and dither are judged. tran_full caps its time step at 0.5
 
 | Figure | Limit | Run | Value |
 |---|---|---|---|
-| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.5% and 92.6% |
-| | | tran_full, ss_cold, 4 and 5 V peak | 91.5% and 92.6% |
-| | | tran_full, ff_hot, 3, 4 and 5 V peak | 88.1%, 90.6% and 91.7% |
-| | | tran_full, tt and ss_cold, 3 V peak | refused (27.9 and 15.3% of the load charge in the capacitors) |
+| Efficiency, 10 mA, full range | at least 75% | tran_full, tt, 4 and 5 V peak | 91.6% and 92.6% |
+| | | tran_full, ss_cold, 4 and 5 V peak | 91.6% and 92.6% |
+| | | tran_full, ff_hot, 4 and 5 V peak | 90.7% and 91.8% |
+| | | tran_full, tt, ss_cold and ff_hot, 3 V peak | refused (22.5, 34.1 and 3.8% of the load charge in the capacitors) |
 | Efficiency with mismatch, tt, 4 V peak | at least 75% | tran_full, four samples | 91.5 to 91.7% (met) |
-| Efficiency, 1 mA, light range | at least 60% | tran_light, tt, 3 and 4 V peak | 80.6% and 80.1% |
+| Efficiency, 1 mA, light range | at least 60% | tran_light, tt, 3 and 4 V peak | 80.6% and 80.2% |
 | | | tran_light, ss_cold, 4 V peak | 80.8% |
-| | | tran_light, ff_hot, 3, 4 and 5 V peak | 77.8%, 77.2% and 75.4% |
-| | | tran_light, ss_cold, 3 and 5 V peak, tt, 5 V peak | refused (44.2, 109 and 25.3%) |
+| | | tran_light, ff_hot, 4 and 5 V peak | 77.2% and 75.6% |
+| | | tran_light, ff_hot and ss_cold, 3 V peak, tt and ss_cold, 5 V peak | refused (3.1, 44.5, 110.9 and 30.4%) |
 | Reverse charge, full range | at most 2% | tran_full, where judged | 0.50 to 0.71%, worst single cycle 0.73% |
-| Lock, full range | at most 64 cycles | tran_full | 36 to 50 cycles in all nine runs, 36 to 40 in the mismatch samples (met) |
+| Lock, full range | at most 64 cycles | tran_full | 36 to 50 cycles in all nine runs, 36 to 46 in the mismatch samples (met) |
 | Dither, full range | at most 1 step | tran_full | 0 or 1 step in every run and sample (met) |
-| Lock and dither, light range | 64 cycles, 1 step | tran_light | 38 to 53 cycles with 0 or 1 step in seven runs; not locked at tt, 5 V peak (3 steps) and ss_cold, 5 V peak (no turn-on in the window) |
-| Turn-off against the current zero | 0.5 to 2.5 ns before, planned | tran_full, tran_light | full range 1.5 to 3.7 ns before (tt), 1.1 to 4.3 (ss_cold), 1.4 to 3.3 (ff_hot); light range 0.7 to 2.4 ns before where locked; the two sides within 0.02 ns (tt, 4 V) to 0.75 ns (ss_cold, 4 V) of each other |
-| Strobes and T edges | one strobe a side and two T edges a period | every tran_full run | 1.00 and 2.00, but 1.03 strobes on side 1 at ff_hot, 3 V peak, where the window holds 33 strobes one period apart, the first 0.34 ns after its start and the last 0.15 ns before its end |
-| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 189 and 208 uA (logic current not included) |
+| Lock and dither, light range | 64 cycles, 1 step | tran_light | 38 to 48 cycles with 1 step in seven runs; not locked at tt, 5 V peak (no turn-on in the window) and ss_cold, 5 V peak (the code spans 59 to 61) |
+| Turn-off against the current zero | 0.5 to 2.5 ns before, planned | tran_full, tran_light | full range 0.92 to 2.51 ns before at tt, 4 and 5 V, 0.68 to 2.47 ns at ff_hot, 2.11 to 4.13 ns at ss_cold, 0.77 to 3.01 ns in the mismatch samples, and up to 0.07 ns after at tt, 3 V peak (refused run); light range 0.81 to 2.40 ns before where locked |
+| Strobes and T edges | one strobe a side and two T edges a period | every tran_full run | 1.00 and 2.00 |
+| Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 189 and 209 uA (logic current not included) |
 | Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 1.62 mV (ss_cold, light range, extracted) |
 | Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.41 us (ff_hot, extracted) |
 | Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 224.5 ns (ss_cold, extracted) |
 | Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (449 cases) |
 | Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
 | Switch gate before release, power-up in order (own row) | at most 0.5 V | power_seq, 5 V peak, worst corner | 0.49 V (ff_hot) |
-| Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.69 mA (ss_cold) |
-| Largest gate-source, gate-drain, drain-source voltage (own rows) | at most 5.5 V | device_stress, 5 V peak, vrect 4.8 V, periods 8 to 40 | 5.65, 5.74 and 5.65 V (ss_cold, PMOS pair), 5.42, 5.45 and 5.42 V (ff_hot) (not met) |
-| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.96 ns (ss_cold), 78.88 ns (ff_hot) |
-| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.489, 0.483 and 0.477 ns |
-| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.07 ns (tt), 0.69 ns (ss_cold) |
-| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 9.0% (tt) |
+| Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.67 mA (ff_hot) |
+| Largest gate-source, gate-drain, drain-source voltage (own rows) | at most 5.5 V | device_stress, 5 V peak, vrect 4.8 V, periods 8 to 40 | 5.64, 5.72 and 5.64 V (ss_cold, PMOS pair), 5.43, 5.47 and 5.43 V (ff_hot) (not met) |
+| Delay at code 8 and code 119 (own rows) | at most 36 ns, at least 74 ns | dline, worst corners | 33.96 ns (ss_cold), 78.90 ns (ff_hot) |
+| Delay line fine step | 0.5 ns | dline, tt, ss_cold, ff_hot | 0.492, 0.485 and 0.478 ns |
+| Smallest and largest code step (own rows) | above 0, at most 0.5 ns | dline, worst corners | -0.06 ns (tt), 0.67 ns (ss_cold) |
+| Overshoot of the line's reference loop (own row) | at most 20% | dline_loop, worst corner | 9.4% (ff_hot) |
 | DRC errors, LVS, planted layout fault | 0, match, caught | core configuration | 0 in both decks, match, caught by lvs |
 
 Every judged run is locked by the bench's rule (locked flag, code off the end stops and within one step, a
-turn-on in every half period, no turn-off more than 0.5 ns late). With the T latch in x4 cells the two sides now
-turn off together, and with the strobe request's 3.5 ns wait every locked run turns off before its current zero,
-in the full range further before it than planned. The full range at tt and ss_cold, 3 V peak is still refused:
-the output falls by 7 to 14 mV through the window on the lower of the two operating levels that the rectifier has
-at 3 V peak. In the light range the code still walks at tt, 5 V peak, and at ss_cold, 5 V peak the bench's
-start-up source overshot and left the output where the switches no longer turn on. A search trial still drives
-the AC nodes past both rails, and the PMOS pair sees up to 5.74 V. These rows, the delay line's coarse steps and
-their causes stand in `signoff/pending`.
+turn-on in every half period, no turn-off more than 0.5 ns late). The strobe request waits about 3.5 ns in the
+light range and 2.7 ns in the full range (at tt), so at tt and ff_hot every full-range turn-off of a judged run
+now lies 0.68 to 2.51 ns before its current zero. At ss_cold the strobe path is slower and the full range still
+turns off up to 4.1 ns early. Every 3 V peak full-range run is refused. At tt and ss_cold the output falls or
+rises by millivolts through the window between the two operating levels that the rectifier has at 3 V peak, and
+at ff_hot it still rose by about 2 mV after the start-up source let go (3.8%, judged at 88.1% in the previous CI
+run). In the light range ff_hot, 3 V peak was refused at 3.1% (judged at 77.8% before), and at both 5 V peak runs
+the start-up source decides the outcome: at tt it left the output where no switch turns on, and at ss_cold the
+code walks over two steps. A search trial still drives the AC nodes past both rails, and the PMOS pair sees up to
+5.72 V. These rows, the delay line's coarse steps and their causes stand in `signoff/pending`.
 
-The whole of CI took 517 CPU minutes (69 minutes on eight cores), 433 of them in the 22 whole-circuit runs:
-951 to 1207 s of CPU for each tran_full run and 1186 to 1489 s for each tran_light run, with eight runs at once
+The whole of CI took 515 CPU minutes (68 minutes on eight cores), 437 of them in the 22 whole-circuit runs:
+964 to 1167 s of CPU for each tran_full run and 1340 to 1484 s for each tran_light run, with eight runs at once
 (`make test` prints each run's CPU time, time points and the total). That is over three times the 160 CPU minutes
 that a 2-core machine can finish within a CI run's 120 minutes, and it stands in `signoff/pending`.
 

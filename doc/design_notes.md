@@ -916,6 +916,16 @@ node ringing to about 1 V before each turn-on), so the run was refused where the
 (88.1%). This is the slow relaxation of the 3 V peak runs (Whole-circuit benches, "Two operating levels at 3 V
 peak").
 
+The clean-clone CI run of this change gave the same full-range figures as the hand runs, and 0.77 to 3.01 ns in
+the four mismatch samples (91.5 to 91.7%). In the light range, ff_hot, 3 V peak was refused (3.1%) where the run
+before had judged it, and the two 5 V peak runs changed places: at tt the start-up source now left the output
+where no switch turns on, and at ss_cold the switches turned on but the code walked over 59 to 61. The light
+range's wait is not quite the same as before, because the split resistor has one more pair of ends and the NMOS
+adds its junctions: 3.52, 4.01 and 3.22 ns against 3.45, 3.93 and 3.16 ns at tt, ss_cold and ff_hot (the run of
+the wait alone, with the single 70 um resistor for the old figures). Both 5 V peak light-range runs hinge on how
+far the start-up source overshoots ("The start-up source overshot in the light range"), so these two outcomes
+say more about the source than about the wait.
+
 ## Records
 
 **A far-late turn-off hid its own current zero.** The forced-code sweep stopped at tt with "no current zero or
