@@ -8,7 +8,7 @@ RECORD_JOBS ?= 3
 .PHONY: code-sweep stress solver-check
 
 # three whole-circuit runs a corner, one ngspice thread each
-code-sweep: netlist gates
+code-sweep: netlist gates layout
 	for corner in $(RECORD_CORNERS); do \
 		signoff sim $(RECORDS) code_sweep --corner $$corner --at vpk=3,5 --at full=1 -j 2 --out $(RECORDS_OUT)/code_sweep_full_$$corner & \
 		signoff sim $(RECORDS) code_sweep --corner $$corner --at vpk=5 --at full=0 -j 1 --out $(RECORDS_OUT)/code_sweep_light_$$corner & \
@@ -17,7 +17,7 @@ code-sweep: netlist gates
 	$(PYTHON) -m gelpatch.records sweep $(foreach corner,$(RECORD_CORNERS),$(RECORDS_OUT)/code_sweep_full_$(corner)/spec/code_sweep/* \
 		$(RECORDS_OUT)/code_sweep_light_$(corner)/spec/code_sweep/*) -o doc/code_sweep.md
 
-stress: netlist gates
+stress: netlist gates layout
 	for corner in $(RECORD_CORNERS); do \
 		signoff sim $(RECORDS) stress --corner $$corner --at scenario=1,2,3,4,5,6,7,8,9 -j $(RECORD_JOBS) \
 			--out $(RECORDS_OUT)/stress_$$corner; \

@@ -234,6 +234,28 @@ def test_run_folder_name():
         records.run_case("build/x/tt_full_high")
 
 
+def run_folder(root, cells):
+    for cell in cells:
+        (root / "cells" / cell).mkdir(parents=True)
+        (root / "cells" / cell / "flat.spice").write_text("* extracted\n")
+    folder = root / "spec" / "code_sweep" / "tt_full_1.0_vpk_3.0"
+    folder.mkdir(parents=True)
+    return str(folder)
+
+
+def test_page_says_where_the_cells_came_from(tmp_path):
+    extracted = run_folder(tmp_path / "a", ["comparator", "bias"])
+    schematic = run_folder(tmp_path / "b", [])
+    assert records.simulated_from(extracted) == "extracted"
+    assert records.simulated_from(schematic) == "schematic"
+    assert records.source_text(["extracted"]) == records.EXTRACTED
+    assert records.SWEEP_HEAD.count("SOURCE") == 1 and records.STRESS_HEAD.count("SOURCE") == 1
+    with pytest.raises(RecordError):
+        records.source_text(["extracted", "schematic"])
+    with pytest.raises(RecordError):
+        records.simulated_from(run_folder(tmp_path / "c", ["comparator"]))
+
+
 def test_main_fails_on_a_missing_record(tmp_path, capsys):
     folder = tmp_path / "tt_scenario_1.0"
     folder.mkdir()
