@@ -526,7 +526,7 @@ EXTRACTED = ("The comparator and bias are simulated from their extracted layouts
 
 def simulated_from(folder):
     """Whether the run's comparator and bias came from extracted layouts: signoff sim keeps each extracted cell's
-    netlist in the cells folder of its output, two levels above the run folder."""
+    netlist in the cells folder of its output, beside the spec folder that holds BENCH/RUN."""
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.normpath(os.path.abspath(folder)))))
     found = [os.path.isfile(os.path.join(root, "cells", cell, "flat.spice")) for cell in ("comparator", "bias")]
     if all(found):
