@@ -947,3 +947,14 @@ turn-off 0.5 ns apart, and their searches parted at the third decision. The 60-p
 code 112 with gates high for up to 75.3 ns. A search that runs while the coil is still ringing up from rest
 (about ten periods) can settle far from the lock point, so the figures of a single start-up are single outcomes,
 not margins.
+
+**The forced-code sweep on the extracted comparator and bias (open).** records/records.toml now takes the
+comparator and bias from their extracted layouts, as the sign-off benches do. The sweep was run on it with the
+shorter full-range wait, all nine runs at once on the eight cores instead of the make
+target's three. At 3 V peak in the full range the sampler's rule holds at every corner: the latest turn-off that
+reads early lies 2.3 to 2.8 ns before the zero and the earliest that reads late 1.1 to 2.1 ns before it. The three
+5 V peak full-range runs did not finish within the bench's 40 minutes. In the light range at 5 V peak, ff_hot read
+four turn-offs more than 3 ns early as late (the earliest 4.97 ns before the zero), as tt did in the schematic
+sweep, and at tt and ss_cold the page generator stopped on a turn-off with no current zero or strobe and on a
+stretch with no power into the output. These runs were not read further, and doc/code_sweep.md still shows the
+schematic sweep.
