@@ -74,9 +74,9 @@ s.cell("and2b_1", "XDONE", 3400, 450, {"A_N": "win", "B": "off", "X": "done0"}, 
 
 # The strobe request rises a wait after the gate is low, and falls at once when the window opens. The comparator
 # reads the sign a replica delay after it, so this wait sets the lock point: without it the light range locked
-# with turn-offs up to 0.6 and 1.5 ns after the current zero at tt and ss_cold, 3 V peak. Its RC, like the
-# qualify filter's, holds its time over the corners better than gate delays would (3.5, 4.0 and 3.2 ns at tt,
-# ss_cold and ff_hot from done0 to done into 30 fF, a run of the wait alone).
+# with turn-offs up to 0.6 and 1.5 ns after the current zero at tt and ss_cold, 3 V peak. An RC sets the time, as
+# in the qualify filter (3.5, 4.0 and 3.2 ns at tt, ss_cold and ff_hot from done0 to done into 30 fF, a run of
+# the wait alone).
 s.cell("inv_1", "XDI", 3700, 450, {"A": "done0", "Y": "doneb0"})
 s.mos("p18", "MDP", 3700, 600, "dr", "doneb0", "vdd18", "vdd18", 0.42, 0.15, note="minimum, the resistor sets the rate")
 s.res("RD1", 3700, 800, "dr", "dm", STROBE_FULL_L, "strobe wait: 3.5 ns at tt, 2.7 ns in the full range")
