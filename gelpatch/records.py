@@ -488,7 +488,7 @@ SWEEP_HEAD = """# Forced-code sweep
 
 The delay-locked loop relies on one property of the sign sampler. A turn-off after the current zero must never be sampled as early, because the code would then move the wrong way and the lock point would drift late. This sweep checks that property at transistor level. The testbench `code_sweep` drives `rectifier_core`, which is the rectifier without its code logic, and forces the delay code through a staircase from 1 kOhm sources with edges of about 2 ns. It first finds its operating point for 30 periods on 22 nF at the middle code, then restarts from reset with the 1 uF precharged. Each code is held for six periods, and we judge the last four, because a code that changes while an edge is in the line spoils the turn-off after it.
 
-For every turn-off we take the time at which the switch gate falls through half of vdrv, minus the zero of the coil current that ends that conduction pulse. The sign is what the sampler reads, which is below_k at the rising edge of strobe_k (early means the drain is still below the threshold). D is the measured delay from an edge of T to the same edge of td. Pulse peak is the largest coil current while the gate is high, which tells full conduction pulses from the short ones that follow a disturbed half period. Reverse charge is the negative charge through the vrect pin over the positive charge. Efficiency is the net energy into the output over the energy into the AC terminals and the 1.8 V rail. Both are taken over the four judged periods with an output that has not settled to each code, so they compare codes with each other and do not stand in for the specification's rows. Where the switches hardly conduct, the control and drive currents outweigh the output and the efficiency goes negative. SOURCE
+For every turn-off we take the time at which the switch gate falls through half of vdrv, minus the zero of the coil current that ends that conduction pulse. The sign is what the sampler reads, which is below_k at the rising edge of strobe_k (early means the drain is still below the threshold). D is the measured delay from an edge of T to the same edge of td. Pulse peak is the largest coil current while the gate is high, which tells full conduction pulses from the short ones that follow a disturbed half period. Reverse charge is the negative charge through the vrect pin over the positive charge. Efficiency is the net energy into the output over the energy into the AC terminals and the 1.8 V rail. Both are taken over the four judged periods with an output that has not settled to each code, so they compare codes with each other and do not stand in for the specification's rows. Where the switches hardly conduct, the control and drive currents outweigh the output and the efficiency goes negative. {source}
 
 The rule is that the sampled sign flips from early to late between 3 ns and 0 ns before the current zero. A turn-off after the zero must read late, and one more than 3 ns before it must read early. Every turn-off is judged on its own, and the table gives the range over the four periods of each code.
 
@@ -527,7 +527,7 @@ EXTRACTED = ("The comparator and bias are simulated from their extracted layouts
 def simulated_from(folder):
     """Whether the run's comparator and bias came from extracted layouts: signoff sim keeps each extracted cell's
     netlist in the cells folder of its output, beside the spec folder that holds BENCH/RUN."""
-    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.normpath(os.path.abspath(folder)))))
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(folder))))
     found = [os.path.isfile(os.path.join(root, "cells", cell, "flat.spice")) for cell in ("comparator", "bias")]
     if all(found):
         return "extracted"
@@ -542,8 +542,8 @@ def source_text(sources):
     return EXTRACTED if sources[0] == "extracted" else SCHEMATIC_ONLY
 
 
-def sweep_document(results, source=SCHEMATIC_ONLY):
-    lines = [SWEEP_HEAD.replace("SOURCE", source)]
+def sweep_document(results, source):
+    lines = [SWEEP_HEAD.format(source=source)]
     for label, rows, _ in results:
         lines += sweep_section(label, rows)
     lines.append(SWEEP_TAIL.format(corners=corners_run([corner for *_, corner in results])))
@@ -552,7 +552,7 @@ def sweep_document(results, source=SCHEMATIC_ONLY):
 
 STRESS_HEAD = """# Stress bench
 
-The testbench `stress` runs the whole `rectifier` with its own logic and disturbs it in ways that the steady benches never do. The EMF is a sine whose amplitude follows a piecewise-linear source, and the range pin follows another. The output starts on the 1 uF precharged to its estimated value and the coil starts at rest, so every run begins with the real start-up, in which the tank rings up over about ten periods. There is no operating-point phase, because none of these figures needs a settled output. SOURCE
+The testbench `stress` runs the whole `rectifier` with its own logic and disturbs it in ways that the steady benches never do. The EMF is a sine whose amplitude follows a piecewise-linear source, and the range pin follows another. The output starts on the 1 uF precharged to its estimated value and the coil starts at rest, so every run begins with the real start-up, in which the tank rings up over about ten periods. There is no operating-point phase, because none of these figures needs a settled output. {source}
 
 Scenarios 1 to 5 run the full range with a 10 mA load and a 5 V peak EMF, and are chosen for the failure in which switch 1 is left on with nobody to turn it off. Each event starts at an upward zero of the EMF, which ends a half period of side 1, and the table shows which side really conducted last. From the 180 degree start side 1 skips the half period before period 49, so the step is placed half a period earlier, after its last pulse.
 
@@ -605,8 +605,8 @@ def lock_verdict(cycle, periods, when):
     return f"does not lock within the {periods} periods recorded {when}, which is too short to judge the 64-period limit"
 
 
-def stress_document(results, source=SCHEMATIC_ONLY):
-    lines = [STRESS_HEAD.replace("SOURCE", source),
+def stress_document(results, source):
+    lines = [STRESS_HEAD.format(source=source),
              "| Case | Run | Longest gate high (ns) | Peak coil current (mA) | Lock from reset (cycles) | Codes before event or end | "
              "Half periods with a turn-on (%) |",
              "|---|---|---|---|---|---|---|"]

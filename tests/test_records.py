@@ -249,7 +249,7 @@ def test_page_says_where_the_cells_came_from(tmp_path):
     assert records.simulated_from(extracted) == "extracted"
     assert records.simulated_from(schematic) == "schematic"
     assert records.source_text(["extracted"]) == records.EXTRACTED
-    assert records.SWEEP_HEAD.count("SOURCE") == 1 and records.STRESS_HEAD.count("SOURCE") == 1
+    assert records.SWEEP_HEAD.count("{source}") == 1 and records.STRESS_HEAD.count("{source}") == 1
     with pytest.raises(RecordError):
         records.source_text(["extracted", "schematic"])
     with pytest.raises(RecordError):
