@@ -1,8 +1,9 @@
 # gelpatch-rectifier build and test targets
 
 PDK_ROOT ?= /opt/pdk
-# Magic's and xschem's start-up files find the kit through the environment
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+# Magic's and xschem's start-up files find the kit through the environment, and the logic's flow its scripts
+export PDK_ROOT FLOW_HOME
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := hs_pair ls_switch comparator dline bias

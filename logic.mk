@@ -5,7 +5,7 @@ PYTHON ?= python3
 LOGIC_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY := $(LOGIC_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: logic test-logic test-logic-gates
+.PHONY: logic test-logic test-logic-gates logic-flow
 
 logic: build/logic/dll_ctrl.spice
 
@@ -33,3 +33,7 @@ test-logic-gates: build/logic/dll_ctrl_gates_tb.vvp
 build/logic/dll_ctrl_gates_tb.vvp: build/logic/dll_ctrl.v tb/dll_ctrl_tb.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o $@ \
 		$(LOGIC_KIT)/verilog/primitives.v $(LOGIC_KIT)/verilog/sky130_fd_sc_hd.v $^
+
+# Stock OpenROAD flow, worst slacks at the slow and fast corners, and routing violations
+logic-flow:
+	$(PYTHON) scripts/logic_flow.py

@@ -5,7 +5,7 @@ RECORDS_OUT := build/records
 RECORD_CORNERS ?= tt ss_cold ff_hot
 RECORD_JOBS ?= 3
 
-.PHONY: code-sweep stress solver-check
+.PHONY: code-sweep stress solver-check passive model-sweep
 
 # three whole-circuit runs a corner, one ngspice thread each
 code-sweep: netlist gates layout
@@ -35,3 +35,18 @@ solver-check: netlist gates layout
 	wait
 	$(PYTHON) -m scripts.solver_compare $(RECORDS_OUT)/fixed_code/spec/fixed_code/*/record.txt \
 		$(RECORDS_OUT)/fixed_code_fine/spec/fixed_code_fine/*/record.txt
+
+# the passive cross-coupled bridge at the same coil and load, for the datasheet
+passive: netlist
+	signoff sim $(RECORDS) passive --corner tt,ss_cold,ff_hot --at vpk=3,4,5 -j 3 --out $(RECORDS_OUT)/passive
+	$(PYTHON) -m gelpatch.passive page $(RECORDS_OUT)/passive/spec/passive/* > doc/passive.md
+
+# the model over load, EMF peak and both ranges; the other corners take tt's fixed baseline delay
+MODEL_SWEEP_RUN = $(RECORDS_OUT)/model_sweep/spec/model_sweep
+
+model-sweep: netlist gates layout
+	MODEL_SWEEP_JOBS=$(RECORD_JOBS) signoff sim $(RECORDS) model_sweep --corner tt --out $(RECORDS_OUT)/model_sweep_tt
+	env MODEL_SWEEP_JOBS=$(RECORD_JOBS) $$($(PYTHON) -m gelpatch.model_sweep delays $(RECORDS_OUT)/model_sweep_tt/spec/model_sweep/tt/sweep.json) \
+		signoff sim $(RECORDS) model_sweep --corner ss_cold,ff_hot -j 2 --out $(RECORDS_OUT)/model_sweep
+	$(PYTHON) -m gelpatch.model_sweep page $(RECORDS_OUT)/model_sweep_tt/spec/model_sweep/tt/sweep.json \
+		$(MODEL_SWEEP_RUN)/ss_cold/sweep.json $(MODEL_SWEEP_RUN)/ff_hot/sweep.json > doc/model_sweep.md

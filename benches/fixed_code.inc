@@ -1,6 +1,6 @@
-* whole rectifier with the delay code held, shared by fixed_code and fixed_code_fine
-* expects vpk, code, the output's balance at that code (vbal) and the coil current amplitude (icoil), and the
-* time step cap maxstep as a .csparam
+* whole rectifier with the delay code held, shared by fixed_code, fixed_code_fine and the model's comparison
+* expects vpk, code, the output's balance at that code (vbal), the coil current amplitude (icoil) and its
+* current at the start (icoil0), and the time step cap maxstep and run length tstop as .csparams
 
 .param iload=10m
 .param full=1
@@ -10,7 +10,7 @@
 * coil, started on its steady state as in tran_full
 vemf emf ac2 sin(0 {vpk} 6.78meg)
 rcoil emf coil1 2
-lcoil coil1 coil2 1.408u ic=0
+lcoil coil1 coil2 1.408u ic={icoil0}
 ccoil coil2 ac1 391p ic={-icoil/(2*3.14159265*6.78meg*391p)}
 
 vsup vdd18 0 {vdd}
@@ -70,7 +70,7 @@ resr esr 0 20m
 set num_threads=1
 set xtrtol=7
 save v(vdd18) v(rst_n) v(ac1) v(ac2) i(vemf) v(out) i(vpin) i(vctlm) i(vdrvm) i(vloadm) i(vsup) i(vaidm) v(xdut.xcore.xsw1.ga) v(xdut.xcore.xsw2.ga) v(xdut.xcore.t) v(xdut.td) v(xdut.strobe1) v(xdut.strobe2) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(locked)
-tran 0.5n 7.0796u 0 $&maxstep uic
+tran 0.5n $&tstop 0 $&maxstep uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

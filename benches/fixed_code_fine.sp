@@ -1,5 +1,7 @@
 * fixed_code_fine: fixed_code at reltol 1e-4 and a 0.2 ns step, the reference for the benches' setting
 .param icoil=16.5m
+.param icoil0=0
+.csparam tstop=7.0796u
 .csparam maxstep=0.2n
 .include fixed_code.inc
 .include ../spice/rectifier.spice

@@ -37,11 +37,14 @@ save v(vdd18) v(below) v(xdut.ga) v(xdut.gb)
 tran 0.05n 180n
 meas tran dip_gate_v max v(xdut.ga) from=25n to=95n
 let half = v(vdd18)[0] / 2
+let t_on = 0
 meas tran t_on trig v(below) val=$&half rise=1 td=95n targ v(xdut.ga) val=1 rise=1 td=95n
 meas tran gate_on_v avg v(xdut.ga) from=140n to=155n
+print dip_gate_v gate_on_v
+* A gate that a dip turned on stays latched, so the real pulse makes no rise to time.
 if t_on gt 0
   let t_on_ns = t_on * 1e9
-  print dip_gate_v t_on_ns gate_on_v
+  print t_on_ns
 end
 rusage time
 .endc

@@ -240,6 +240,27 @@ def lock_faults(late_codes, locked, logic_high, missed, offsets):
     return faults
 
 
+def power_figures(part):
+    """Efficiency, load and the output capacitors' share of its charge over a window of the record."""
+    time = part["time"]
+    coil_current = -part["emf_current"]
+    energy_ac = integral(time, (part["ac1"] - part["ac2"]) * coil_current)
+    energy_vdd18 = integral(time, part["vdd18"] * -part["sup"])
+    net = part["pin"] - part["ctl"] - part["drv"]
+    energy_load = integral(time, part["out"] * part["load"])
+    energy_caps = integral(time, part["out"] * (net - part["load"]))
+    charge_load = integral(time, part["load"])
+    charge_caps = integral(time, net - part["load"])
+    if charge_load <= 0 or energy_ac + energy_vdd18 <= 0:
+        raise RecordError("no power reaches the load")
+    return {
+        "eff_pct": 100 * (energy_load + energy_caps) / (energy_ac + energy_vdd18),
+        "iload_ma": 1e3 * charge_load / (time[-1] - time[0]),
+        "vrect_v": float(np.mean(part["out"])),
+        "cap_share_pct": 100 * abs(charge_caps) / charge_load,
+    }
+
+
 def figures(record, faults=None, refusals=None):
     """The bench's figures.
 
@@ -251,18 +272,8 @@ def figures(record, faults=None, refusals=None):
     time = part["time"]
     span = time[-1] - time[0]
     rail = float(np.mean(part["vdd18"]))
-    coil_current = -part["emf_current"]
     supply_current = -part["sup"]
-
-    energy_ac = integral(time, (part["ac1"] - part["ac2"]) * coil_current)
-    energy_vdd18 = integral(time, part["vdd18"] * supply_current)
-    net = part["pin"] - part["ctl"] - part["drv"]
-    energy_load = integral(time, part["out"] * part["load"])
-    energy_caps = integral(time, part["out"] * (net - part["load"]))
-    charge_load = integral(time, part["load"])
-    charge_caps = integral(time, net - part["load"])
-    if charge_load <= 0 or energy_ac + energy_vdd18 <= 0:
-        raise RecordError("no power reaches the load")
+    power = power_figures(part)
 
     # lock
     drive_level = float(np.mean(part["out"])) / 2
@@ -289,7 +300,7 @@ def figures(record, faults=None, refusals=None):
         return scale * float(pick(values)) if values.size else float("nan")
 
     values = {
-        "eff_pct": 100 * (energy_load + energy_caps) / (energy_ac + energy_vdd18),
+        "eff_pct": power["eff_pct"],
         "reverse_pct": 100 * reverse / forward,
         "reverse_cycle_pct": worst(cycles, np.max, 100),
         "reverse_gate_pct": 100 * reverse_gate / forward,
@@ -298,9 +309,9 @@ def figures(record, faults=None, refusals=None):
         "lock_ok": 0 if reasons else 1,
         "dither_steps": int(late.max() - late.min()),
         "ictrl_ua": 1e6 * integral(time, part["ctl"] + supply_current) / span,
-        "iload_ma": 1e3 * charge_load / span,
-        "vrect_v": float(np.mean(part["out"])),
-        "cap_share_pct": 100 * abs(charge_caps) / charge_load,
+        "iload_ma": power["iload_ma"],
+        "vrect_v": power["vrect_v"],
+        "cap_share_pct": power["cap_share_pct"],
         "code_final": int(codes[-1]),
         "toff_late_ns": worst(both, np.max),
         "toff_early_ns": worst(both, np.min),

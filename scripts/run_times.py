@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^(?:Total|Transient) analysis time(?: \(seconds\))? = ([0-9.eE+-]+)", re.M)
-CPU = re.compile(r"^CPU time \(seconds\) = ([0-9.eE+-]+)", re.M)
+CPU = re.compile(r"^(?:CPU time \(seconds\)|cpu_s) = ([0-9.eE+-]+)", re.M)
 POINTS = re.compile(r"^Accepted timepoints = ([0-9]+)", re.M)
 
 
@@ -20,9 +20,11 @@ def read_log(text):
 
 def times(folder):
     rows = []
-    for log in sorted(Path(folder).glob("spec/*/*/run.log")):
+    # a command bench writes command.log, with its own and its children's CPU time as cpu_s
+    logs = sorted(Path(folder).glob("spec/*/*/run.log")) + sorted(Path(folder).glob("spec/*/*/command.log"))
+    for log in logs:
         analysis, cpu, points = read_log(log.read_text(errors="replace"))
-        start = log.with_name("run.log.cmd")
+        start = log.with_name(log.name + ".cmd")
         wall = log.stat().st_mtime - start.stat().st_mtime if start.exists() else float("nan")
         rows.append((log.parent.parent.name, log.parent.name, analysis, cpu, points, wall))
     return rows

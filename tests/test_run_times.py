@@ -53,3 +53,13 @@ def test_report_fails_on_a_run_without_times(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path):
     assert run_times.main(["run_times", str(tmp_path / "none")]) == 1
+
+
+def test_command_bench_counts_its_cpu(tmp_path):
+    write_run(tmp_path, "tran_full", "tt_vpk_4", LOG)
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("eta_error_pts = 0.3\ncpu_s = 250.5\n")
+    rows = run_times.times(tmp_path)
+    assert sorted(row[0] for row in rows) == ["model", "tran_full"]
+    assert run_times.total_cpu(rows) == (412.25 + 250.5, 0, 0)

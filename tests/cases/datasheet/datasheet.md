@@ -1,0 +1,8 @@
+# Datasheet
+
+The table of rows follows.
+
+<!-- rows: begin -->
+<!-- rows: end -->
+
+Plots follow the table.
