@@ -672,6 +672,10 @@ def balance(power, timing, vpk, rload, full, code, vdd, vout=None, step=0.05e-9,
             high, f_high = guess, f_guess
         if abs(f_guess) * rload < tolerance or high - low < tolerance:
             break
+    # Where the output's current jumps between two levels, the bracket closes on the jump without a balance.
+    if abs(f_guess) > 0.02 * guess / rload:
+        raise ModelError(f"no balance: the output's current jumps at {guess:.3f} V, where it is "
+                         f"{1e3 * f_guess:+.3f} mA from the load")
     coil = coil_at_phase_zero(circuit)
     return Operating(guess, run, coil)
 

@@ -22,8 +22,12 @@ def estimate(vpk, full):
 
 def point(power, timing, vdd, vpk, load_ma, full, fixed_delay):
     rload = estimate(vpk, full) / (load_ma * 1e-3)
-    loop, locked = model_bench.model_point(power, timing, vdd, vpk=vpk, rload=rload, full=full)
-    fixed = model.balance(power, timing, vpk, rload, full, loop["code"], vdd, vout=locked.vout, delay=fixed_delay)
+    try:
+        loop, locked = model_bench.model_point(power, timing, vdd, vpk=vpk, rload=rload, full=full)
+        fixed = model.balance(power, timing, vpk, rload, full, loop["code"], vdd, vout=locked.vout,
+                              delay=fixed_delay)
+    except model.ModelError as error:
+        return {"vpk": vpk, "full": full, "rload": rload, "iload_ma": load_ma, "failed": str(error)}
     return {
         "vpk": vpk, "full": full, "rload": rload, "code": loop["code"], "lock_cycles": loop["lock_cycles"],
         "dither_steps": loop["dither_steps"], "vout": locked.vout, "iload_ma": 1e3 * locked.vout / rload,
@@ -95,8 +99,8 @@ def read_sweep(path):
         delays = results["fixed_delay_s"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise model.ModelError(f"{path}: {error}") from error
-    if not points or not all(math.isfinite(point["eff_pct"]) for point in points):
-        raise model.ModelError(f"{path}: no finite efficiency")
+    if not points or not all("failed" in point or math.isfinite(point["eff_pct"]) for point in points):
+        raise model.ModelError(f"{path}: an efficiency is not finite")
     return {"corner": corner, "points": points, "steps": steps, "delays": delays}
 
 
@@ -135,6 +139,10 @@ def page(sweeps):
             for sweep in sweeps:
                 for entry in sweep["points"]:
                     if entry["sweep"] != sweep_name or entry["full"] != full:
+                        continue
+                    if "failed" in entry:
+                        rows.append(f"| {sweep['corner']} | {entry['vpk']:.1f} | {entry['iload_ma']:.2f} (set) | "
+                                    f"{entry['failed']} | | | | | | |")
                         continue
                     rows.append(f"| {sweep['corner']} | {entry['vpk']:.1f} | {entry['iload_ma']:.2f} | {entry['vout']:.3f} | "
                                 f"{entry['code']} | {entry['lock_cycles']} | {entry['eff_pct']:.1f} | "
@@ -181,13 +189,15 @@ def main():
     results["corner"] = where["name"]
     with open(os.path.join(where["folder"], "sweep.json"), "w") as handle:
         json.dump(results, handle, indent=1)
-    nominal = [p for p in results["points"] if p["sweep"] == "amplitude" and p["vpk"] == 4.0]
+    nominal = [p for p in results["points"] if p["sweep"] == "amplitude" and p["vpk"] == 4.0 and "failed" not in p]
     for entry in nominal:
         grade = "full" if entry["full"] else "light"
         print(f"eff_{grade}_pct = {entry['eff_pct']:.4g}")
         print(f"fixed_eff_{grade}_pct = {entry['fixed_eff_pct']:.4g}")
     print(f"points = {len(results['points'])}")
-    return 0 if all(math.isfinite(p["eff_pct"]) for p in results["points"]) else 1
+    failed = [p for p in results["points"] if "failed" in p]
+    print(f"failed_points = {len(failed)}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -215,6 +215,9 @@ def curve(sweep, kind, full, x_key, y_key):
         raise SheetError(f"the {sweep['corner']} sweep has no {kind} points in the {'full' if full else 'light'} range")
     pairs = []
     for point in chosen:
+        if "failed" in point:
+            print(f"{sweep['corner']} sweep: {point['failed']} at {x_key} {point.get(x_key)}: left off", file=sys.stderr)
+            continue
         try:
             x, y = float(point[x_key]), float(point[y_key])
         except (KeyError, TypeError, ValueError):

@@ -136,7 +136,8 @@ that a 2-core machine can finish within a CI run's 120 minutes, and it stands in
 ## Running it
 
 The project needs the sign-off command `signoff` on the PATH, together with ngspice, xschem, Magic, netgen,
-KLayout, Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and the SKY130 PDK under
+`$PDK_ROOT`, and Python with NumPy, pytest and matplotlib. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
 Build the netlists and run the main job, the full-range transient at typical and 4 V peak:
@@ -147,6 +148,9 @@ Run the tests (pytest, the logic testbench and the whole sign-off of both config
 list):
 
     make test
+
+Recorded sweeps outside CI: `make model-sweep`, `make passive`, `make code-sweep`, `make stress`,
+`make solver-check` and `make crossings`; `make logic-flow` runs the logic's flow alone.
 
 `.ci/run` installs what the tests use and runs `make test`.
 
@@ -171,6 +175,8 @@ in `benches/`.
 | dline | the delay line stepped through every code that a fine or coarse step needs, with ring dips on the inputs | d0_ns, d127_ns, fine_step_ns, step_min_ns, step_max_ns, step_faults, dskew_ns, tedges, td_runts, idd_ua, reach_lo_ns, reach_hi_ns, settle_periods |
 | dline_loop | the line's switched-capacitor reference after a 5% step of the carrier period | loop_track_pct, loop_overshoot_pct, loop_settle_periods |
 | logic_tb | self-checking RTL testbench with a plant model, every target code | failures, unknown_outputs |
+| logic_flow | `rtl/dll_ctrl.sv` through the kit's stock OpenROAD flow on sky130hd, timed at slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
+| model | the model's block benches at the corner, the model at 10 mA, 4 V peak, full range, and the whole rectifier at the model's code and balance | eta_error_pts, eta_model_pct, eta_transistors_pct, the model's code, lock, output and turn-offs, the transistors' output and capacitor share |
 
 A whole-circuit run settles on its own 1 uF capacitor (20 mOhm ESR), which is on the output from the start and
 is precharged to an estimate of the balance, and the coil starts on its estimated steady state. Once the loop
@@ -214,6 +220,66 @@ The whole-circuit benches' solver setting is compared once, outside CI, with rel
 held code (`make solver-check`, tt, 4 V peak, code 82). At tran_full's 0.5 ns step the efficiency was 91.58
 against 91.74% and the reverse charge 0.517 against 0.521%, but the turn-offs read 0.8 to 1.6 ns earlier than at
 reltol 1e-4 (run once on this change; design notes, Simulation).
+
+## The model
+
+`gelpatch/model.py` integrates the series-tuned coil and the bridge in time, because the bridge conducts in
+pulses and the current is far from sinusoidal. The coil and the two AC nodes are solved by second-order backward
+differences with a 0.05 ns step. Each AC node carries its own capacitance and its coupling to the other node, the
+high side is a table of one PMOS side's current over its source-gate and source-drain voltages, and each switch
+is a table of its current over its drain voltage, on at its gate drive or off with its body diode. The
+comparators are inertial delays at their threshold (a lift past ground shorter than the comparator's delay is
+never seen), a switch turns on once `below` has held for the qualify time inside its window with the other gate
+off, and turns off after the window closes. T, td, the strobes and the sign samplers follow the circuit's
+timing, and the search and tracking are the logic's registers, step by step (a pytest case drives the RTL in
+Icarus and the model's logic with the same random turn-ons and samples and compares the codes). Control power
+comes from the control supply (vctl), the drivers' charge (vdrv, both taken from the output) and the 1.8 V rail.
+
+Every figure of the model comes from block benches that the model bench simulates at the corner
+(`gelpatch/model_power.py` and `gelpatch/model_timing.py`): the switch tables through the switch's own driver at
+gate drives of 2 to 5 V, the high side from a DC sweep of the PMOS pair, the AC-node capacitances with every
+cell on the node, the control supply's currents and charges with both switches and comparators running at the
+carrier, the comparator's threshold, its delays as the drain falls at 1 V/ns and rises at 0.5 V/ns and its
+replica's delay as at a turn-off (at vctl 3.0 V, see `signoff/pending`, replica_ff_hot), the switch's qualify,
+turn-on, turn-off and strobe-request delays, the line's arm filter, T latch delays, and its delays at codes 32,
+64, 96 and 112. No factor is fitted.
+
+The model bench locks the model's loop from reset, balances the output at the code where it locked, and then
+runs the whole rectifier on transistors for 20 periods with the code held at that code, starting from the
+model's balance and coil state, measuring the last 8 (the line's reference settles within 10). `eta_error_pts` is
+the difference of the two efficiencies. Holding the code keeps the comparison to the efficiency model, and
+keeps the run to about a fifth of a tran_full run.
+
+Outside CI, `make model-sweep` sweeps the model over load (0.5 to 12 mA at 4 V peak) and EMF peak (3 to 5 V at
+the nominal load) in both ranges at each corner, with the loop and with the line held at a fixed baseline
+delay, and runs amplitude steps of 5 to 3 V and 3 to 5 V after lock; it writes `doc/model_sweep.md`. The fixed
+baseline delay is the line's delay at the code that the loop holds at tt, 4 V peak and each range's nominal
+load: a rectifier without the loop would be trimmed to it once, at the typical corner, and the sweep shows what
+the loop gains over that trim at the other corners and loads. `make passive` runs the passive cross-coupled
+bridge that the IP replaces, with the same PMOS pair, NMOS of the switches' width, coil and load resistor, at
+3, 4 and 5 V peak at each corner, into `doc/passive.md`.
+
+## The logic flow
+
+`make logic-flow` (`scripts/logic_flow.py`, `flow/`) takes `rtl/dll_ctrl.sv` through the stock
+OpenROAD-flow-scripts on sky130hd to a routed block, and times the routed database with OpenSTA at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time, with a 5% derate on cells and
+nets. The kit has no Liberty file at 1.98 V, so the fast corner is the nearest one, and both corners use the
+kit's one extraction model. The clocks are td (both edges), the two strobes and the two off signals at the
+carrier's period, placed where the circuit puts them (`flow/constraint.sdc`). The code and locked outputs carry
+no output constraint (`signoff/pending`, logic_code_timing).
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| switch turned on by the raw below signal | `tests/faults/ls_unqualified_turn_on.patch` | ls_dip_reject |
+| qualify resistor drawn at a tenth of its length, which also moves the model's qualify and turn-on delays | `tests/faults/ls_short_qualify_resistor.patch` | ls_dip_reject |
+| tracking's run rule inverted in the logic | `tests/faults/dll_run_rule_inverted.patch` | logic_bench (logic_tb) |
+| bias mirror device drawn at the wrong width | `tests/faults/bias_mirror_wrong_width.patch` | lvs, core configuration |
+
+The datasheet is `doc/datasheet.md`; its table of rows and its plots are written by `scripts/datasheet.py` from
+the runs that it names.
 
 The design review's findings and the runs that cover them are in `doc/design_review.rst`, and the design failures
 met so far, with their causes and fixes, are in `doc/design_notes.md`.

@@ -958,3 +958,47 @@ four turn-offs more than 3 ns early as late (the earliest 4.97 ns before the zer
 sweep, and at tt and ss_cold the page generator stopped on a turn-off with no current zero or strobe and on a
 stretch with no power into the output. These runs were not read further, and doc/code_sweep.md still shows the
 schematic sweep.
+
+## Model
+
+**A pure-delay comparator put the model on a second operating level.** The first model of the comparator passed
+every crossing of its threshold on after its delay. When a switch turns on, its drain lifts from the body
+diode's -0.7 V past ground for a fraction of a nanosecond (the transistor record of the held-code run at tt shows
+0.18 ns), and the model read that as the end of conduction: T fell, the window closed 6 ns after the turn-on, and
+the coil settled at 7 mA peak instead of 24 mA, with switch 1 never turning on. The comparator is now an
+inertial delay, so a pass that is undone before the comparator answers is never seen. With it, a start from the
+transistor run's own coil state holds 9.9 mA into the load at tt, code 80.
+
+**The replica measured on a still drain was 3.5 ns slow.** With the strobe request raised while the comparator's
+drain sat still, the replica took 7.2 ns at tt and the model locked nine codes early, 5 ns before the current
+zero. In the circuit the request comes about 1.4 ns after the drain has risen through ground, and there the
+replica takes 3.8 ns, because it shares the input's bias. The model's comparator bench now raises the request at
+that moment, and the model locks at code 80 against the transistors' 81 to 83 at tt, 4 V peak.
+
+**The light range's replica stops at ff_hot with vctl at 4.8 V (open).** With vctl at the corner's 4.8 V the
+replica's internal node settles at 0.83 V and the strobe never rises, even with the request held for 280 ns. It
+takes 9.4 ns at 4.0 V and 12.5 ns at 4.4 V. The model's comparator bench therefore runs at vctl 3.0 V, the output
+at the comparison point at every corner. No whole-circuit bench reaches a light-range output above 4.4 V at
+ff_hot, so no sign-off row has seen it. It is listed in `signoff/pending`.
+
+**KLU with ammeter sources.** A control-supply deck in which one supply feeds several 0 V ammeters took 338,485
+Newton iterations with KLU and about 1,100 with the default solver, with the same charges. The model's block
+decks use the default solver.
+
+**The transistor comparison starts on the model's balance.** A held-code run at tt over 28 periods shows the delay
+line's reference settling within 10 periods of reset (the T-to-td delay reads 26, 49, 72, 89, 100 ns and then
+65 ns from period 10), and efficiency over the last 8, 12 and 16 periods agreeing within 0.003 points. The model
+bench therefore runs 20 periods and measures the last 8, with the capacitors' share of the load charge printed
+beside the efficiency rather than used to refuse it (2.7 to 5.2% in the runs of this change).
+
+**The passive bridge's balance scattered.** The passive bridge's secant search never met its 0.1 mV tolerance,
+because the surplus current of a 24-period run scatters by about 10 uA between trials 0.1 mV apart. It now stops
+at 1 mV of output.
+
+## Planted faults
+
+**A fault that voided its bench instead of failing its row.** With a switch that a ring dip turns on, the gate
+stays latched, ls_turnon found no later rise to time, its `t_on` measure failed and voided the run, so
+`ls_dip_reject` failed as not measured. The bench now prints the dip figure whatever `t_on` does, and `t_on` is
+listed as a measure that may fail, so the row fails on its value (2 V at ss_cold with the short qualify
+resistor).
