@@ -5,7 +5,7 @@ PYTHON ?= python3
 LOGIC_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY := $(LOGIC_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: logic test-logic test-logic-gates logic-flow
+.PHONY: logic test-logic test-logic-gates logic-flow logic-tb-figures
 
 logic: build/logic/dll_ctrl.spice
 
@@ -21,6 +21,13 @@ build/logic/dll_ctrl.spice: build/logic/dll_ctrl.v scripts/verilog_to_spice.py
 # RTL testbench
 test-logic: build/logic/dll_ctrl_tb.vvp
 	vvp -n $<
+
+# The same for the sign-off bench, which judges the printed figures: a failing case still exits 0 once the
+# testbench has printed them, and a run that printed none fails.
+logic-tb-figures: build/logic/dll_ctrl_tb.vvp
+	@vvp -n $< > build/logic/logic_tb.log 2>&1; cat build/logic/logic_tb.log; \
+	grep -q '^failures = [0-9]' build/logic/logic_tb.log && grep -q '^unknown_outputs = [0-9]' build/logic/logic_tb.log \
+		|| { echo "logic_tb: the testbench printed no figures" >&2; exit 1; }
 
 build/logic/dll_ctrl_tb.vvp: rtl/dll_ctrl.sv tb/dll_ctrl_tb.sv
 	@mkdir -p $(@D)

@@ -612,15 +612,26 @@ def steady_coil(vpk, vout):
 
 
 class Operating:
-    """Balance of the output at one code, with its figures."""
+    """Balance of the output at one code, with its figures.
 
-    def __init__(self, vout, run, coil):
+    Where the output's current jumps between two levels at one voltage, the output hops between them and its
+    capacitor takes the average: shares gives each level's share of the time, and the figures are weighted so.
+    """
+
+    def __init__(self, vout, runs, coil, shares=(1.0,)):
         self.vout = vout
-        self.run = run
         self.coil = coil
-        self.eff_pct = efficiency(run)
-        self.reverse_pct = 100 * run.charge_reverse / run.charge_forward
-        offsets = turn_off_offsets(run)
+        self.levels = len(runs)
+        self.shares = list(shares)
+        total = Run()
+        for share, run in zip(shares, runs):
+            for name in ("energy_ac", "energy_vdd18", "charge_forward", "charge_reverse", "charge_pin", "energy_out",
+                         "span"):
+                setattr(total, name, getattr(total, name) + share * getattr(run, name))
+        self.run = total
+        self.eff_pct = efficiency(total)
+        self.reverse_pct = 100 * total.charge_reverse / total.charge_forward
+        offsets = [offset for run in runs for offset in turn_off_offsets(run)]
         self.toff_early_ns = 1e9 * min(offsets) if offsets else math.nan
         self.toff_late_ns = 1e9 * max(offsets) if offsets else math.nan
 
@@ -649,35 +660,39 @@ def balance(power, timing, vpk, rload, full, code, vdd, vout=None, step=0.05e-9,
                            measured, step)
 
     low, high = vout - 0.15, vout + 0.15
-    f_low, _, _ = trial(low)
-    f_high, _, _ = trial(high)
+    at_low, at_high = trial(low), trial(high)
     for _ in range(8):
-        if f_low > 0 and f_high < 0:
+        if at_low[0] > 0 and at_high[0] < 0:
             break
-        if f_low <= 0:
-            low, f_low = low - 0.3, trial(low - 0.3)[0]
-        if f_high >= 0:
-            high, f_high = high + 0.3, trial(high + 0.3)[0]
+        if at_low[0] <= 0:
+            low -= 0.3
+            at_low = trial(low)
+        if at_high[0] >= 0:
+            high += 0.3
+            at_high = trial(high)
     else:
         raise ModelError("no output voltage balances the load")
 
     # secant steps kept inside the bracket
     for _ in range(12):
-        guess = high - f_high * (high - low) / (f_high - f_low)
+        guess = high - at_high[0] * (high - low) / (at_high[0] - at_low[0])
         guess = min(max(guess, low + 0.05 * (high - low)), high - 0.05 * (high - low))
-        f_guess, run, circuit = trial(guess)
-        if f_guess > 0:
-            low, f_low = guess, f_guess
+        at_guess = trial(guess)
+        if abs(at_guess[0]) * rload < tolerance:
+            return Operating(guess, [at_guess[1]], coil_at_phase_zero(at_guess[2]))
+        if at_guess[0] > 0:
+            low, at_low = guess, at_guess
         else:
-            high, f_high = guess, f_guess
-        if abs(f_guess) * rload < tolerance or high - low < tolerance:
+            high, at_high = guess, at_guess
+        if high - low < tolerance:
             break
-    # Where the output's current jumps between two levels, the bracket closes on the jump without a balance.
-    if abs(f_guess) > 0.02 * guess / rload:
-        raise ModelError(f"no balance: the output's current jumps at {guess:.3f} V, where it is "
-                         f"{1e3 * f_guess:+.3f} mA from the load")
-    coil = coil_at_phase_zero(circuit)
-    return Operating(guess, run, coil)
+
+    # The bracket closed on a jump: the output hops between the two levels, so their figures are weighted by
+    # the share of time that makes the mean current the load's.
+    share = -at_high[0] / (at_low[0] - at_high[0])
+    dominant = at_low if share >= 0.5 else at_high
+    return Operating((low + high) / 2, [at_low[1], at_high[1]], coil_at_phase_zero(dominant[2]),
+                     shares=(share, 1 - share))
 
 
 def coil_at_phase_zero(circuit):

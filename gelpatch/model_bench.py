@@ -87,6 +87,7 @@ def main():
         "model_lock_cycles": loop["lock_cycles"],
         "model_dither_steps": loop["dither_steps"],
         "model_vrect_v": point.vout,
+        "model_levels": point.levels,
         "model_reverse_pct": point.reverse_pct,
         "model_toff_early_ns": point.toff_early_ns,
         "model_toff_late_ns": point.toff_late_ns,

@@ -31,7 +31,7 @@ def point(power, timing, vdd, vpk, load_ma, full, fixed_delay):
     return {
         "vpk": vpk, "full": full, "rload": rload, "code": loop["code"], "lock_cycles": loop["lock_cycles"],
         "dither_steps": loop["dither_steps"], "vout": locked.vout, "iload_ma": 1e3 * locked.vout / rload,
-        "eff_pct": locked.eff_pct, "reverse_pct": locked.reverse_pct,
+        "eff_pct": locked.eff_pct, "reverse_pct": locked.reverse_pct, "levels": locked.levels,
         "toff_early_ns": locked.toff_early_ns, "toff_late_ns": locked.toff_late_ns,
         "fixed_vout": fixed.vout, "fixed_eff_pct": fixed.eff_pct, "fixed_reverse_pct": fixed.reverse_pct,
         "fixed_toff_early_ns": fixed.toff_early_ns, "fixed_toff_late_ns": fixed.toff_late_ns,

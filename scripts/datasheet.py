@@ -6,6 +6,7 @@ import csv
 import io
 import math
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -16,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 BEGIN = "<!-- rows: begin -->"
 END = "<!-- rows: end -->"
 HEAD = ["row", "where", "value", "unit", "netlist"]
-SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "extracted",
+           "run": "schematic, read from the run's log"}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE_INCHES = (7.0, 4.5)
 DPI = 100
@@ -52,6 +54,21 @@ def read_config(path):
     if not rows:
         raise SheetError(f"{path}: no [[spec]] rows")
     return rows, benches
+
+
+def corner_names(path):
+    """The corners of a configuration and the files it includes."""
+    names = []
+
+    def visit(file):
+        data = tomllib.loads(Path(file).read_text())
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            visit(ROOT / name)
+        names.extend(corner["name"] for corner in data.get("corner", []))
+
+    visit(path)
+    return names
 
 
 def read_values(path, rows):
@@ -120,6 +137,59 @@ def where_parts(where):
     return words[0], conditions, sample
 
 
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def folder_where(name, corners):
+    """'tt vpk=4' (and ' sample N') from a run folder named tt_vpk_4 (and _sample_N); None for another corner."""
+    corner = next((corner for corner in sorted(corners, key=len, reverse=True)
+                   if name == corner or name.startswith(corner + "_")), None)
+    if corner is None:
+        return None
+    words = name[len(corner):].strip("_").split("_") if name != corner else []
+    parts, sample = [corner], None
+    for key, value in zip(words[::2], words[1::2]):
+        if key == "sample":
+            sample = value
+        else:
+            parts.append(f"{key}={value}")
+    return " ".join(parts) + (f" sample {sample}" if sample is not None else "")
+
+
+def run_values(spec, rows, corners, values):
+    """Each run's figure of the rows that values.csv leaves out, read from the run folders under spec.
+
+    The sign-off writes no line of a row when any of its runs gave no value, so the runs that did are read from
+    their logs. Returns {row: {where: [(value, "run")]}} and {row: [where of a run with no value]}.
+    """
+    found, missing = {}, {}
+    for name, row in rows.items():
+        if name in values:
+            continue
+        bench, _, figure = row.get("figure", "").rpartition(".")
+        wanted = row.get("corners", corners)
+        at = {key: value if isinstance(value, list) else [value] for key, value in row.get("at", {}).items()}
+        for folder in sorted(Path(spec, bench).glob("*")):
+            where = folder_where(folder.name, corners)
+            if where is None or not folder.is_dir():
+                continue
+            corner, conditions, sample = where_parts(where)
+            if corner not in wanted or (sample is not None) != ("samples" in row):
+                continue
+            if any(key in conditions and conditions[key] not in [float(v) for v in options]
+                   for key, options in at.items()):
+                continue
+            printed = {}
+            for log in ("run.log", "post.log", "command.log"):
+                if (folder / log).exists():
+                    printed.update({key.lower(): value for key, value in FIGURE.findall((folder / log).read_text(errors="replace"))})
+            if figure in printed and math.isfinite(float(printed[figure])):
+                found.setdefault(name, {}).setdefault(where, []).append((float(printed[figure]), "run"))
+            else:
+                missing.setdefault(name, []).append(where)
+    return found, missing
+
+
 # table of rows
 
 def amount(number, unit):
@@ -149,13 +219,13 @@ def source(row, benches, netlist):
     return SOURCES[netlist] if netlist else ""
 
 
-def table(rows, benches, values, label):
+def table(rows, benches, values, label, missing=None):
     lines = [f"This table is written by `scripts/datasheet.py` from the run {label}, and is not edited by hand.", "",
              "| Row | Limit | Where | Value | Margin | Met | Source |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         about = (row.get("about") or name).replace("|", r"\|")
         unit = row.get("unit", "")
-        if name not in values:
+        if name not in values and name not in (missing or {}):
             met = "stretch" if row.get("stretch") else "no"
             lines.append(f"| {about} | {limit_text(row)} | | no value | | {met} | {source(row, benches, None)} |")
             continue
@@ -165,6 +235,9 @@ def table(rows, benches, values, label):
             met = "stretch" if row.get("stretch") else "yes" if room is not None and room >= 0 else "no"
             lines.append(f"| {about} | {limit_text(row)} | {where} | {amount(value, unit)} | "
                          f"{'' if room is None else amount(room, unit)} | {met} | {source(row, benches, netlist)} |")
+        for where in (missing or {}).get(name, []):
+            met = "stretch" if row.get("stretch") else "no"
+            lines.append(f"| {about} | {limit_text(row)} | {where} | no value | | {met} | |")
     return "\n".join(lines) + "\n"
 
 
@@ -190,7 +263,9 @@ def rewrite(doc, block):
 def rows_command(arguments):
     rows, benches = read_config(arguments.config)
     values = read_values(arguments.values, rows)
-    rewrite(arguments.doc, table(rows, benches, values, arguments.run))
+    found, missing = run_values(Path(arguments.values).parent, rows, corner_names(arguments.config), values)
+    values = {**values, **found}
+    rewrite(arguments.doc, table(rows, benches, values, arguments.run, missing))
     unmeasured = [name for name in rows if name not in values]
     print(f"{arguments.doc}: {len(rows)} rows, {len(unmeasured)} with no value"
           + f" ({', '.join(unmeasured)})" * bool(unmeasured))
@@ -367,6 +442,7 @@ def plots_command(arguments):
         if name not in rows:
             raise SheetError(f"{arguments.config}: no row {name}")
     values = read_values(arguments.values, rows)
+    values = {**values, **run_values(Path(arguments.values).parent, rows, corner_names(arguments.config), values)[0]}
     try:
         sweeps = [model_sweep.read_sweep(path) for path in arguments.sweep]
     except model.ModelError as error:

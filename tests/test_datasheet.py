@@ -136,3 +136,19 @@ def test_plots_without_passive_run_fail(tmp_path):
     assert datasheet.main(["plots", "--sweep", str(CASES / "sweep_tt.json"), "--values", str(CASES / "values.csv"),
                            "--passive", str(tmp_path / "tt_vpk_4.0"), "--out", str(tmp_path),
                            "--config", CONFIG]) == 1
+
+
+def test_run_folders_fill_rows_the_csv_leaves_out(tmp_path):
+    rows = {"eff_full": {"figure": "tran_full.eff_pct", "min": 75, "unit": "%", "at": {"vpk": [3, 4]}},
+            "eff_mismatch": {"figure": "tran_full.eff_pct", "min": 75, "unit": "%", "samples": 4, "corners": ["tt"]}}
+    logs = {"tt_vpk_3": "eff_pct = 89.5\nlock_ok = 1\n", "ss_cold_vpk_4": "lock_ok = 1\n",
+            "tt_vpk_4_sample_1": "eff_pct = 91.5\n", "tt_vpk_5": "eff_pct = 92.0\n"}
+    for name, text in logs.items():
+        (tmp_path / "tran_full" / name).mkdir(parents=True)
+        (tmp_path / "tran_full" / name / "post.log").write_text(text)
+    found, missing = datasheet.run_values(tmp_path, rows, ["tt", "ss_cold"], {})
+    assert found["eff_full"] == {"tt vpk=3": [(89.5, "run")]}
+    assert missing["eff_full"] == ["ss_cold vpk=4"]
+    assert found["eff_mismatch"] == {"tt vpk=4 sample 1": [(91.5, "run")]}
+    assert datasheet.folder_where("ss_cold_vpk_5", ["tt", "ss_cold"]) == "ss_cold vpk=5"
+    assert datasheet.folder_where("ff_hot_vpk_5", ["tt", "ss_cold"]) is None

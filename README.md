@@ -246,7 +246,10 @@ turn-on, turn-off and strobe-request delays, the line's arm filter, T latch dela
 
 The model bench locks the model's loop from reset, balances the output at the code where it locked, and then
 runs the whole rectifier on transistors for 20 periods with the code held at that code, starting from the
-model's balance and coil state, measuring the last 8 (the line's reference settles within 10). `eta_error_pts` is
+model's balance and coil state, measuring the last 8 (the line's reference settles within 10). Where the
+output's current jumps between two levels at one voltage at the held code (as the transistors do at 3 V peak),
+the model takes the output as hopping between them, weights each level's figures by the share of time that
+makes the mean current the load's, and prints `model_levels` as 2. `eta_error_pts` is
 the difference of the two efficiencies. Holding the code keeps the comparison to the efficiency model, and
 keeps the run to about a fifth of a tran_full run.
 

@@ -1002,3 +1002,10 @@ stays latched, ls_turnon found no later rise to time, its `t_on` measure failed 
 `ls_dip_reject` failed as not measured. The bench now prints the dip figure whatever `t_on` does, and `t_on` is
 listed as a measure that may fail, so the row fails on its value (2 V at ss_cold with the short qualify
 resistor).
+
+**The model's output has two levels at ss_cold.** In the clean-clone CI run of the model bench at ss_cold, the
+balance search at code 63 closed on 2.985 V with the output's current still 4.6 mA above the load: within a
+fraction of a millivolt the current jumps between two levels, as the transistors' does at 3 V peak. A balance
+that ignored the jump reported the efficiency of one level, and a check that refused it voided the bench. The
+model now takes the output as hopping between the two levels, with each level's share of the time set so that
+the mean current is the load's (14 and 86% at ss_cold), and weights the figures the same way.
