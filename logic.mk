@@ -22,12 +22,12 @@ build/logic/dll_ctrl.spice: build/logic/dll_ctrl.v scripts/verilog_to_spice.py
 test-logic: build/logic/dll_ctrl_tb.vvp
 	vvp -n $<
 
-# The same for the sign-off bench, which judges the printed figures: a failing case still exits 0 once the
-# testbench has printed them, and a run that printed none fails.
+# The same for the sign-off bench, which judges the printed counts, so a failing case does not stop the run;
+# a run that printed no counts fails.
 logic-tb-figures: build/logic/dll_ctrl_tb.vvp
-	@vvp -n $< > build/logic/logic_tb.log 2>&1; cat build/logic/logic_tb.log; \
+	@vvp -n $< +figures > build/logic/logic_tb.log 2>&1; status=$$?; cat build/logic/logic_tb.log; \
 	grep -q '^failures = [0-9]' build/logic/logic_tb.log && grep -q '^unknown_outputs = [0-9]' build/logic/logic_tb.log \
-		|| { echo "logic_tb: the testbench printed no figures" >&2; exit 1; }
+		|| { echo "logic_tb: the testbench printed no counts (exit $$status)" >&2; exit 1; }
 
 build/logic/dll_ctrl_tb.vvp: rtl/dll_ctrl.sv tb/dll_ctrl_tb.sv
 	@mkdir -p $(@D)

@@ -74,9 +74,29 @@ XSPICE gates.
 
 ## The passive bridge that the IP replaces
 
+The passive cross-coupled bridge has the IP's PMOS pair and two NMOS of the switches' width whose gates sit on
+the opposite AC node, and no comparator, delay line or logic. With the same coil and load resistor (`make
+passive`, `doc/passive.md`, schematic, outside CI) its efficiency falls as the EMF rises, because its NMOS stay
+on while the coil current reverses, and the charge that flows back out of the output grows with the swing.
+
+| EMF peak | Corner | Passive bridge: efficiency | Passive bridge: reverse charge | IP: efficiency (tran_full) |
+|---|---|---|---|---|
+| 3 V | tt, ss_cold, ff_hot | 75.7, 78.5, 72.8% | 35.2, 32.1, 36.9% | refused at every corner (two operating levels) |
+| 4 V | tt, ss_cold, ff_hot | 51.7, 53.2, 51.4% | 65.1, 64.6, 64.0% | 91.6, 91.6, 90.7% |
+| 5 V | tt, ss_cold, ff_hot | 35.7, 36.3, 36.4% | 78.1, 78.2, 76.6% | 92.6, 92.6, 91.8% |
+
+The IP's figures are from the clean-clone CI run named in the table of rows.
+
 ## Lock after amplitude steps
 
 ## Control current
+
+The control current is what the comparators, the bias and the level shifters draw from vctl plus the delay
+line's and latches' current from vdd18, with the switches' gate charge left out. In the clean-clone CI run it is
+189 uA at 4 V peak and 209 uA at 5 V peak in the full range at tt (limit 300 uA); the 3 V peak run is refused, so
+its figure is withheld. The logic runs as XSPICE gates in these runs, so its own current (2 uA at tt, from one
+transistor-level run outside CI) is not included. The model bench's control-supply bench gives 142 uA from vctl
+at 3.0 V at tt for both comparators, the bias and both switches, and the delay line draws 35 uA from vdd18.
 
 ## Layout
 
@@ -88,3 +108,12 @@ The comparators and the bias are drawn in Magic and extracted; their figures aga
 ![Bias layout](layout_bias.png)
 
 ## What was not run
+
+- No whole-circuit run at 3 V peak in the full range gives an efficiency, because the output moves between two
+  operating levels through the window. The model finds such a jump too (at ss_cold, 4 V peak) and weights the
+  two levels.
+- The light range's efficiency, lock and dither are not judged in every run (see `signoff/pending`).
+- The model's curves away from 10 mA and 1 mA are the model's alone; no transistor run covers them.
+- The model's comparator delays are taken at vctl 3.0 V at every corner, because at ff_hot with vctl at 4.8 V
+  the light range's replica never raises its strobe.
+- No whole-circuit run was made at the crossings of the corners, and none with the logic at transistor level.
