@@ -618,10 +618,10 @@ class Operating:
     capacitor takes the average: shares gives each level's share of the time, and the figures are weighted so.
     """
 
-    def __init__(self, vout, runs, coil, shares=(1.0,)):
+    def __init__(self, vout, runs, coil, shares=(1.0,), levels=1):
         self.vout = vout
         self.coil = coil
-        self.levels = len(runs)
+        self.levels = levels
         self.shares = list(shares)
         total = Run()
         for share, run in zip(shares, runs):
@@ -688,11 +688,13 @@ def balance(power, timing, vpk, rload, full, code, vdd, vout=None, step=0.05e-9,
             break
 
     # The bracket closed on a jump: the output hops between the two levels, so their figures are weighted by
-    # the share of time that makes the mean current the load's.
+    # the share of time that makes the mean current the load's. A step smaller than 2% of the load is the
+    # scatter of the trials, and counts as one level.
     share = -at_high[0] / (at_low[0] - at_high[0])
     dominant = at_low if share >= 0.5 else at_high
+    jump = min(abs(at_low[0]), abs(at_high[0])) > 0.02 * low / rload
     return Operating((low + high) / 2, [at_low[1], at_high[1]], coil_at_phase_zero(dominant[2]),
-                     shares=(share, 1 - share))
+                     shares=(share, 1 - share), levels=2 if jump else 1)
 
 
 def coil_at_phase_zero(circuit):

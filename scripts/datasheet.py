@@ -220,7 +220,7 @@ def source(row, benches, netlist):
 
 
 def table(rows, benches, values, label, missing=None):
-    lines = [f"This table is written by `scripts/datasheet.py` from the run {label}, and is not edited by hand.", "",
+    lines = [f"This table is written by `scripts/datasheet.py` from {label}, and is not edited by hand.", "",
              "| Row | Limit | Where | Value | Margin | Met | Source |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         about = (row.get("about") or name).replace("|", r"\|")

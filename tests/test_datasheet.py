@@ -44,7 +44,7 @@ def test_table_between_markers(doc):
     text = doc.read_text()
     assert text.startswith("# Datasheet\n\nThe table of rows follows.\n\n<!-- rows: begin -->\n")
     assert text.endswith("<!-- rows: end -->\n\nPlots follow the table.\n")
-    assert "from the run ci 12," in text
+    assert "from ci 12," in text
     for line in [
         "| Efficiency, 10 mA, full range | at least 75% | tt vpk=4 | 91.6% | 16.6% | yes | schematic |",
         "| Efficiency, 10 mA, full range | at least 75% | ff_hot vpk=4 | 72.5% | -2.5% | no | schematic |",

@@ -77,8 +77,9 @@ in the top level. The drawn cells, their checks and their figures against the sc
 
 ## Results
 
-The figures below are from the clean-clone CI run of this change (`.ci/run`, which runs `make test`: SIGNOFF PASS
-on the core configuration, SIGNOFF OPEN on the rectifier with every failed item in `signoff/pending`). Every bench
+The figures below are from the clean-clone CI run of commit 697e6c3 (`.ci/run`, which runs `make test`: SIGNOFF
+PASS on the core configuration; on the rectifier every failed row was in `signoff/pending`, and the faults check
+failed on the logic fault, which the next commit mends, see Planted faults below). Every bench
 simulates the extracted comparators and bias, and the other blocks (switches, high side, delay line) as
 schematics with estimated wire loads. The logic runs as XSPICE gates. A run whose output capacitors still took
 more than 2% of the load charge over the measurement window gives no efficiency, reverse charge or control
@@ -106,6 +107,10 @@ current, but its lock and dither are judged. tran_full caps its time step at 0.5
 | Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.41 us (ff_hot, extracted) |
 | Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 224.5 ns (ss_cold, extracted) |
 | Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (449 cases) |
+| Model efficiency against transistors, 10 mA, 4 V peak, full range | at most 2 points | model, tt, ss_cold, ff_hot | 0.35, 0.55 and 0.34 points (model 91.73, 91.88, 90.86% against 91.38, 91.33, 90.52% on transistors at the model's codes 80, 63 and 90) |
+| Worst setup and hold slack, slow and fast corners | at least 0 ns | logic_flow | 1.527 ns (slow) and 0.212 ns (fast) |
+| Routing violations of the logic | 0 | logic_flow | 0 |
+| Planted faults | each caught | both configurations | the dip turn-on and the short qualify resistor by ls_dip_reject, the layout fault by lvs; the logic fault caught by logic_bench in a separate sign-off run of its bench on the patched copy (failures = 437), after the CI run below showed that the testbench's stop voided the run instead |
 | Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
 | Switch gate before release, power-up in order (own row) | at most 0.5 V | power_seq, 5 V peak, worst corner | 0.49 V (ff_hot) |
 | Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.67 mA (ff_hot) |
@@ -128,10 +133,12 @@ the start-up source decides the outcome: at tt it left the output where no switc
 code walks over two steps. A search trial still drives the AC nodes past both rails, and the PMOS pair sees up to
 5.72 V. These rows, the delay line's coarse steps and their causes stand in `signoff/pending`.
 
-The whole of CI took 515 CPU minutes (68 minutes on eight cores), 437 of them in the 22 whole-circuit runs:
-964 to 1167 s of CPU for each tran_full run and 1340 to 1484 s for each tran_light run, with eight runs at once
-(`make test` prints each run's CPU time, time points and the total). That is over three times the 160 CPU minutes
-that a 2-core machine can finish within a CI run's 120 minutes, and it stands in `signoff/pending`.
+The whole of CI took 187.7 CPU minutes (user and system, printed by `.ci/run`) and 25.5 minutes on eight cores,
+in the clean-clone CI run of commit 697e6c3 with nothing else running on the machine. The whole-circuit runs took
+142 of them (tran_full 314 to 385 s and tran_light 412 to 475 s of CPU each, eight runs at once), the model bench
+13.3 (257 to 284 s a corner), the delay line's two benches 11.2, the offset bench 9.0, the sequencing and stress
+benches 6.2 and the logic's flow 1.9 (`make test` prints each run's CPU time and the total). That is over the 160
+CPU minutes that a 2-core machine can finish within a CI run's 120 minutes, and it stands in `signoff/pending`.
 
 ## Running it
 

@@ -66,6 +66,144 @@ XSPICE gates.
 ## Rows at every corner
 
 <!-- rows: begin -->
+
+This table is written by `scripts/datasheet.py` from the clean-clone CI run of commit 697e6c3 (2026-12-24, eight cores, nothing else running), and is not edited by hand.
+
+| Row | Limit | Where | Value | Margin | Met | Source |
+|---|---|---|---|---|---|---|
+| Efficiency, 10 mA, full range, typical | at least 75% | tt vpk=4 | 91.6% | 16.6% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range, typical | at least 75% | tt vpk=5 | 92.64% | 17.64% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range, typical | at least 75% | tt vpk=3 | no value | | no | |
+| Efficiency, 10 mA, full range | at least 75% | ff_hot vpk=4 | 90.69% | 15.69% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range | at least 75% | ff_hot vpk=5 | 91.82% | 16.82% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range | at least 75% | ss_cold vpk=4 | 91.59% | 16.59% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range | at least 75% | ss_cold vpk=5 | 92.63% | 17.63% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range | at least 75% | tt vpk=4 | 91.6% | 16.6% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range | at least 75% | tt vpk=5 | 92.64% | 17.64% | yes | schematic, read from the run's log |
+| Efficiency, 10 mA, full range | at least 75% | ff_hot vpk=3 | no value | | no | |
+| Efficiency, 10 mA, full range | at least 75% | ss_cold vpk=3 | no value | | no | |
+| Efficiency, 10 mA, full range | at least 75% | tt vpk=3 | no value | | no | |
+| Efficiency, 1 mA, light range | at least 60% | ff_hot vpk=4 | 77.2% | 17.2% | yes | schematic, read from the run's log |
+| Efficiency, 1 mA, light range | at least 60% | ff_hot vpk=5 | 75.55% | 15.55% | yes | schematic, read from the run's log |
+| Efficiency, 1 mA, light range | at least 60% | ss_cold vpk=4 | 80.82% | 20.82% | yes | schematic, read from the run's log |
+| Efficiency, 1 mA, light range | at least 60% | tt vpk=3 | 80.55% | 20.55% | yes | schematic, read from the run's log |
+| Efficiency, 1 mA, light range | at least 60% | tt vpk=4 | 80.22% | 20.22% | yes | schematic, read from the run's log |
+| Efficiency, 1 mA, light range | at least 60% | ff_hot vpk=3 | no value | | no | |
+| Efficiency, 1 mA, light range | at least 60% | ss_cold vpk=3 | no value | | no | |
+| Efficiency, 1 mA, light range | at least 60% | ss_cold vpk=5 | no value | | no | |
+| Efficiency, 1 mA, light range | at least 60% | tt vpk=5 | no value | | no | |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | ff_hot vpk=4 | 0.5008% | 1.499% | yes | schematic, read from the run's log |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | ff_hot vpk=5 | 0.6848% | 1.315% | yes | schematic, read from the run's log |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | ss_cold vpk=4 | 0.5125% | 1.487% | yes | schematic, read from the run's log |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | ss_cold vpk=5 | 0.7121% | 1.288% | yes | schematic, read from the run's log |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | tt vpk=4 | 0.5277% | 1.472% | yes | schematic, read from the run's log |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | tt vpk=5 | 0.6991% | 1.301% | yes | schematic, read from the run's log |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | ff_hot vpk=3 | no value | | no | |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | ss_cold vpk=3 | no value | | no | |
+| Reverse charge after lock, share of forward charge, 10 mA, full range | at most 2% | tt vpk=3 | no value | | no | |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | tt vpk=3 | 40 cycles | 24 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | tt vpk=4 | 36 cycles | 28 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | tt vpk=5 | 38 cycles | 26 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | ss_cold vpk=3 | 48 cycles | 16 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | ss_cold vpk=4 | 50 cycles | 14 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | ss_cold vpk=5 | 40 cycles | 24 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | ff_hot vpk=3 | 46 cycles | 18 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | ff_hot vpk=4 | 36 cycles | 28 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, full range | at most 64 cycles | ff_hot vpk=5 | 40 cycles | 24 cycles | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | tt vpk=3 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | tt vpk=4 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | tt vpk=5 | 0 steps | 1 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | ss_cold vpk=3 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | ss_cold vpk=4 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | ss_cold vpk=5 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | ff_hot vpk=3 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | ff_hot vpk=4 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, full range | at most 1 steps | ff_hot vpk=5 | 1 steps | 0 steps | yes | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | tt vpk=3 | 41 cycles | 23 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | tt vpk=4 | 46 cycles | 18 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | tt vpk=5 | 96 cycles | -32 cycles | no | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | ss_cold vpk=3 | 42 cycles | 22 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | ss_cold vpk=4 | 46 cycles | 18 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | ss_cold vpk=5 | 96 cycles | -32 cycles | no | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | ff_hot vpk=3 | 38 cycles | 26 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | ff_hot vpk=4 | 48 cycles | 16 cycles | yes | schematic |
+| Carrier cycles from start-up to lock, light range | at most 64 cycles | ff_hot vpk=5 | 38 cycles | 26 cycles | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | tt vpk=3 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | tt vpk=4 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | tt vpk=5 | 0 steps | 1 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | ss_cold vpk=3 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | ss_cold vpk=4 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | ss_cold vpk=5 | 2 steps | -1 steps | no | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | ff_hot vpk=3 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | ff_hot vpk=4 | 1 steps | 0 steps | yes | schematic |
+| Code dither after lock, fine steps peak to peak, light range | at most 1 steps | ff_hot vpk=5 | 1 steps | 0 steps | yes | schematic |
+| Efficiency with mismatch, 10 mA, full range, every sample | at least 75% | tt vpk=4 sample 1 | 91.63% | 16.63% | yes | schematic |
+| Efficiency with mismatch, 10 mA, full range, every sample | at least 75% | tt vpk=4 sample 2 | 91.49% | 16.49% | yes | schematic |
+| Efficiency with mismatch, 10 mA, full range, every sample | at least 75% | tt vpk=4 sample 3 | 91.52% | 16.52% | yes | schematic |
+| Efficiency with mismatch, 10 mA, full range, every sample | at least 75% | tt vpk=4 sample 4 | 91.67% | 16.67% | yes | schematic |
+| Efficiency, 10 mA, full range, typical (stretch) | at least 85% | tt vpk=4 | 91.6% | 6.603% | stretch | schematic, read from the run's log |
+| Efficiency, 10 mA, full range, typical (stretch) | at least 85% | tt vpk=5 | 92.64% | 7.636% | stretch | schematic, read from the run's log |
+| Efficiency, 10 mA, full range, typical (stretch) | at least 85% | tt vpk=3 | no value | | stretch | |
+| Control current, full range, typical | at most 300 uA | tt vpk=4 | 188.7 uA | 111.3 uA | yes | schematic, read from the run's log |
+| Control current, full range, typical | at most 300 uA | tt vpk=5 | 208.5 uA | 91.54 uA | yes | schematic, read from the run's log |
+| Control current, full range, typical | at most 300 uA | tt vpk=3 | no value | | no | |
+| Comparator input offset sigma, untrimmed, both bias ranges | at most 5 mV | tt full=1, sigma of 40 samples | 1.522 mV | 3.478 mV | yes | extracted |
+| Comparator input offset sigma, untrimmed, both bias ranges | at most 5 mV | tt full=0, sigma of 40 samples | 1.605 mV | 3.395 mV | yes | extracted |
+| Comparator input offset sigma, untrimmed, both bias ranges | at most 5 mV | ss_cold full=1, sigma of 40 samples | 1.522 mV | 3.478 mV | yes | extracted |
+| Comparator input offset sigma, untrimmed, both bias ranges | at most 5 mV | ss_cold full=0, sigma of 40 samples | 1.62 mV | 3.38 mV | yes | extracted |
+| Comparator input offset sigma, untrimmed, both bias ranges | at most 5 mV | ff_hot full=1, sigma of 40 samples | 1.524 mV | 3.476 mV | yes | extracted |
+| Comparator input offset sigma, untrimmed, both bias ranges | at most 5 mV | ff_hot full=0, sigma of 40 samples | 1.59 mV | 3.41 mV | yes | extracted |
+| Bias start-up time after the supply passes 2.0 V on a 10 us ramp | at most 2 us | tt | 0 us | 2 us | yes | extracted |
+| Bias start-up time after the supply passes 2.0 V on a 10 us ramp | at most 2 us | ss_cold | 0 us | 2 us | yes | extracted |
+| Bias start-up time after the supply passes 2.0 V on a 10 us ramp | at most 2 us | ff_hot | 0.4058 us | 1.594 us | yes | extracted |
+| Bias settling to 2% after a 0.3 V supply step up and back | at most 1000 ns | tt | 186.5 ns | 813.5 ns | yes | extracted |
+| Bias settling to 2% after a 0.3 V supply step up and back | at most 1000 ns | ss_cold | 224.5 ns | 775.5 ns | yes | extracted |
+| Bias settling to 2% after a 0.3 V supply step up and back | at most 1000 ns | ff_hot | 143.5 ns | 856.5 ns | yes | extracted |
+| Model efficiency against transistors, 10 mA, 4 V peak, full range | at most 2 points | tt | 0.3458 points | 1.654 points | yes | model against transistors |
+| Model efficiency against transistors, 10 mA, 4 V peak, full range | at most 2 points | ss_cold | 0.5528 points | 1.447 points | yes | model against transistors |
+| Model efficiency against transistors, 10 mA, 4 V peak, full range | at most 2 points | ff_hot | 0.3444 points | 1.656 points | yes | model against transistors |
+| Logic bench failures | at most 0 | tt | 0 | 0 | yes | no netlist |
+| Outputs unknown after reset | at most 0 | tt | 0 | 0 | yes | no netlist |
+| Worst setup slack, slow and fast corners | at least 0 ns | tt | 1.527 ns | 1.527 ns | yes | no netlist |
+| Worst hold slack, slow and fast corners | at least 0 ns | tt | 0.212 ns | 0.212 ns | yes | no netlist |
+| Routing violations | at most 0 | tt | 0 | 0 | yes | no netlist |
+| Switch gate during a 5.5 ns ring dip of its comparator, which must not turn it on | -0.1 to 0.5 V | tt | 1.754e-10 V | 0.1 V | yes | schematic |
+| Switch gate during a 5.5 ns ring dip of its comparator, which must not turn it on | -0.1 to 0.5 V | ss_cold | 1.578e-10 V | 0.1 V | yes | schematic |
+| Switch gate during a 5.5 ns ring dip of its comparator, which must not turn it on | -0.1 to 0.5 V | ff_hot | 7.284e-09 V | 0.1 V | yes | schematic |
+| Delay line at code 8, which must reach down to the shortest delay the loop needs with 8 codes to spare | at most 36 ns | tt | 30.52 ns | 5.484 ns | yes | schematic |
+| Delay line at code 8, which must reach down to the shortest delay the loop needs with 8 codes to spare | at most 36 ns | ss_cold | 33.96 ns | 2.039 ns | yes | schematic |
+| Delay line at code 8, which must reach down to the shortest delay the loop needs with 8 codes to spare | at most 36 ns | ff_hot | 28.13 ns | 7.869 ns | yes | schematic |
+| Delay line at code 119, which must reach up to the longest delay the loop needs with 8 codes to spare | at least 74 ns | tt | 81.71 ns | 7.714 ns | yes | schematic |
+| Delay line at code 119, which must reach up to the longest delay the loop needs with 8 codes to spare | at least 74 ns | ss_cold | 86.45 ns | 12.45 ns | yes | schematic |
+| Delay line at code 119, which must reach up to the longest delay the loop needs with 8 codes to spare | at least 74 ns | ff_hot | 78.9 ns | 4.899 ns | yes | schematic |
+| Smallest delay step between adjacent codes, coarse boundaries included, which must be positive | at least 0 ns | tt | -0.05913 ns | -0.05913 ns | no | schematic |
+| Smallest delay step between adjacent codes, coarse boundaries included, which must be positive | at least 0 ns | ss_cold | 0.1558 ns | 0.1558 ns | yes | schematic |
+| Smallest delay step between adjacent codes, coarse boundaries included, which must be positive | at least 0 ns | ff_hot | 0.07259 ns | 0.07259 ns | yes | schematic |
+| Largest delay step between adjacent codes, coarse boundaries included, at most one fine step | at most 0.5 ns | tt | 0.5425 ns | -0.04247 ns | no | schematic |
+| Largest delay step between adjacent codes, coarse boundaries included, at most one fine step | at most 0.5 ns | ss_cold | 0.6734 ns | -0.1734 ns | no | schematic |
+| Largest delay step between adjacent codes, coarse boundaries included, at most one fine step | at most 0.5 ns | ff_hot | 0.5314 ns | -0.03137 ns | no | schematic |
+| T edges per period with ring dips on the comparator outputs | exactly 2 edges | tt | 2 edges | 0 edges | yes | schematic |
+| T edges per period with ring dips on the comparator outputs | exactly 2 edges | ss_cold | 2 edges | 0 edges | yes | schematic |
+| T edges per period with ring dips on the comparator outputs | exactly 2 edges | ff_hot | 2 edges | 0 edges | yes | schematic |
+| Extra td edges made by code changes | at most 0 runts | tt | 0 runts | 0 runts | yes | schematic |
+| Extra td edges made by code changes | at most 0 runts | ss_cold | 0 runts | 0 runts | yes | schematic |
+| Extra td edges made by code changes | at most 0 runts | ff_hot | 0 runts | 0 runts | yes | schematic |
+| Overshoot of the line's reference loop after a 5% step of the carrier period | at most 20% | tt | 8.572% | 11.43% | yes | schematic |
+| Overshoot of the line's reference loop after a 5% step of the carrier period | at most 20% | ss_cold | 1.091% | 18.91% | yes | schematic |
+| Overshoot of the line's reference loop after a 5% step of the carrier period | at most 20% | ff_hot | 9.394% | 10.61% | yes | schematic |
+| Highest switch gate before rst_n is released, with vrect up first and vdd18 later | at most 0.5 V | tt vpk=5 | 0.4832 V | 0.01683 V | yes | schematic |
+| Highest switch gate before rst_n is released, with vrect up first and vdd18 later | at most 0.5 V | ss_cold vpk=5 | 0.4501 V | 0.04992 V | yes | schematic |
+| Highest switch gate before rst_n is released, with vrect up first and vdd18 later | at most 0.5 V | ff_hot vpk=5 | 0.485 V | 0.01498 V | yes | schematic |
+| Largest current drawn back from vrect before rst_n is released | at most 5 mA | tt vpk=5 | 1.661 mA | 3.339 mA | yes | schematic |
+| Largest current drawn back from vrect before rst_n is released | at most 5 mA | ss_cold vpk=5 | 1.641 mA | 3.359 mA | yes | schematic |
+| Largest current drawn back from vrect before rst_n is released | at most 5 mA | ff_hot vpk=5 | 1.667 mA | 3.333 mA | yes | schematic |
+| Largest gate-source voltage of any thick-oxide device, vrect at 4.8 V | at most 5.5 V | ss_cold vpk=5 | 5.636 V | -0.136 V | no | schematic |
+| Largest gate-source voltage of any thick-oxide device, vrect at 4.8 V | at most 5.5 V | ff_hot vpk=5 | 5.431 V | 0.069 V | yes | schematic |
+| Largest gate-drain voltage of any thick-oxide device, vrect at 4.8 V | at most 5.5 V | ss_cold vpk=5 | 5.715 V | -0.215 V | no | schematic |
+| Largest gate-drain voltage of any thick-oxide device, vrect at 4.8 V | at most 5.5 V | ff_hot vpk=5 | 5.467 V | 0.033 V | yes | schematic |
+| Largest drain-source voltage of any thick-oxide device, vrect at 4.8 V | at most 5.5 V | ss_cold vpk=5 | 5.636 V | -0.136 V | no | schematic |
+| Largest drain-source voltage of any thick-oxide device, vrect at 4.8 V | at most 5.5 V | ff_hot vpk=5 | 5.431 V | 0.069 V | yes | schematic |
+
 <!-- rows: end -->
 
 ## Efficiency over load and amplitude

@@ -973,7 +973,8 @@ transistor run's own coil state holds 9.9 mA into the load at tt, code 80.
 drain sat still, the replica took 7.2 ns at tt and the model locked nine codes early, 5 ns before the current
 zero. In the circuit the request comes about 1.4 ns after the drain has risen through ground, and there the
 replica takes 3.8 ns, because it shares the input's bias. The model's comparator bench now raises the request at
-that moment, and the model locks at code 80 against the transistors' 81 to 83 at tt, 4 V peak.
+that moment, and the model locks at code 80, where tran_full at tt, 4 V peak held 82 in the clean-clone CI
+run of commit 697e6c3.
 
 **The light range's replica stops at ff_hot with vctl at 4.8 V (open).** With vctl at the corner's 4.8 V the
 replica's internal node settles at 0.83 V and the strobe never rises, even with the request held for 280 ns. It
@@ -1008,4 +1009,7 @@ balance search at code 63 closed on 2.985 V with the output's current still 4.6 
 fraction of a millivolt the current jumps between two levels, as the transistors' does at 3 V peak. A balance
 that ignored the jump reported the efficiency of one level, and a check that refused it voided the bench. The
 model now takes the output as hopping between the two levels, with each level's share of the time set so that
-the mean current is the load's (14 and 86% at ss_cold), and weights the figures the same way.
+the mean current is the load's (14 and 86% at ss_cold), and weights the figures the same way. A bracket that
+closes with both ends within 2% of the load current is the trials' own scatter and counts as one level: at first
+every such closure was printed as two levels (tt in the clean-clone CI run of commit 697e6c3, and most points of
+the first model sweep).
