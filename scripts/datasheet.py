@@ -450,7 +450,7 @@ def plots_command(arguments):
     passive = read_passive(arguments.passive)
     nominal = model_sweep.NOMINAL_MA
     model_note = "Lines: the Python model (model sweep)."
-    note = f"{model_note} Points: transistor runs ({arguments.values})."
+    note = f"{model_note} Points: transistor runs ({arguments.run or arguments.values})."
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     plot_load(sweeps, values, rows, nominal, note, out / "datasheet_eff_load.png")
@@ -472,6 +472,7 @@ def main(argv=None):
     plots = commands.add_parser("plots", parents=[common], help="draw the model sweep with the transistor points")
     plots.add_argument("--sweep", nargs="+", required=True, help="sweep.json of each corner")
     plots.add_argument("--values", required=True, help="spec/values.csv of a sign-off run")
+    plots.add_argument("--run", help="the run's name for the plots' notes (default: the csv's path)")
     plots.add_argument("--passive", nargs="+", required=True, help="run folders of the passive bridge")
     plots.add_argument("--out", required=True, help="folder for the PNG files")
     arguments = parser.parse_args(argv)

@@ -208,7 +208,42 @@ This table is written by `scripts/datasheet.py` from the clean-clone CI run of c
 
 ## Efficiency over load and amplitude
 
+The curves come from the model (`make model-sweep`, `doc/model_sweep.md`), which takes every device figure from
+block benches at each corner. The points are the whole-circuit transistor runs of the clean-clone CI run of
+commit 697e6c3 at each range's nominal load, where that run gave an efficiency; the model bench of the same run
+put the model within 0.35, 0.55 and 0.34 points of the transistors at tt, ss_cold and ff_hot (10 mA, 4 V peak).
+The passive bridge's runs are the squares.
+
+![Efficiency over load](datasheet_eff_load.png)
+
+![Efficiency over EMF peak](datasheet_eff_amplitude.png)
+
+In the full range the efficiency is 89 to 93% at 10 mA over 3 to 5 V peak at every corner, and falls below 75% at
+about 1 mA, where the control supply's 120 to 190 uA (at 3 V) and the commutation swing of the AC nodes are no
+longer small beside the output. The light range halves the switch width and the comparators' bias, and gives 75.5
+to 81.9% at 1 mA. In the model it also runs at higher loads, up to 92% at about 9 mA. The model's lock from reset takes 37
+to 43 cycles at every point of the sweep.
+
 ## The loop against a fixed delay
+
+The baseline is the delay line held at a fixed delay: the delay at the code that the loop holds at tt, 4 V peak
+and the range's nominal load (64.69 ns in the full range, 61.53 ns in the light range), as a rectifier without the
+loop would be trimmed to once. In the model sweep the loop's efficiency lies between 1.0 points below and 1.5
+points above this baseline's at every corner, load and peak (the largest gaps at about 0.5 mA in the light
+range), and at 10 mA and 4 V peak in the full range the two reverse charges agree within 0.02 points (1.09 to
+1.14%). Where they differ, the loop's is up to 3.2 points higher (ss_cold, 0.58 mA in the full range, where
+the loop's delay is about 3 ns shorter than the trimmed one) and up to 0.8 points lower. So in the model, at
+these three corners, the loop saves no reverse charge against a delay trimmed at tt.
+
+![Reverse charge over load, loop and fixed delay](datasheet_reverse.png)
+
+Two things make the baseline this good, and both are assumptions in its favour. The baseline holds the same
+nanoseconds at every corner, which the line itself only does because its reference is a switched capacitor
+clocked by T; a plain RC or inverter delay moved by -24% to +40% over the corners on the project's first line
+(design notes, Delay line), which at 65 ns is 16 ns early or 26 ns late. And the comparator and driver delays that
+the loop takes out move by only about 2 ns between the corners here. The loop also tracks what the model does not
+hold still: comparator offset in mismatch (the four mismatch samples in CI lock at codes 59 to 76 against 82
+without mismatch, at 91.5 to 91.7%), and the carrier's period.
 
 ## The passive bridge that the IP replaces
 
@@ -227,14 +262,21 @@ The IP's figures are from the clean-clone CI run named in the table of rows.
 
 ## Lock after amplitude steps
 
+In the model, after lock at one EMF peak the peak steps to the other at period 64, with the 1 uF output and its
+load. The code moves by at most two steps, and stays within one step from the first to the eighth cycle after the
+step, at every corner and range (`doc/model_sweep.md`). Lock from reset takes 37 to 48 cycles in the same runs.
+The transistor runs lock in 36 to 50 cycles in the full range (clean-clone CI run of commit 697e6c3); no
+transistor run steps the amplitude in CI (the stress bench's 5 to 3 V step is a recorded run outside CI).
+
 ## Control current
 
 The control current is what the comparators, the bias and the level shifters draw from vctl plus the delay
 line's and latches' current from vdd18, with the switches' gate charge left out. In the clean-clone CI run it is
 189 uA at 4 V peak and 209 uA at 5 V peak in the full range at tt (limit 300 uA); the 3 V peak run is refused, so
 its figure is withheld. The logic runs as XSPICE gates in these runs, so its own current (2 uA at tt, from one
-transistor-level run outside CI) is not included. The model bench's control-supply bench gives 142 uA from vctl
-at 3.0 V at tt for both comparators, the bias and both switches, and the delay line draws 35 uA from vdd18.
+transistor-level run outside CI) is not included. In the model bench of the same run, the control-supply
+bench draws 142 uA from vctl at 3.0 V at tt (120 uA at ss_cold, 194 uA at ff_hot) for both comparators, the bias
+and both switches, and the delay line draws 35 uA from vdd18 at tt.
 
 ## Layout
 
