@@ -78,8 +78,11 @@ in the top level. The drawn cells, their checks and their figures against the sc
 ## Results
 
 The figures below are from the clean-clone CI run of commit 697e6c3 (`.ci/run`, which runs `make test`: SIGNOFF
-PASS on the core configuration; on the rectifier every failed row was in `signoff/pending`, and the faults check
-failed on the logic fault, which the next commit mends, see Planted faults below). Every bench
+PASS on the core configuration; on the rectifier every failed row was in `signoff/pending`, but the faults check
+failed, because the logic testbench stopped with an error status on the planted logic fault and so voided its
+run). Commit 228493b lets the sign-off's bench report failing cases by their count; its clean-clone CI run ended
+with exit 0, SIGNOFF PASS on the core and SIGNOFF OPEN on the rectifier with every fault caught, and the same
+rows and figures. Its CPU total is not quoted, since the model sweep ran beside it. Every bench
 simulates the extracted comparators and bias, and the other blocks (switches, high side, delay line) as
 schematics with estimated wire loads. The logic runs as XSPICE gates. A run whose output capacitors still took
 more than 2% of the load charge over the measurement window gives no efficiency, reverse charge or control
@@ -110,7 +113,7 @@ current, but its lock and dither are judged. tran_full caps its time step at 0.5
 | Model efficiency against transistors, 10 mA, 4 V peak, full range | at most 2 points | model, tt, ss_cold, ff_hot | 0.35, 0.55 and 0.34 points (model 91.73, 91.88, 90.86% against 91.38, 91.33, 90.52% on transistors at the model's codes 80, 63 and 90) |
 | Worst setup and hold slack, slow and fast corners | at least 0 ns | logic_flow | 1.527 ns (slow) and 0.212 ns (fast) |
 | Routing violations of the logic | 0 | logic_flow | 0 |
-| Planted faults | each caught | both configurations | the dip turn-on and the short qualify resistor by ls_dip_reject, the layout fault by lvs; the logic fault caught by logic_bench in a separate sign-off run of its bench on the patched copy (failures = 437), after the CI run below showed that the testbench's stop voided the run instead |
+| Planted faults | each caught | both configurations | the dip turn-on and the short qualify resistor by ls_dip_reject, the layout fault by lvs, the logic fault by logic_bench (failures = 437); in the clean-clone CI run of commit 228493b |
 | Switch gate during a 5.5 ns ring dip (own row) | at most 0.5 V | ls_turnon, worst corner | 7.3 nV |
 | Switch gate before release, power-up in order (own row) | at most 0.5 V | power_seq, 5 V peak, worst corner | 0.49 V (ff_hot) |
 | Current drawn back from vrect before release (own row) | at most 5 mA | power_seq, 5 V peak, worst corner | 1.67 mA (ff_hot) |
