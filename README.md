@@ -82,7 +82,7 @@ PASS on the core configuration; on the rectifier every failed row was in `signof
 failed, because the logic testbench stopped with an error status on the planted logic fault and so voided its
 run). Commit 228493b lets the sign-off's bench report failing cases by their count; its clean-clone CI run ended
 with exit 0, SIGNOFF PASS on the core and SIGNOFF OPEN on the rectifier with every fault caught, and the same
-rows and figures. Its CPU total is not quoted, since the model sweep ran beside it. Every bench
+rows and figures, and so did the run of commit ff10ee3 (the last change to code), with nothing else running. Every bench
 simulates the extracted comparators and bias, and the other blocks (switches, high side, delay line) as
 schematics with estimated wire loads. The logic runs as XSPICE gates. A run whose output capacitors still took
 more than 2% of the load charge over the measurement window gives no efficiency, reverse charge or control
@@ -136,12 +136,13 @@ the start-up source decides the outcome: at tt it left the output where no switc
 code walks over two steps. A search trial still drives the AC nodes past both rails, and the PMOS pair sees up to
 5.72 V. These rows, the delay line's coarse steps and their causes stand in `signoff/pending`.
 
-The whole of CI took 187.7 CPU minutes (user and system, printed by `.ci/run`) and 25.5 minutes on eight cores,
-in the clean-clone CI run of commit 697e6c3 with nothing else running on the machine. The whole-circuit runs took
-142 of them (tran_full 314 to 385 s and tran_light 412 to 475 s of CPU each, eight runs at once), the model bench
-13.3 (257 to 284 s a corner), the delay line's two benches 11.2, the offset bench 9.0, the sequencing and stress
-benches 6.2 and the logic's flow 1.9 (`make test` prints each run's CPU time and the total). That is over the 160
-CPU minutes that a 2-core machine can finish within a CI run's 120 minutes, and it stands in `signoff/pending`.
+The whole of CI took 179.3 CPU minutes (user and system, printed by `.ci/run`) and 24.6 minutes on eight cores,
+in the clean-clone CI run of commit ff10ee3 with nothing else running on the machine. The whole-circuit runs took
+134 of them (tran_full 294 to 351 s and tran_light 372 to 461 s of CPU each, eight runs at once), the model bench
+12.9 (249 to 278 s a corner), the delay line's two benches 10.7, the offset bench 8.7, the sequencing and stress
+benches 6.8 and the logic's flow 1.8 (`make test` prints each run's CPU time and the total). The same CI at
+commit 697e6c3 took 187.7 CPU minutes. That is over the 160 CPU minutes that a 2-core machine can finish within a
+CI run's 120 minutes, and it stands in `signoff/pending`.
 
 ## Running it
 

@@ -218,11 +218,11 @@ The passive bridge's runs are the squares.
 
 ![Efficiency over EMF peak](datasheet_eff_amplitude.png)
 
-In the full range the efficiency is 89 to 93% at 10 mA over 3 to 5 V peak at every corner, and falls below 75% at
+In the full range the efficiency is 88.5 to 93% at 10 mA over 3 to 5 V peak at every corner, and falls below 75% at
 about 1 mA, where the control supply's 120 to 190 uA (at 3 V) and the commutation swing of the AC nodes are no
 longer small beside the output. The light range halves the switch width and the comparators' bias, and gives 75.5
-to 81.9% at 1 mA. In the model it also runs at higher loads, up to 92% at about 9 mA. The model's lock from reset takes 37
-to 43 cycles at every point of the sweep.
+to 81.9% at 1 mA. In the model it also runs at higher loads, up to 92% at about 9 mA. The model's lock from
+reset takes 37 to 43 cycles at every point of the sweep.
 
 ## The loop against a fixed delay
 
@@ -241,7 +241,8 @@ Two things make the baseline this good, and both are assumptions in its favour. 
 nanoseconds at every corner, which the line itself only does because its reference is a switched capacitor
 clocked by T; a plain RC or inverter delay moved by -24% to +40% over the corners on the project's first line
 (design notes, Delay line), which at 65 ns is 16 ns early or 26 ns late. And the comparator and driver delays that
-the loop takes out move by only about 2 ns between the corners here. The loop also tracks what the model does not
+the loop takes out move by only about 3 ns between the corners here (the comparator's delay at
+a turn-off is 3.2, 4.5 and 6.1 ns at ff_hot, tt and ss_cold in the model bench). The loop also tracks what the model does not
 hold still: comparator offset in mismatch (the four mismatch samples in CI lock at codes 59 to 76 against 82
 without mismatch, at 91.5 to 91.7%), and the carrier's period.
 
