@@ -3,8 +3,10 @@
 import bisect
 import math
 
-CARRIER_HZ = 6.78e6
-PERIOD = 1 / CARRIER_HZ
+import numpy as np
+
+from gelpatch.measure import CARRIER_HZ, PERIOD, lock_cycle
+
 OMEGA = 2 * math.pi * CARRIER_HZ
 
 # receive coil, series tuned (Q of 30) and the output
@@ -315,7 +317,6 @@ class Run:
         self.span = 0.0
         self.turn_offs = {1: [], 2: []}
         self.zeros = {1: [], 2: []}
-        self.turn_ons = {1: 0, 2: 0}
 
 
 class Rectifier:
@@ -343,7 +344,6 @@ class Rectifier:
         self.td = False
         self.events = []
         self.pending = {1: None, 2: None}
-        self.pin_current = 0.0
         self.trace = None
 
     # devices
@@ -453,7 +453,6 @@ class Rectifier:
         if state.latch and not state.gate:
             state.gate = True
             self.controller.gate_on(side)
-            self.run.turn_ons[side] += 1 if self.recording else 0
 
     def window_changed(self, time, before):
         blocks = self.blocks
@@ -559,11 +558,10 @@ class Rectifier:
                     zero = time - h + h * self.state[0] / (self.state[0] - new[0])
                     # side 1 conducts while the coil current is negative, so a rising zero ends it
                     run.zeros[1 if new[0] > 0 else 2].append(zero)
-            demand = self.vout / self.rload + blocks.i_vctl + blocks.gate_current()
             if self.free_output:
+                demand = self.vout / self.rload + blocks.i_vctl + blocks.gate_current()
                 self.vout += h * (pin - demand) / C_OUT
             self.history, self.state = self.state, new
-            self.pin_current = pin
             self.time = time
             if self.trace is not None:
                 self.trace.append((time, new[0], new[2], new[3], pin, self.sides[1].gate, self.sides[2].gate,
@@ -596,13 +594,6 @@ def efficiency(run):
     if run.energy_ac + run.energy_vdd18 <= 0 or run.charge_forward <= 0:
         raise ModelError("no power reaches the output")
     return 100 * run.energy_out / (run.energy_ac + run.energy_vdd18)
-
-
-def lock_cycle(codes):
-    for first in range(len(codes)):
-        if max(codes[first:]) - min(codes[first:]) <= 1:
-            return first + 1
-    return len(codes) + 1
 
 
 def steady_coil(vpk, vout):
@@ -713,7 +704,7 @@ def lock(power, timing, vpk, rload, full, vout, vdd, periods=96, step=0.05e-9):
     held = max(set(window), key=window.count)
     return {
         "codes": codes,
-        "lock_cycles": lock_cycle(codes),
+        "lock_cycles": lock_cycle(np.asarray(codes)),
         "dither_steps": max(window) - min(window),
         "code": held,
         "locked": all(run.locked[-WINDOW_PERIODS:]),

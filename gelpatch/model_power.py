@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from gelpatch import spice
+from gelpatch.measure import PERIOD
 
-PERIOD = 1 / 6.78e6
 RANGES = {"full": 1, "light": 0}
 SWEEP_TOLERANCE = 1e-6
 

@@ -6,7 +6,10 @@ import multiprocessing
 import os
 import sys
 
+import numpy as np
+
 from gelpatch import model, model_bench, spice
+from gelpatch.measure import lock_cycle
 
 LOADS_MA = [0.5, 1, 2, 5, 10, 12]
 AMPLITUDES = [3.0, 3.5, 4.0, 4.5, 5.0]
@@ -50,8 +53,8 @@ def amplitude_step(power, timing, vdd, before, after, full):
     second = circuit.advance(64, record=True)
     return {
         "before": before, "after": after, "full": full, "code_before": first.codes[-1],
-        "codes_after": second.codes, "cycles": model.lock_cycle(second.codes),
-        "lock_cycles_before": model.lock_cycle(first.codes),
+        "codes_after": second.codes, "cycles": lock_cycle(np.asarray(second.codes)),
+        "lock_cycles_before": lock_cycle(np.asarray(first.codes)),
     }
 
 

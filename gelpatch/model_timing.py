@@ -6,12 +6,11 @@ import sys
 import numpy as np
 
 from gelpatch import spice
-from gelpatch.measure import crossings
+from gelpatch.measure import PERIOD, crossings
 from gelpatch.model_power import SWITCH_LOADS
 
 RANGES = {"full": 1, "light": 0}
 DRIVE_LEVELS = [2.0, 3.0, 4.0, 5.0]
-PERIOD = 1 / 6.78e6
 
 # The loop locks between codes 40 and 110. With every second coarse level from 32, and 112 above the range,
 # a straight line between two neighbouring points crosses one coarse boundary at most.

@@ -5,10 +5,9 @@ import os
 import sys
 
 from gelpatch import spice
+from gelpatch.measure import CARRIER_HZ, PERIOD
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CARRIER_HZ = 6.78e6
-PERIOD = 1 / CARRIER_HZ
 ILOAD = 10e-3
 PERIODS = 24
 MEASURED = 8

@@ -3,6 +3,7 @@ import math
 import pathlib
 import subprocess
 
+import numpy as np
 import pytest
 
 from gelpatch import model
@@ -128,7 +129,7 @@ def test_search_finds_the_target(target):
     logic, codes = run_logic(target)
     assert logic.locked
     assert target - 1 <= min(codes[-20:]) and max(codes[-20:]) <= target + 1
-    assert model.lock_cycle(codes) <= 50
+    assert model.lock_cycle(np.asarray(codes)) <= 50
 
 
 def test_no_turn_on_reads_early():
