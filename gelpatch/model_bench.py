@@ -2,7 +2,6 @@
 
 import json
 import os
-import resource
 import sys
 
 from gelpatch import measure, model, model_power, model_timing, spice
@@ -11,8 +10,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VPK = 4.0
 ILOAD = 10e-3
-# the load resistor of tran_full, from the same estimate of the output
-RLOAD = (0.887 * VPK - 0.545) / ILOAD
+
+
+def estimate(vpk, full):
+    """The benches' estimate of the output at their nominal load, which sets their load resistor."""
+    return 0.887 * vpk - 0.545 if full else 0.957 * vpk - 0.41
+
+
+# the load resistor of tran_full
+RLOAD = estimate(VPK, True) / ILOAD
 
 # The transistors start on the model's balance, coil included, at the model's lock code. The line's reference
 # settles within about 10 periods of the start (a 28-period run at tt), so the window is the last 8 of 20.
@@ -31,9 +37,9 @@ def block_figures(where, folder):
 
 def model_point(power, timing, vdd, vpk=VPK, rload=RLOAD, full=True):
     """Lock the model's loop, then balance the output at the code where it locked."""
-    estimate = 0.887 * vpk - 0.545 if full else 0.957 * vpk - 0.41
-    first = model.lock(power, timing, vpk, rload, full, estimate, vdd)
-    point = model.balance(power, timing, vpk, rload, full, first["code"], vdd, vout=estimate)
+    start = estimate(vpk, full)
+    first = model.lock(power, timing, vpk, rload, full, start, vdd)
+    point = model.balance(power, timing, vpk, rload, full, first["code"], vdd, vout=start)
 
     # the loop again on the output it balances, in case the code moves with it
     again = model.lock(power, timing, vpk, rload, full, point.vout, vdd)
@@ -77,8 +83,6 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     figures = {
         "eta_error_pts": abs(point.eff_pct - transistors["eff_pct"]),
         "eta_model_pct": point.eff_pct,
@@ -94,7 +98,7 @@ def main():
         "transistors_vrect_v": transistors["vrect_v"],
         "transistors_iload_ma": transistors["iload_ma"],
         "transistors_cap_share_pct": transistors["cap_share_pct"],
-        "cpu_s": used,
+        "cpu_s": spice.cpu_seconds(),
     }
     print("model: the Python model fed by this corner's block benches; transistors: the whole rectifier at the "
           "model's code and balance", file=sys.stderr)

@@ -18,13 +18,8 @@ STEPS = [(5.0, 3.0), (3.0, 5.0)]
 STEP_AT = 64
 
 
-def estimate(vpk, full):
-    """The benches' estimate of the output at their nominal load, which sets the load resistor."""
-    return 0.887 * vpk - 0.545 if full else 0.957 * vpk - 0.41
-
-
 def point(power, timing, vdd, vpk, load_ma, full, fixed_delay):
-    rload = estimate(vpk, full) / (load_ma * 1e-3)
+    rload = model_bench.estimate(vpk, full) / (load_ma * 1e-3)
     try:
         loop, locked = model_bench.model_point(power, timing, vdd, vpk=vpk, rload=rload, full=full)
         fixed = model.balance(power, timing, vpk, rload, full, loop["code"], vdd, vout=locked.vout,
@@ -43,8 +38,8 @@ def point(power, timing, vdd, vpk, load_ma, full, fixed_delay):
 
 def amplitude_step(power, timing, vdd, before, after, full):
     """Periods from an amplitude step until the code stays within one step for good, on the 1 uF output."""
-    rload = estimate(before, full) / (NOMINAL_MA[full] * 1e-3)
-    vout = estimate(before, full)
+    rload = model_bench.estimate(before, full) / (NOMINAL_MA[full] * 1e-3)
+    vout = model_bench.estimate(before, full)
     blocks = model.Blocks(power, timing, full, vout, vdd)
     circuit = model.Rectifier(blocks, before, rload, vout, model.Logic(full), coil=model.steady_coil(before, vout),
                               free_output=True)
@@ -63,7 +58,7 @@ def fixed_delays(power, timing, vdd):
     point (4 V peak, nominal load) of this corner, which a fixed-delay rectifier would be trimmed to once."""
     delays = {}
     for full in (True, False):
-        rload = estimate(4.0, full) / (NOMINAL_MA[full] * 1e-3)
+        rload = model_bench.estimate(4.0, full) / (NOMINAL_MA[full] * 1e-3)
         loop, locked = model_bench.model_point(power, timing, vdd, vpk=4.0, rload=rload, full=full)
         blocks = model.Blocks(power, timing, full, locked.vout, vdd)
         delays[full] = (blocks.line_delay(loop["code"], True) + blocks.line_delay(loop["code"], False)) / 2
