@@ -355,8 +355,8 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
        5.05 V and left the output at 4.8 V, at which the switches no longer turn on. Clean-clone CI run of the
        shorter full-range wait: 15 of 22 judged. Refused: tran_full at every corner at 3 V peak (ff_hot at
        3.8%, newly), tran_light at ff_hot, 3 V peak (3.1%, newly) and ss_cold, 3 V peak, and both 5 V peak
-       light-range runs, where the start-up source left the output above what the coil drives (tt) or the code
-       walks (ss_cold).
+       light-range runs, where the switches miss turn-ons and the loop does not lock (tt) or the code walks
+       (ss_cold).
      - open (3 V peak, light range)
    * - RV-18
      - Refusal hid lock and dither, and a code span over one step was no lock fault.
@@ -442,3 +442,10 @@ other blocks, logic as XSPICE gates), with up to eight runs sharing eight cores.
        of the latch-capacitor change). Pytest tests of the threshold and the cycle
        split.
      - done (datasheet open)
+   * - DOC-1
+     - Offset sigma from one draw order; tt 5 V light failure blamed on start-up source; unkept 2 uA logic
+       current.
+     - moderate
+     - Statements corrected.
+     - Runs outside the project: 200 offset samples, no start-up source, transistor-level logic.
+     - documents corrected

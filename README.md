@@ -102,11 +102,11 @@ current, but its lock and dither are judged. tran_full caps its time step at 0.5
 | Reverse charge, full range | at most 2% | tran_full, where judged | 0.50 to 0.71%, worst single cycle 0.73% |
 | Lock, full range | at most 64 cycles | tran_full | 36 to 50 cycles in all nine runs, 36 to 46 in the mismatch samples (met) |
 | Dither, full range | at most 1 step | tran_full | 0 or 1 step in every run and sample (met) |
-| Lock and dither, light range | 64 cycles, 1 step | tran_light | 38 to 48 cycles with 1 step in seven runs; not locked at tt, 5 V peak (no turn-on in the window) and ss_cold, 5 V peak (the code spans 59 to 61) |
+| Lock and dither, light range | 64 cycles, 1 step | tran_light | 38 to 48 cycles with 1 step in seven runs; not locked at tt, 5 V peak (the switches miss turn-ons) and ss_cold, 5 V peak (the code spans 59 to 61) |
 | Turn-off against the current zero | 0.5 to 2.5 ns before, planned | tran_full, tran_light | full range 0.92 to 2.51 ns before at tt, 4 and 5 V, 0.68 to 2.47 ns at ff_hot, 2.11 to 4.13 ns at ss_cold, 0.77 to 3.01 ns in the mismatch samples, and up to 0.07 ns after at tt, 3 V peak (refused run); light range 0.81 to 2.40 ns before where locked |
 | Strobes and T edges | one strobe a side and two T edges a period | every tran_full run | 1.00 and 2.00 |
 | Control current, full range, tt | at most 300 uA | tran_full, tt, 4 and 5 V peak | 189 and 209 uA (logic current not included) |
-| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 1.62 mV (ss_cold, light range, extracted) |
+| Comparator offset sigma, both ranges | at most 5 mV | cmp_offset, 40 samples, worst corner | 1.62 mV (ss_cold, light range, extracted); the same bench gave 2.33 to 2.45 mV on another draw order (Drawn core, Schematic against extracted), so the 40-sample figure holds only to about a third |
 | Bias start-up after vctl passes 2.0 V | at most 2 us | bias_startup, worst corner | 0.41 us (ff_hot, extracted) |
 | Bias settling after a 0.3 V step | at most 1000 ns | bias_step, worst corner | 224.5 ns (ss_cold, extracted) |
 | Logic testbench failures and unknown outputs | 0 | logic_tb | 0 and 0 (449 cases) |
@@ -131,9 +131,9 @@ now lies 0.68 to 2.51 ns before its current zero. At ss_cold the strobe path is 
 turns off up to 4.1 ns early. Every 3 V peak full-range run is refused. At tt and ss_cold the output falls or
 rises by millivolts through the window between the two operating levels that the rectifier has at 3 V peak, and
 at ff_hot it still rose by about 2 mV after the start-up source let go (3.8%, judged at 88.1% in the previous CI
-run). In the light range ff_hot, 3 V peak was refused at 3.1% (judged at 77.8% before), and at both 5 V peak runs
-the start-up source decides the outcome: at tt it left the output where no switch turns on, and at ss_cold the
-code walks over two steps. A search trial still drives the AC nodes past both rails, and the PMOS pair sees up to
+run). In the light range ff_hot, 3 V peak was refused at 3.1% (judged at 77.8% before). In the light range at tt,
+5 V peak the switches miss turn-ons and the loop does not lock, and at ss_cold, 5 V peak the code walks over two
+steps. A search trial still drives the AC nodes past both rails, and the PMOS pair sees up to
 5.72 V. These rows, the delay line's coarse steps and their causes stand in `signoff/pending`.
 
 The whole of CI took 179.3 CPU minutes (user and system, printed by `.ci/run`) and 24.6 minutes on eight cores,

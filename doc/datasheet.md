@@ -206,6 +206,10 @@ This table is written by `scripts/datasheet.py` from the clean-clone CI run of c
 
 <!-- rows: end -->
 
+The comparator offset sigma above is over one set of 40 mismatch draws. The same bench gave 2.33 to 2.45 mV on
+another draw order (Drawn core, Schematic against extracted), so the 40-sample figure holds only to about a
+third.
+
 ## Efficiency over load and amplitude
 
 The curves come from the model (`make model-sweep`, `doc/model_sweep.md`), which takes every device figure from
@@ -218,10 +222,12 @@ The passive bridge's runs are the squares.
 
 ![Efficiency over EMF peak](datasheet_eff_amplitude.png)
 
-In the full range the efficiency is 88.5 to 93% at 10 mA over 3 to 5 V peak at every corner, and falls below 75% at
-about 1 mA, where the control supply's 120 to 190 uA (at 3 V) and the commutation swing of the AC nodes are no
-longer small beside the output. The light range halves the switch width and the comparators' bias, and gives 75.5
-to 81.9% at 1 mA. In the model it also runs at higher loads, up to 92% at about 9 mA. The model's lock from
+In the model the full range's efficiency is 88.5 to 93% at 10 mA over 3 to 5 V peak at every corner, and falls
+below 75% at about 1 mA, where the control supply's 120 to 190 uA (at 3 V) and the commutation swing of the AC
+nodes are no longer small beside the output. The light range halves the switch width and the comparators' bias,
+and in the model gives 75.5 to 81.9% at 1 mA; it also runs at higher loads there, up to 92% at about 9 mA. On
+transistors the light range does not lock at tt and ss_cold, 5 V peak (clean-clone CI run of commit 697e6c3): at
+tt the switches miss turn-ons, and at ss_cold the code walks over two steps. The model's lock from
 reset takes 37 to 43 cycles at every point of the sweep.
 
 ## The loop against a fixed delay
@@ -274,10 +280,10 @@ transistor run steps the amplitude in CI (the stress bench's 5 to 3 V step is a 
 The control current is what the comparators, the bias and the level shifters draw from vctl plus the delay
 line's and latches' current from vdd18, with the switches' gate charge left out. In the clean-clone CI run it is
 189 uA at 4 V peak and 209 uA at 5 V peak in the full range at tt (limit 300 uA); the 3 V peak run is refused, so
-its figure is withheld. The logic runs as XSPICE gates in these runs, so its own current (2 uA at tt, from one
-transistor-level run outside CI) is not included. In the model bench of the same run, the control-supply
-bench draws 142 uA from vctl at 3.0 V at tt (120 uA at ss_cold, 194 uA at ff_hot) for both comparators, the bias
-and both switches, and the delay line draws 35 uA from vdd18 at tt.
+its figure is withheld. The logic runs as XSPICE gates in these runs, so its own current is left out of the
+efficiency and control-current figures; it has not been measured in a run that the project keeps. In the model
+bench of the same run, the control-supply bench draws 142 uA from vctl at 3.0 V at tt (120 uA at ss_cold, 194 uA
+at ff_hot) for both comparators, the bias and both switches, and the delay line draws 35 uA from vdd18 at tt.
 
 ## Layout
 

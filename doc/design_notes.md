@@ -284,8 +284,8 @@ the two sides' latest turn-offs came within 0.02 ns of each other at tt, 4 V pea
 
 **Transistor-level logic too slow.** The synthesized logic (958 transistors in 97 kit cells) costs about 47 CPU
 seconds per simulated microsecond on its own, several times the whole-circuit budget. The whole-circuit runs
-therefore simulate the logic as event-driven gates, and its own supply current (2 uA from a scratch transistor-level deck at
-tt, outside CI) is left out of the efficiency and control-current figures. This stands as an open item.
+therefore simulate the logic as event-driven gates, and its own supply current is left out of the efficiency and
+control-current figures; it has not been measured in a run that the project keeps. This stands as an open item.
 
 **The code jumped during tracking.** In the first whole-circuit runs the tracking code jumped by 3, 8 and then
 32 in single decisions and stayed at 127, first with the RTL in Icarus through ngspice's d_cosim and again with
@@ -918,13 +918,14 @@ peak").
 
 The clean-clone CI run of this change gave the same full-range figures as the hand runs, and 0.77 to 3.01 ns in
 the four mismatch samples (91.5 to 91.7%). In the light range, ff_hot, 3 V peak was refused (3.1%) where the run
-before had judged it, and the two 5 V peak runs changed places: at tt the start-up source now left the output
-where no switch turns on, and at ss_cold the switches turned on but the code walked over 59 to 61. The light
+before had judged it, and the two 5 V peak runs changed places: at tt the switches missed turn-ons and the loop
+did not lock, and at ss_cold the switches turned on but the code walked over 59 to 61. The light
 range's wait is not quite the same as before, because the split resistor has one more pair of ends and the NMOS
 adds its junctions: 3.52, 4.01 and 3.22 ns against 3.45, 3.93 and 3.16 ns at tt, ss_cold and ff_hot (the run of
-the wait alone, with the single 70 um resistor for the old figures). Both 5 V peak light-range runs hinge on how
-far the start-up source overshoots ("The start-up source overshot in the light range"), so these two outcomes
-say more about the source than about the wait.
+the wait alone, with the single 70 um resistor for the old figures). At ss_cold, 5 V peak the start-up source overshot in an
+earlier run ("The start-up source overshot in the light range"); whether it decides the code's walk there has not
+been separated. At tt, 5 V peak the switches miss turn-ons whether or not the bench's start-up source acts, so
+that failure is the IP's, not the bench's.
 
 ## Records
 
